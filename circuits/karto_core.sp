@@ -1,0 +1,30 @@
+* karto_core.sp
+* ------------------------------------------------------------------------------
+* karto_core.sp    four units, power-down switches and shared CMFB
+* ------------------------------------------------------------------------------
+
+.subckt karto_core VDD VSS INP INN OUTP OUTN VCM EN2 EN3 EN4 vbn vbp vbpc vbnc vcmfb_out vcmfb
+
+* always-on unit
+xu1  VDD VSS INP INN OUTP OUTN vbn  vbp  vbpc  vbnc  vcmfb  karto_unit
+
+* switchable units
+xs2  VDD VSS EN2 vbn vbp vbpc vbnc vcmfb vbn2 vbp2 vbpc2 vbnc2 vcmfb2 karto_pdsw
+xu2  VDD VSS INP INN OUTP OUTN vbn2 vbp2 vbpc2 vbnc2 vcmfb2 karto_unit
+xs3  VDD VSS EN3 vbn vbp vbpc vbnc vcmfb vbn3 vbp3 vbpc3 vbnc3 vcmfb3 karto_pdsw
+xu3  VDD VSS INP INN OUTP OUTN vbn3 vbp3 vbpc3 vbnc3 vcmfb3 karto_unit
+xs4  VDD VSS EN4 vbn vbp vbpc vbnc vcmfb vbn4 vbp4 vbpc4 vbnc4 vcmfb4 karto_pdsw
+xu4  VDD VSS INP INN OUTP OUTN vbn4 vbp4 vbpc4 vbnc4 vcmfb4 karto_unit
+
+* common-mode feedback
+xcm  VDD VSS OUTP OUTN VCM vbn vcmfb_out karto_cmfb
+
+* estimated wire loads
+cw_outp  OUTP      VSS 25f   $ output bus across four units and the CMFB
+cw_outn  OUTN      VSS 25f
+cw_inp   INP       VSS 15f
+cw_inn   INN       VSS 15f
+cw_cmfb  vcmfb     VSS 20f   $ line to four units
+cw_cmfbo vcmfb_out VSS 5f
+
+.ends karto_core

@@ -1,0 +1,71 @@
+* karto_mux.sp
+* ------------------------------------------------------------------------------
+* karto_mux.sp    one-hot analog test mux to ATEST
+* ------------------------------------------------------------------------------
+
+.subckt karto_mux VDD VSS SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 vbn vbp vbpc vbnc vcmfb
++ ITEST ATEST
+
+* ------------------------------------------------------------------------------
+* Select inverters
+* ------------------------------------------------------------------------------
+
+xb1n selb1 SEL1  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1   $ logic drive only
+xb1p selb1 SEL1  VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1
+xt1n selt1 selb1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xt1p selt1 selb1 VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1
+
+xb2n selb2 SEL2  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xb2p selb2 SEL2  VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1
+xt2n selt2 selb2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xt2p selt2 selb2 VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1
+
+xb3n selb3 SEL3  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xb3p selb3 SEL3  VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1
+xt3n selt3 selb3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xt3p selt3 selb3 VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1
+
+xb4n selb4 SEL4  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xb4p selb4 SEL4  VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1
+xt4n selt4 selb4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xt4p selt4 selb4 VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1
+
+xb5n selb5 SEL5  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xb5p selb5 SEL5  VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1
+xt5n selt5 selb5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xt5p selt5 selb5 VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1
+
+xb6n selb6 SEL6  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xb6p selb6 SEL6  VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1
+xt6n selt6 selb6 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xt6p selt6 selb6 VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1
+
+* ------------------------------------------------------------------------------
+* Voltage channels
+* ------------------------------------------------------------------------------
+
+* Every node sits between 0.25 V and 0.8 V, so the gates use L = 0.5 um as
+* in karto_pdsw, whose thresholds at ss_cold are far below those of short
+* channels.
+xg1n vbn  selt1 ATEST VSS sg13_lv_nmos w=1u l=0.5u ng=1   $ 17 kOhm worst, meter load only
+xg1p vbn  selb1 ATEST VDD sg13_lv_pmos w=2u l=0.5u ng=1
+xg2n vbp  selt2 ATEST VSS sg13_lv_nmos w=1u l=0.5u ng=1
+xg2p vbp  selb2 ATEST VDD sg13_lv_pmos w=2u l=0.5u ng=1
+xg3n vbpc selt3 ATEST VSS sg13_lv_nmos w=1u l=0.5u ng=1
+xg3p vbpc selb3 ATEST VDD sg13_lv_pmos w=2u l=0.5u ng=1
+xg4n vbnc selt4 ATEST VSS sg13_lv_nmos w=1u l=0.5u ng=1
+xg4p vbnc selb4 ATEST VDD sg13_lv_pmos w=2u l=0.5u ng=1
+
+* The series resistor keeps the tester's capacitance off the CM loop.
+xr5  vcmfb vcmfb_r VSS rppd w=0.5u l=24u b=7                $ about 100 kOhm
+xg5n vcmfb_r selt5 ATEST VSS sg13_lv_nmos w=1u l=0.5u ng=1
+xg5p vcmfb_r selb5 ATEST VDD sg13_lv_pmos w=2u l=0.5u ng=1
+
+* ------------------------------------------------------------------------------
+* Current channel
+* ------------------------------------------------------------------------------
+
+xg6n ITEST selt6 ATEST VSS sg13_lv_nmos w=16u l=0.5u ng=4   $ 0.9 kOhm at 0.6 V and ss_cold
+xg6p ITEST selb6 ATEST VDD sg13_lv_pmos w=32u l=0.5u ng=8
+
+.ends karto_mux

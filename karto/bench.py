@@ -1,0 +1,202 @@
+# ------------------------------------------------------------------------------
+# bench.py    Whole-circuit decks for the command benches
+# ------------------------------------------------------------------------------
+
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+from karto import measure, register, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ------------------------------------------------------------------------------
+# Tester settings
+# ------------------------------------------------------------------------------
+
+# Trim target: ITEST read at 27 C and 1.2 V with ATEST held at 0.6 V. The
+# value is the current that puts the typical corner on 80 MHz in mode 11.
+TRIM_TARGET_A  = 4.0e-6
+TRIM_STEP      = 0.025     # expected relative change of ITEST per code
+TRIM_TEMP      = 27
+TRIM_VDD       = 1.2
+ATEST_VOLTS    = 0.6
+NOMINAL_CODE   = 8
+
+PIN_OHMS       = 1e3       # tester drive impedance on logic and analog pins
+EDGE           = 1e-9
+SHIFT_PERIOD   = 50e-9
+CODE_DWELL     = 3e-6      # bias settling after each trim code
+READ_WINDOW    = 0.5e-6    # current averaged at the end of each dwell
+LOAD_FARADS    = 1e-12     # the specification's load on each output
+
+MODES = ("00", "01", "10", "11")
+
+
+class BenchError(RuntimeError):
+    """A bench step that cannot give a figure."""
+
+
+# ------------------------------------------------------------------------------
+# Environment from the sign-off tool
+# ------------------------------------------------------------------------------
+
+def corner():
+    """The corner that the sign-off tool runs this bench at."""
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+               if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by the sign-off tool: {' '.join(missing)} unset")
+    return {
+        "name": os.environ.get("SIGNOFF_CORNER", ""),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+    }
+
+
+def header(where, temp=None, vdd=None):
+    """The corner's model header, with temperature and supply replaced where given."""
+    text = where["header"].read_text()
+    if temp is not None:
+        text, count = re.subn(r"(?m)^\.temp .*$", f".temp {temp}", text)
+        if count != 1:
+            raise BenchError("header has no single .temp line")
+    if vdd is not None:
+        text, count = re.subn(r"(?m)^\.param vdd=.*$", f".param vdd={vdd}", text)
+        if count != 1:
+            raise BenchError("header has no single .param vdd line")
+    return text
+
+
+def circuit(where):
+    """Block netlists from the sign-off tool, then the top level with the register."""
+    top = []
+    for name in ("karto_ctrl.sp", "karto.sp"):
+        text = (ROOT / "circuits" / name).read_text().replace("$ROOT", str(ROOT))
+        top.append(re.sub(r"(?m)^\.include .*$", "", text))
+    return f".include {where['netlist']}\n" + "\n".join(top)
+
+
+# ------------------------------------------------------------------------------
+# Chip and tester
+# ------------------------------------------------------------------------------
+
+def _pins(levels):
+    """Static pins, each from a tester source through the tester impedance."""
+    lines = []
+    for pin, level in levels.items():
+        lines.append(f"v{pin.lower()} {pin.lower()}_src 0 {level:.6g}")
+        lines.append(f"r{pin.lower()} {pin.lower()}_src {pin} {PIN_OHMS}")
+    return lines
+
+
+def _supply_and_loads():
+    return [
+        "vdd VDD 0 {vdd}",
+        "vvcm vcm_src 0 {vdd/2}",
+        f"rvcm vcm_src VCM {PIN_OHMS}",
+        f"cloadp OUTP 0 {LOAD_FARADS}",
+        f"cloadn OUTN 0 {LOAD_FARADS}",
+    ]
+
+
+def trim_levels(code, vdd):
+    return {f"TRIM{bit}": vdd * (code >> bit & 1) for bit in range(4)}
+
+
+def chip(code, mode, vdd, rst_n="0", atest=None, inputs=None):
+    """The whole chip on its tester, register included, for transient runs.
+
+    rst_n is the source text of the RST_N driver; SCLK, SDI and SLE idle low.
+    """
+    lines = _supply_and_loads()
+    lines += _pins(trim_levels(code, vdd) | {"MODE0": vdd * int(mode[1]), "MODE1": vdd * int(mode[0])})
+    for pin, source in (("RST_N", rst_n), ("SCLK", "0"), ("SDI", "0"), ("SLE", "0")):
+        lines.append(f"v{pin.lower()} {pin.lower()}_src 0 {source}")
+        lines.append(f"r{pin.lower()} {pin.lower()}_src {pin} {PIN_OHMS}")
+    lines += atest or ["rmeter ATEST 0 1e9"]
+    lines += inputs or []
+    lines += [
+        "xchip VDD 0 INP INN OUTP OUTN VCM MODE0 MODE1 TRIM0 TRIM1 TRIM2 TRIM3",
+        "+ RST_N SCLK SDI SLE ATEST karto",
+    ]
+    return "\n".join(lines)
+
+
+def analog(code, mode, vdd, loop=("vcmfb", "vcmfb")):
+    """The analog part for operating-point and AC runs.
+
+    The register holds no state in such runs, so its decoded outputs for the
+    mode (EN2 = MODE0, EN3 = EN4 = MODE1, no channel) are set at the block
+    inputs that it drives.
+    """
+    enables = {"EN2": vdd * int(mode[1]), "EN3": vdd * int(mode[0]), "EN4": vdd * int(mode[0])}
+    selects = {f"SEL{channel}": 0.0 for channel in range(1, 7)}
+    lines = _supply_and_loads()
+    lines += _pins(trim_levels(code, vdd) | enables | selects)
+    lines += [
+        "rmeter ATEST 0 1e9",
+        "xchip VDD 0 INP INN OUTP OUTN VCM TRIM0 TRIM1 TRIM2 TRIM3",
+        f"+ EN2 EN3 EN4 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 ATEST {loop[0]} {loop[1]} karto_analog",
+    ]
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Capacitive gain-of-2 loop
+# ------------------------------------------------------------------------------
+
+# cmim at 1.5 fF/um2 plus 40 aF/um of edge: 16.28 um square is 0.40 pF and
+# 11.50 um square is 0.20 pF.
+GAIN2_NETWORK = """\
+xcinp srcp INP  cap_cmim w=16.28u l=16.28u
+xcinn srcn INN  cap_cmim w=16.28u l=16.28u
+xcfp  INP  OUTN cap_cmim w=11.50u l=11.50u
+xcfn  INN  OUTP cap_cmim w=11.50u l=11.50u
+* reset switches, long channels for the mid-rail inputs at ss_cold
+xrsn1 INP OUTN rst  0   sg13_lv_nmos w=4u l=1u
+xrsp1 INP OUTN rstb VDD sg13_lv_pmos w=8u l=1u
+xrsn2 INN OUTP rst  0   sg13_lv_nmos w=4u l=1u
+xrsp2 INN OUTP rstb VDD sg13_lv_pmos w=8u l=1u"""
+
+
+def input_sources(step_times, step_volts, edge=EDGE, ohms=50):
+    """Differential input steps about VCM through the source impedance.
+
+    step_times and step_volts give the differential level from each time on.
+    """
+    points_p, points_n = ["0 0"], ["0 0"]
+    level = 0.0
+    for time, volts in zip(step_times, step_volts):
+        points_p += [f"{time:.9g} {level / 2:.6g}", f"{time + edge:.9g} {volts / 2:.6g}"]
+        points_n += [f"{time:.9g} {-level / 2:.6g}", f"{time + edge:.9g} {-volts / 2:.6g}"]
+        level = volts
+    return "\n".join([
+        f"vstepp srcp_dm vcm_src pwl({' '.join(points_p)})",
+        f"vstepn srcn_dm vcm_src pwl({' '.join(points_n)})",
+        f"rsrcp srcp_dm srcp {ohms}",
+        f"rsrcn srcn_dm srcn {ohms}",
+    ])
+
+
+def reset_sources(times, levels, edge=EDGE):
+    """Bench reset of the loop: rst high closes the switches; rstb is its complement."""
+    rst, rstb = ["0 {vdd}"], ["0 0"]
+    level = 1
+    for time, new in zip(times, levels):
+        high_old, high_new = ("{vdd}" if level else "0"), ("{vdd}" if new else "0")
+        low_old, low_new = ("0" if level else "{vdd}"), ("0" if new else "{vdd}")
+        rst += [f"{time:.9g} {high_old}", f"{time + edge:.9g} {high_new}"]
+        rstb += [f"{time:.9g} {low_old}", f"{time + edge:.9g} {low_new}"]
+        level = new
+    return "\n".join([
+        f"vrst rst_src 0 pwl({' '.join(rst)})",
+        f"vrstb rstb_src 0 pwl({' '.join(rstb)})",
+        f"rrst rst_src rst {PIN_OHMS}",
+        f"rrstb rstb_src rstb {PIN_OHMS}",
+    ])

@@ -1,0 +1,103 @@
+# ------------------------------------------------------------------------------
+# trim.py    Production trim procedure on the whole chip
+# ------------------------------------------------------------------------------
+
+import numpy as np
+
+from karto import bench, measure, register, spice
+
+US = 1e-6
+
+RAMP       = 1 * US
+RESET_END  = 2 * US
+SHIFT_AT   = 2.5 * US
+ATEST_OHMS = 100          # source-measure unit on ATEST
+
+
+def _code_times(first):
+    return [first + code * bench.CODE_DWELL for code in range(16)]
+
+
+def deck(where):
+    """The tester's trim run: channel 6 selected, ATEST held, every code in turn."""
+    waves, (loaded,) = register.shift_sequence([(SHIFT_AT, register.word(1, 0, 6))],
+                                               bench.SHIFT_PERIOD, bench.EDGE, bench.TRIM_VDD)
+    first = loaded + 1 * US
+    starts = _code_times(first)
+
+    # one PWL per trim bit, stepping through the codes
+    trim_lines = []
+    for bit in range(4):
+        points, level = ["0 0"], 0.0
+        for code, start in enumerate(starts):
+            new = bench.TRIM_VDD * (code >> bit & 1)
+            if new != level:
+                points += [f"{start:.9g} {level:.6g}", f"{start + bench.EDGE:.9g} {new:.6g}"]
+                level = new
+        trim_lines += [f"vtrim{bit} trim{bit}_src 0 pwl({' '.join(points)})",
+                       f"rtrim{bit} trim{bit}_src TRIM{bit} {bench.PIN_OHMS}"]
+
+    stop = starts[-1] + bench.CODE_DWELL
+    text = f"""* trim
+{bench.header(where, temp=bench.TRIM_TEMP, vdd=bench.TRIM_VDD)}
+{bench.circuit(where)}
+
+vdd VDD 0 pwl(0 0 {RAMP:.9g} {{vdd}})
+vvcm vcm_src 0 {{vdd/2}}
+rvcm vcm_src VCM {bench.PIN_OHMS}
+rinp vcm_src INP {bench.PIN_OHMS}
+rinn vcm_src INN {bench.PIN_OHMS}
+vmode0 MODE0 0 0
+vmode1 MODE1 0 0
+{chr(10).join(trim_lines)}
+vrstn rst_n_src 0 pwl(0 0 {RESET_END:.9g} 0 {RESET_END + bench.EDGE:.9g} {{vdd}})
+rrstn rst_n_src RST_N {bench.PIN_OHMS}
+vsclk sclk_src 0 {waves["SCLK"]}
+rsclk sclk_src SCLK {bench.PIN_OHMS}
+vsdi sdi_src 0 {waves["SDI"]}
+rsdi sdi_src SDI {bench.PIN_OHMS}
+vsle sle_src 0 {waves["SLE"]}
+rsle sle_src SLE {bench.PIN_OHMS}
+vatest atest_smu 0 {bench.ATEST_VOLTS}
+ratest atest_smu ATEST {ATEST_OHMS}
+cloadp OUTP 0 {bench.LOAD_FARADS}
+cloadn OUTN 0 {bench.LOAD_FARADS}
+xchip VDD 0 INP INN OUTP OUTN VCM MODE0 MODE1 TRIM0 TRIM1 TRIM2 TRIM3
++ RST_N SCLK SDI SLE ATEST karto
+
+.control
+save i(vatest)
+tran 5n {stop:.9g}
+wrdata trim.txt i(vatest)
+.endc
+.end
+"""
+    return text, starts
+
+
+def readings(time, current, starts):
+    """ITEST at each code, time-averaged at the end of its dwell.
+
+    The next code's edge starts exactly at the end of a dwell, so the window
+    stops short of it.
+    """
+    values = []
+    for start in starts:
+        end = start + bench.CODE_DWELL
+        window = (time >= end - bench.READ_WINDOW) & (time < end)
+        if window.sum() < 2:
+            raise measure.MeasurementError(f"no samples in the reading window before {end:.3g} s")
+        t, i = time[window], current[window]
+        values.append(abs(float(np.sum((i[1:] + i[:-1]) * np.diff(t)) / 2 / (t[-1] - t[0]))))
+    return values
+
+
+def run(where):
+    """The trim code the tester would choose at this corner, and the currents read."""
+    text, starts = deck(where)
+    folder = where["dir"] / "trim"
+    spice.run(text, folder, "trim")
+    time, waves = spice.read_wrdata(folder / "trim.txt", ["i(vatest)"])
+    currents = readings(time, waves["i(vatest)"], starts)
+    code = measure.select_trim(range(16), currents, bench.TRIM_TARGET_A, bench.TRIM_STEP)
+    return code, currents

@@ -1,0 +1,243 @@
+# ------------------------------------------------------------------------------
+# whole.py    Whole-circuit bench: deck generator and analysis
+# ------------------------------------------------------------------------------
+
+import argparse
+import sys
+
+import numpy as np
+
+from karto import bench, measure, register, spice
+
+US = 1e-6
+
+# ------------------------------------------------------------------------------
+# Schedule
+# ------------------------------------------------------------------------------
+
+RAMP          = 1 * US      # VDD from 0 V
+RESET_END     = 3 * US      # RST_N held low through power-up
+FIRST_SLOT    = 4 * US
+SLOT          = 6 * US
+RECOVERY      = 2.5 * US    # loop held in reset after each mode change
+STEP_DELAY    = 0.2 * US    # reset release to input step
+READ_DELAY    = 1.0 * US    # input step to gain reading
+STEP_VOLTS    = 0.2         # differential input step
+UNIT_DWELL    = 2.0 * US
+CHANNEL_DWELL = 1.5 * US
+
+RECOVER_LIMIT = 2 * US
+CM_BAND       = 5e-3        # recovery band on the output common mode
+GAIN_TOLERANCE = 0.03       # the loop gain of 2, relative
+CM_TOLERANCE  = 25e-3       # output common mode against VCM
+TAIL_MARGIN   = 0.15        # a conducting tail sits this far below VCM
+ATEST_TOLERANCE = 10e-3
+
+CHANNELS = ("vbn", "vbp", "vbpc", "vbnc", "vcmfb")
+
+
+def mode_times():
+    """(mode, change, release, step, read) for each mode in turn."""
+    slots = []
+    for index, mode in enumerate(bench.MODES):
+        change = FIRST_SLOT + index * SLOT
+        release = change + RECOVERY
+        step = release + STEP_DELAY
+        slots.append((mode, change, release, step, step + READ_DELAY))
+    return slots
+
+
+def test_loads():
+    """(start, word, check time, what) of the test-mode part, after the modes."""
+    start = FIRST_SLOT + len(bench.MODES) * SLOT
+    loads = []
+    for unit in (1, 2, 3):
+        loads.append((start, register.word(1, unit, 0), start + UNIT_DWELL - 0.2 * US, ("unit", unit)))
+        start += UNIT_DWELL
+    for channel, node in enumerate(CHANNELS, 1):
+        loads.append((start, register.word(1, 0, channel), start + CHANNEL_DWELL - 0.2 * US, ("channel", node)))
+        start += CHANNEL_DWELL
+    loads.append((start, register.word(0, 0, 0), start + 1.0 * US, ("normal", None)))
+    return loads
+
+
+def stop_time():
+    return test_loads()[-1][2] + 0.2 * US
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+PROBES = {
+    "outp": "v(OUTP)", "outn": "v(OUTN)", "vcm": "v(VCM)",
+    "srcp": "v(srcp_dm)", "srcn": "v(srcn_dm)", "atest": "v(ATEST)",
+    "tail2": "v(xchip.xana.xcore.xu2.tail)", "tail3": "v(xchip.xana.xcore.xu3.tail)",
+    "tail4": "v(xchip.xana.xcore.xu4.tail)", "tail1": "v(xchip.xana.xcore.xu1.tail)",
+    **{node: f"v(xchip.xana.{node})" for node in CHANNELS},
+}
+
+
+def deck():
+    """The whole bench as a plain deck."""
+    slots = mode_times()
+    loads = test_loads()
+    waves, _ = register.shift_sequence([(start, word) for start, word, _, _ in loads],
+                                       bench.SHIFT_PERIOD, bench.EDGE, "{vdd}")
+
+    # mode pins change while the loop is in reset
+    mode0, mode1 = ["0 0"], ["0 0"]
+    for (mode, change, *_), (previous, *_) in zip(slots[1:], slots):
+        for points, bit in ((mode0, 1), (mode1, 0)):
+            old = "{vdd}" if previous[bit] == "1" else "0"
+            new = "{vdd}" if mode[bit] == "1" else "0"
+            points += [f"{change:.9g} {old}", f"{change + bench.EDGE:.9g} {new}"]
+
+    # reset released for each step, closed again after the reading
+    reset_times, reset_levels, step_times, step_levels = [], [], [], []
+    for _, change, release, step, read in slots:
+        reset_times += [release, read + 0.3 * US]
+        reset_levels += [0, 1]
+        step_times += [step, read + 0.8 * US]
+        step_levels += [STEP_VOLTS, 0.0]
+
+    probes = " ".join(PROBES.values())
+    return f"""* whole.sp
+* ------------------------------------------------------------------------------
+* whole.sp    KARTO powered up, every mode, test mode
+* ------------------------------------------------------------------------------
+* Written by python3 -m karto.whole --deck; edit the generator, not this file.
+
+.include ../circuits/karto.sp
+
+* ------------------------------------------------------------------------------
+* Supply, pins and tester
+* ------------------------------------------------------------------------------
+
+vdd   VDD 0 pwl(0 0 {RAMP:.9g} {{vdd}})
+vvcm  vcm_src 0 {{vdd/2}}
+rvcm  vcm_src VCM {bench.PIN_OHMS}
+vrstn rst_n_src 0 pwl(0 0 {RESET_END:.9g} 0 {RESET_END + bench.EDGE:.9g} {{vdd}})
+rrstn rst_n_src RST_N {bench.PIN_OHMS}
+vsclk sclk_src 0 {waves["SCLK"]}
+rsclk sclk_src SCLK {bench.PIN_OHMS}
+vsdi  sdi_src 0 {waves["SDI"]}
+rsdi  sdi_src SDI {bench.PIN_OHMS}
+vsle  sle_src 0 {waves["SLE"]}
+rsle  sle_src SLE {bench.PIN_OHMS}
+vmode0 mode0_src 0 pwl({" ".join(mode0)})
+rmode0 mode0_src MODE0 {bench.PIN_OHMS}
+vmode1 mode1_src 0 pwl({" ".join(mode1)})
+rmode1 mode1_src MODE1 {bench.PIN_OHMS}
+
+* code 8, the nominal trim
+vtrim3 trim3_src 0 pwl(0 0 {RAMP:.9g} {{vdd}})
+rtrim3 trim3_src TRIM3 {bench.PIN_OHMS}
+rtrim2 TRIM2 0 {bench.PIN_OHMS}
+rtrim1 TRIM1 0 {bench.PIN_OHMS}
+rtrim0 TRIM0 0 {bench.PIN_OHMS}
+
+* high-impedance meter on ATEST
+rmeter ATEST 0 100Meg
+cmeter ATEST 0 2p
+
+* ------------------------------------------------------------------------------
+* Chip, loads and gain-of-2 loop
+* ------------------------------------------------------------------------------
+
+xchip VDD 0 INP INN OUTP OUTN VCM MODE0 MODE1 TRIM0 TRIM1 TRIM2 TRIM3
++ RST_N SCLK SDI SLE ATEST karto
+cloadp OUTP 0 {bench.LOAD_FARADS}
+cloadn OUTN 0 {bench.LOAD_FARADS}
+
+{bench.GAIN2_NETWORK}
+{bench.input_sources(step_times, step_levels)}
+{bench.reset_sources(reset_times, reset_levels)}
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+
+.control
+save {probes}
+tran 2n {stop_time():.9g}
+wrdata whole.txt {probes}
+echo whole_run_done = 1
+.endc
+"""
+
+
+# ------------------------------------------------------------------------------
+# Analysis
+# ------------------------------------------------------------------------------
+
+def analyse(time, waves):
+    """Figures of the whole bench from its waveforms, by probe name."""
+    def at(name, when):
+        return float(np.interp(when, time, waves[name]))
+
+    vocm = (waves["outp"] + waves["outn"]) / 2
+    figures, good = {}, 0
+    recovers = []
+    for mode, change, release, step, read in mode_times():
+        # recovery of the output common mode, loop in reset
+        window = (time >= change) & (time <= release)
+        if window.sum() < 3:
+            raise measure.MeasurementError(f"too few points after the change to mode {mode}")
+        final = float(np.interp(release, time, vocm))
+        outside = time[window][np.abs(vocm[window] - final) > CM_BAND]
+        recover = float(outside[-1] - change) if outside.size else 0.0
+        recovers.append(recover)
+
+        # gain of 2 and output common mode
+        before = step - 0.05 * US
+        out_step = (at("outp", read) - at("outn", read)) - (at("outp", before) - at("outn", before))
+        in_step = (at("srcp", read) - at("srcn", read)) - (at("srcp", before) - at("srcn", before))
+        if abs(in_step) < STEP_VOLTS / 2:
+            raise measure.MeasurementError(f"input step in mode {mode} is {in_step:.3g} V")
+        gain = out_step / in_step
+        cm_error = abs((at("outp", read) + at("outn", read)) / 2 - at("vcm", read))
+        figures[f"gain{mode}"] = gain
+        figures[f"cm_err{mode}_mv"] = cm_error * 1e3
+        figures[f"recover{mode}_us"] = recover / US
+        if abs(gain / 2 - 1) < GAIN_TOLERANCE and cm_error < CM_TOLERANCE and recover <= RECOVER_LIMIT:
+            good += 1
+
+    # test mode: forced units and mux channels
+    failed = 0
+    for start, word, check, (kind, what) in test_loads():
+        vcm = at("vcm", check)
+        if kind == "unit":
+            on = {unit: at(f"tail{unit}", check) < vcm - TAIL_MARGIN for unit in (1, 2, 3, 4)}
+            wanted = {unit: unit in (1, what + 1) for unit in (1, 2, 3, 4)}
+            wrong = [unit for unit in on if on[unit] != wanted[unit]]
+            figures[f"unit{what + 1}_forced_ok"] = float(not wrong)
+            failed += bool(wrong)
+        elif kind == "channel":
+            error = abs(at("atest", check) - at(what, check))
+            figures[f"atest_{what}_err_mv"] = error * 1e3
+            failed += error > ATEST_TOLERANCE
+    figures["test_checks_failed"] = failed
+    figures["recover_us"] = max(recovers) / US
+    figures["modes_ok"] = max(good - failed, 0)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="whole-circuit bench")
+    parser.add_argument("--deck", action="store_true", help="print the deck")
+    parser.add_argument("--analyse", metavar="FOLDER", help="read whole.txt in FOLDER and print the figures")
+    options = parser.parse_args(argv)
+    if options.deck:
+        sys.stdout.write(deck())
+        return 0
+    if options.analyse:
+        time, waves = spice.read_wrdata(f"{options.analyse}/whole.txt", list(PROBES))
+        for name, value in analyse(time, waves).items():
+            print(f"{name} = {value:.6g}")
+        return 0
+    parser.error("say --deck or --analyse")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,151 @@
+# ------------------------------------------------------------------------------
+# test_benches.py    Known-answer tests of the bench figures
+# ------------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from karto import bench, supply, trim, whole
+from karto.measure import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+US = 1e-6
+
+# ------------------------------------------------------------------------------
+# Whole-circuit bench
+# ------------------------------------------------------------------------------
+
+VCM = 0.6
+LINES = {"vbn": 0.42, "vbp": 0.69, "vbpc": 0.45, "vbnc": 0.62, "vcmfb": 0.44}
+
+
+def healthy(gains=None, recover=None, forced=None, atest_error=None):
+    """Waveforms of a circuit that does what the whole bench expects."""
+    gains = gains or {}
+    recover = recover or {}
+    time = np.arange(0, whole.stop_time() + 0.01 * US, 0.01 * US)
+    waves = {name: np.zeros_like(time) for name in whole.PROBES}
+    waves["vcm"][:] = VCM
+    for node, level in LINES.items():
+        waves[node][:] = level
+    cm = np.full_like(time, VCM)
+    diff_in, diff_out = np.zeros_like(time), np.zeros_like(time)
+
+    for mode, change, release, step, read in whole.mode_times():
+        # common mode disturbed at the change, back after the recovery time
+        slow = recover.get(mode, 0.5 * US)
+        cm[(time >= change) & (time < change + slow)] += 0.05
+        after = (time >= step) & (time < read + 0.8 * US)
+        diff_in[after] = whole.STEP_VOLTS
+        diff_out[after] = whole.STEP_VOLTS * gains.get(mode, 2.0)
+    waves["srcp"], waves["srcn"] = VCM + diff_in / 2, VCM - diff_in / 2
+    waves["outp"], waves["outn"] = cm + diff_out / 2, cm - diff_out / 2
+
+    # test mode: tails of the units that conduct sit low
+    for unit in (1, 2, 3, 4):
+        waves[f"tail{unit}"][:] = VCM - 0.02
+    waves["tail1"][:] = VCM - 0.33
+    waves["atest"][:] = 0.0
+    for start, word, check, (kind, what) in whole.test_loads():
+        span = (time >= start) & (time < start + 2 * US)
+        if kind == "unit":
+            lit = (forced or {}).get(what, what + 1)
+            waves[f"tail{lit}"][span] = VCM - 0.33
+        elif kind == "channel":
+            waves["atest"][span] = LINES[what] + (atest_error or {}).get(what, 0.0)
+    return time, waves
+
+
+def test_whole_healthy_circuit_passes_every_mode():
+    figures = whole.analyse(*healthy())
+    assert figures["modes_ok"] == 4
+    assert figures["test_checks_failed"] == 0
+    assert figures["recover_us"] == pytest.approx(0.5, abs=0.02)
+    assert figures["gain11"] == pytest.approx(2.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("mode", ["00", "11"])
+def test_whole_gain_of_one_loses_that_mode(mode):
+    figures = whole.analyse(*healthy(gains={mode: 1.0}))
+    assert figures["modes_ok"] == 3
+    assert figures[f"gain{mode}"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_whole_inverted_gain_fails():
+    assert whole.analyse(*healthy(gains={"01": -2.0}))["modes_ok"] == 3
+
+
+@pytest.mark.parametrize("slow, expected", [(1.9 * US, 4), (2.2 * US, 3)])
+def test_whole_recovery_limit(slow, expected):
+    figures = whole.analyse(*healthy(recover={"10": slow}))
+    assert figures["modes_ok"] == expected
+    assert figures["recover_us"] == pytest.approx(slow / US, abs=0.02)
+
+
+@pytest.mark.parametrize("forced", [{2: 4}, {3: 3}, {1: 3}])
+def test_whole_wrong_forced_unit_lowers_modes(forced):
+    figures = whole.analyse(*healthy(forced=forced))
+    assert figures["test_checks_failed"] >= 1
+    assert figures["modes_ok"] < 4
+
+
+def test_whole_wrong_mux_channel_lowers_modes():
+    # vbp read where vbpc should be, as with two channels swapped
+    figures = whole.analyse(*healthy(atest_error={"vbpc": LINES["vbp"] - LINES["vbpc"]}))
+    assert figures["test_checks_failed"] == 1
+    assert figures["modes_ok"] == 3
+
+
+def test_whole_missing_step_fails():
+    time, waves = healthy()
+    waves["srcp"][:] = VCM
+    waves["srcn"][:] = VCM
+    with pytest.raises(MeasurementError):
+        whole.analyse(time, waves)
+
+
+def test_whole_short_record_fails():
+    time, waves = healthy()
+    keep = time < 8 * US
+    with pytest.raises(MeasurementError):
+        whole.analyse(time[keep][::200], {name: wave[keep][::200] for name, wave in waves.items()})
+
+
+def test_whole_deck_is_generated():
+    assert (ROOT / "benches" / "whole.sp").read_text() == whole.deck()
+
+
+# ------------------------------------------------------------------------------
+# Trim readings and supply current
+# ------------------------------------------------------------------------------
+
+def test_trim_readings_take_the_end_of_each_dwell():
+    starts = [10 * US + code * bench.CODE_DWELL for code in range(16)]
+    time = np.arange(0, starts[-1] + bench.CODE_DWELL + 1e-9, 10e-9)
+    current = np.zeros_like(time)
+    for code, start in enumerate(starts):
+        span = (time >= start) & (time < start + bench.CODE_DWELL)
+        # settling glitch early in the dwell, reading later
+        current[span] = -(4e-6 + 0.1e-6 * code)
+        current[span & (time < start + 0.2 * US)] = -1e-6
+    found = trim.readings(time, current, starts)
+    assert found == pytest.approx([4e-6 + 0.1e-6 * code for code in range(16)], rel=1e-9)
+
+
+def test_trim_readings_fail_without_samples():
+    with pytest.raises(MeasurementError):
+        trim.readings(np.array([0.0, 1e-9]), np.array([1e-6, 1e-6]), [0.0])
+
+
+def test_supply_currents_per_mode_and_sign():
+    time = np.arange(0, max(supply.windows().values()) + 1e-9, 10e-9)
+    current = np.zeros_like(time)
+    drawn = {"00": 80e-6, "01": 120e-6, "10": 160e-6, "11": 200e-6}
+    for mode, end in supply.windows().items():
+        current[(time > end - supply.DWELL) & (time <= end)] = -drawn[mode]
+    found = supply.currents(time, current)
+    for mode in drawn:
+        assert found[mode] == pytest.approx(drawn[mode], rel=1e-3)
+    assert found["00"] / found["11"] == pytest.approx(0.4, rel=1e-3)
