@@ -51,10 +51,10 @@ xcinn srcn INN  cap_cmim w=16.28u l=16.28u
 xcfp  INP  OUTN cap_cmim w=11.50u l=11.50u
 xcfn  INN  OUTP cap_cmim w=11.50u l=11.50u
 * reset switches, long channels for the mid-rail inputs at ss_cold
-xrsn1 INP OUTN rst  0   sg13_lv_nmos w=4u l=1u
-xrsp1 INP OUTN rstb VDD sg13_lv_pmos w=8u l=1u
-xrsn2 INN OUTP rst  0   sg13_lv_nmos w=4u l=1u
-xrsp2 INN OUTP rstb VDD sg13_lv_pmos w=8u l=1u
+xrsn1 INP rst  OUTN 0   sg13_lv_nmos w=4u l=1u
+xrsp1 INP rstb OUTN VDD sg13_lv_pmos w=8u l=1u
+xrsn2 INN rst  OUTP 0   sg13_lv_nmos w=4u l=1u
+xrsp2 INN rstb OUTP VDD sg13_lv_pmos w=8u l=1u
 vstepp srcp_dm vcm_src pwl(0 0 6.7e-06 0 6.701e-06 0.1 8.5e-06 0.1 8.501e-06 0 1.27e-05 0 1.2701e-05 0.1 1.45e-05 0.1 1.4501e-05 0 1.87e-05 0 1.8701e-05 0.1 2.05e-05 0.1 2.0501e-05 0 2.47e-05 0 2.4701e-05 0.1 2.65e-05 0.1 2.6501e-05 0)
 vstepn srcn_dm vcm_src pwl(0 0 6.7e-06 -0 6.701e-06 -0.1 8.5e-06 -0.1 8.501e-06 -0 1.27e-05 -0 1.2701e-05 -0.1 1.45e-05 -0.1 1.4501e-05 -0 1.87e-05 -0 1.8701e-05 -0.1 2.05e-05 -0.1 2.0501e-05 -0 2.47e-05 -0 2.4701e-05 -0.1 2.65e-05 -0.1 2.6501e-05 -0)
 rsrcp srcp_dm srcp 50
@@ -69,8 +69,8 @@ rrstb rstb_src rstb 1000.0
 * ------------------------------------------------------------------------------
 
 .control
-save v(OUTP) v(OUTN) v(VCM) v(srcp_dm) v(srcn_dm) v(ATEST) v(xchip.xana.xcore.xu2.tail) v(xchip.xana.xcore.xu3.tail) v(xchip.xana.xcore.xu4.tail) v(xchip.xana.xcore.xu1.tail) v(xchip.xana.vbn) v(xchip.xana.vbp) v(xchip.xana.vbpc) v(xchip.xana.vbnc) v(xchip.xana.vcmfb)
+save v(OUTP) v(OUTN) v(VCM) v(srcp_dm) v(srcn_dm) v(ATEST) v(xchip.xana.xcore.xu2.tail) v(xchip.xana.xcore.xu3.tail) v(xchip.xana.xcore.xu4.tail) v(xchip.xana.xcore.xu1.tail) v(xchip.xana.vbn) v(xchip.xana.vbp) v(xchip.xana.vbpc) v(xchip.xana.vbnc) v(xchip.vcmfb)
 tran 2n 4.27e-05
-wrdata whole.txt v(OUTP) v(OUTN) v(VCM) v(srcp_dm) v(srcn_dm) v(ATEST) v(xchip.xana.xcore.xu2.tail) v(xchip.xana.xcore.xu3.tail) v(xchip.xana.xcore.xu4.tail) v(xchip.xana.xcore.xu1.tail) v(xchip.xana.vbn) v(xchip.xana.vbp) v(xchip.xana.vbpc) v(xchip.xana.vbnc) v(xchip.xana.vcmfb)
+wrdata whole.txt v(OUTP) v(OUTN) v(VCM) v(srcp_dm) v(srcn_dm) v(ATEST) v(xchip.xana.xcore.xu2.tail) v(xchip.xana.xcore.xu3.tail) v(xchip.xana.xcore.xu4.tail) v(xchip.xana.xcore.xu1.tail) v(xchip.xana.vbn) v(xchip.xana.vbp) v(xchip.xana.vbpc) v(xchip.xana.vbnc) v(xchip.vcmfb)
 echo whole_run_done = 1
 .endc

@@ -6,7 +6,7 @@
 .subckt karto_unit VDD VSS INP INN OUTP OUTN vbn vbp vbpc vbnc vcmfb
 
 * input pair and tail
-xm0  tail vbn  VSS  VSS sg13_lv_nmos w=8u   l=4u  ng=2   $ 16 uA, sink density 2 uA/um
+xm0  tail vbn  VSS  VSS sg13_lv_nmos w=16u  l=2u  ng=4   $ 4 Iref, 1 uA/um keeps VDS,sat near 0.12 V
 xm1  fa   INP  tail VSS sg13_lv_nmos w=6.4u l=1u  ng=2   $ 8 uA at gm/Id 17, 6.4 um2 for offset
 xm2  fb   INN  tail VSS sg13_lv_nmos w=6.4u l=1u  ng=2
 
@@ -19,9 +19,9 @@ xm6  OUTP vbpc fb   VDD sg13_lv_pmos w=12u  l=0.5u ng=4
 * cascoded sinks
 xm7  OUTN vbnc na   VSS sg13_lv_nmos w=16u  l=2u  ng=4   $ 12 uA, long for output resistance
 xm8  OUTP vbnc nb   VSS sg13_lv_nmos w=16u  l=2u  ng=4
-xm9  na   vbn  VSS  VSS sg13_lv_nmos w=4.8u l=4u  ng=1   $ fixed 9.6 uA, matching area
-xm10 nb   vbn  VSS  VSS sg13_lv_nmos w=4.8u l=4u  ng=1
-xm11 na   vcmfb VSS VSS sg13_lv_nmos w=0.6u l=2u  ng=1   $ 2.4 uA on vcmfb, small gate load
-xm12 nb   vcmfb VSS VSS sg13_lv_nmos w=0.6u l=2u  ng=1
+xm9  na   vbn  VSS  VSS sg13_lv_nmos w=8u   l=2u  ng=2   $ fixed 2 Iref, tail finger, 16 um2 for matching
+xm10 nb   vbn  VSS  VSS sg13_lv_nmos w=8u   l=2u  ng=2
+xm11 na   vcmfb VSS VSS sg13_lv_nmos w=1.2u l=2u  ng=1   $ about 0.8 Iref on vcmfb, small gate load
+xm12 nb   vcmfb VSS VSS sg13_lv_nmos w=1.2u l=2u  ng=1
 
 .ends karto_unit

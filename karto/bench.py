@@ -18,8 +18,8 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # Trim target: ITEST read at 27 C and 1.2 V with ATEST held at 0.6 V. The
 # value is the current that puts the typical corner on 80 MHz in mode 11.
-TRIM_TARGET_A  = 4.0e-6
-TRIM_STEP      = 0.025     # expected relative change of ITEST per code
+TRIM_TARGET_A  = 4.78e-6
+TRIM_STEP      = 0.03      # expected relative change of ITEST per code
 TRIM_TEMP      = 27
 TRIM_VDD       = 1.2
 ATEST_VOLTS    = 0.6
@@ -159,10 +159,10 @@ xcinn srcn INN  cap_cmim w=16.28u l=16.28u
 xcfp  INP  OUTN cap_cmim w=11.50u l=11.50u
 xcfn  INN  OUTP cap_cmim w=11.50u l=11.50u
 * reset switches, long channels for the mid-rail inputs at ss_cold
-xrsn1 INP OUTN rst  0   sg13_lv_nmos w=4u l=1u
-xrsp1 INP OUTN rstb VDD sg13_lv_pmos w=8u l=1u
-xrsn2 INN OUTP rst  0   sg13_lv_nmos w=4u l=1u
-xrsp2 INN OUTP rstb VDD sg13_lv_pmos w=8u l=1u"""
+xrsn1 INP rst  OUTN 0   sg13_lv_nmos w=4u l=1u
+xrsp1 INP rstb OUTN VDD sg13_lv_pmos w=8u l=1u
+xrsn2 INN rst  OUTP 0   sg13_lv_nmos w=4u l=1u
+xrsp2 INN rstb OUTP VDD sg13_lv_pmos w=8u l=1u"""
 
 
 def input_sources(step_times, step_volts, edge=EDGE, ohms=50):

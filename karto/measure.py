@@ -196,6 +196,38 @@ def settling_time(t, v, t_step, tolerance=1e-3):
     return float(max(t_exit - t_step, 0.0))
 
 
+def start_time(t, i, t_on, reference, tolerance=0.05):
+    """Time from t_on until i last enters the band of tolerance about reference.
+
+    Returns (time, settled). A record that ends outside the band is not
+    settled, and its time is the whole record after t_on, a lower bound.
+    """
+    t, i = _paired(t, i, "t", "i")
+    t_on = _scalar(t_on, "t_on")
+    reference = _scalar(reference, "reference")
+    tolerance = _scalar(tolerance, "tolerance")
+    if not 0 < tolerance < 1:
+        raise MeasurementError(f"tolerance must lie between 0 and 1, got {tolerance}")
+    if reference <= 0:
+        raise MeasurementError(f"reference current must be positive, got {reference:.4g}")
+    # ngspice may drop the time-zero point of a uic run, so t_on may precede
+    # the record by a little
+    if not t[0] - 0.01 * (t[-1] - t[0]) <= t_on < t[-1]:
+        raise MeasurementError("t_on lies outside the record")
+
+    band = tolerance * reference
+    outside = np.abs(i - reference) > band
+    if outside[-1]:
+        return float(t[-1] - t_on), False
+    if not outside.any():
+        return 0.0, True
+    j = int(np.nonzero(outside)[0][-1])
+    edge = reference + math.copysign(band, i[j] - reference)
+    fraction = (i[j] - edge) / (i[j] - i[j + 1])
+    t_enter = t[j] + fraction * (t[j + 1] - t[j])
+    return float(max(t_enter - t_on, 0.0)), True
+
+
 # ------------------------------------------------------------------------------
 # Supply
 # ------------------------------------------------------------------------------

@@ -74,7 +74,8 @@ PROBES = {
     "srcp": "v(srcp_dm)", "srcn": "v(srcn_dm)", "atest": "v(ATEST)",
     "tail2": "v(xchip.xana.xcore.xu2.tail)", "tail3": "v(xchip.xana.xcore.xu3.tail)",
     "tail4": "v(xchip.xana.xcore.xu4.tail)", "tail1": "v(xchip.xana.xcore.xu1.tail)",
-    **{node: f"v(xchip.xana.{node})" for node in CHANNELS},
+    **{node: f"v(xchip.xana.{node})" for node in CHANNELS if node != "vcmfb"},
+    "vcmfb": "v(xchip.vcmfb)",    # joined to vcmfb_out in the top level
 }
 
 

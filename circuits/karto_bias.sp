@@ -1,0 +1,102 @@
+* karto_bias.sp
+* ------------------------------------------------------------------------------
+* karto_bias.sp    trimmed beta-multiplier bias and bias lines
+* ------------------------------------------------------------------------------
+
+.subckt karto_bias VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 vbn vbp vbpc vbnc ITEST
+
+* ------------------------------------------------------------------------------
+* Beta multiplier
+* ------------------------------------------------------------------------------
+
+* The diode device has the current density and length of the input pair, so
+* the input gm follows 1/R over process and temperature.
+xn1  ng   ng   VSS  VSS sg13_lv_nmos w=3.2u  l=1u ng=1   $ Iref at the input-pair density
+xn2  pg   ng   nr   VSS sg13_lv_nmos w=12.8u l=1u ng=4   $ K = 4
+xp1  ng   pg   VDD  VDD sg13_lv_pmos w=4u    l=2u ng=1   $ 1:1 mirror, long for matching
+xp2  pg   pg   VDD  VDD sg13_lv_pmos w=4u    l=2u ng=1
+
+* ------------------------------------------------------------------------------
+* Trim resistor
+* ------------------------------------------------------------------------------
+
+* A set bit shorts its segment, so a higher code lowers R and raises the
+* current. The segments sit at the VSS end, where the switches see full drive.
+xrb  nr   t8   VSS  rppd w=2u l=98.2u  b=0              $ fixed part, 0.81 of R at code 8
+xrs1 t8   t4   VSS  rppd w=2u l=3.04u  b=0              $ 430 Ohm with heads, 2.7% of R at code 8
+xrs2 t4   t2   VSS  rppd w=2u l=6.35u  b=0 
+xrs3 t2   t1   VSS  rppd w=2u l=12.96u b=0
+xrs4 t1   VSS  VSS  rppd w=2u l=26.19u b=0
+
+xsw0 t8   tr0  t4   VSS sg13_lv_nmos w=16u  l=0.13u ng=4  $ 35 Ohm on against 430 Ohm, scaled with the segment
+xsw1 t4   tr1  t2   VSS sg13_lv_nmos w=32u  l=0.13u ng=8
+xsw2 t2   tr2  t1   VSS sg13_lv_nmos w=64u  l=0.13u ng=16
+xsw3 t1   tr3  VSS  VSS sg13_lv_nmos w=128u l=0.13u ng=32
+
+* trim inputs
+xi0n tb0  TRIM0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  $ logic drive only
+xi0p tb0  TRIM0 VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1
+xj0n tr0  tb0   VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xj0p tr0  tb0   VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1
+xi1n tb1  TRIM1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xi1p tb1  TRIM1 VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1
+xj1n tr1  tb1   VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xj1p tr1  tb1   VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1
+xi2n tb2  TRIM2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xi2p tb2  TRIM2 VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1
+xj2n tr2  tb2   VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xj2p tr2  tb2   VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1
+xi3n tb3  TRIM3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xi3p tb3  TRIM3 VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1
+xj3n tr3  tb3   VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xj3p tr3  tb3   VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1
+
+* ------------------------------------------------------------------------------
+* Start-up
+* ------------------------------------------------------------------------------
+
+* With no current, ng sits at VSS and xs3 lets the weak pull-up raise sx, so
+* xs2 pulls pg down until the core conducts and ng turns xs3 on.
+xs1  sx   VSS  VDD  VDD sg13_lv_pmos w=0.5u l=20u ng=1   $ tens of nA pull-up
+xs3  sx   ng   VSS  VSS sg13_lv_nmos w=4u   l=0.5u ng=1  $ holds sx low once running, even at ss_cold
+xs2  pg   sx   VSS  VSS sg13_lv_nmos w=1u   l=1u  ng=1   $ kick
+
+* ------------------------------------------------------------------------------
+* Bias lines
+* ------------------------------------------------------------------------------
+
+* vbn: tail and fixed sinks, same finger and length
+xp3  vbn  pg   VDD  VDD sg13_lv_pmos w=8u    l=2u ng=2   $ 2 Iref
+xn3  vbn  vbn  VSS  VSS sg13_lv_nmos w=8u    l=2u ng=2   $ tail density and finger
+
+* vbp: folding-source replica under its cascode, so its drain sits where the
+* unit's does
+xn7  vbp  vbnc nx4  VSS sg13_lv_nmos w=4u    l=2u ng=1   $ cascode, so the sink sees the unit's VDS
+xn4  nx4  vbn  VSS  VSS sg13_lv_nmos w=4u    l=2u ng=1   $ Iref
+xp4  vbp  vbpc px   VDD sg13_lv_pmos w=4u    l=0.5u ng=1 $ cascode replica, unit density
+xp5  px   vbp  VDD  VDD sg13_lv_pmos w=6.4u  l=2u ng=2   $ 0.625 uA/um as in the unit
+
+* vbpc: long diode gives the extra drop that keeps the sources saturated
+xn8  vbpc vbnc nx5  VSS sg13_lv_nmos w=4u    l=2u ng=1   $ cascode
+xn5  nx5  vbn  VSS  VSS sg13_lv_nmos w=4u    l=2u ng=1   $ Iref
+xp6  vbpc vbpc VDD  VDD sg13_lv_pmos w=0.8u  l=1.5u ng=1   $ wide-swing diode
+
+* vbnc: long diode, sets the sink drains near 0.2 V
+xp7  vbnc pg   VDD  VDD sg13_lv_pmos w=4u    l=2u ng=1   $ Iref
+xn6  vbnc vbnc VSS  VSS sg13_lv_nmos w=1u    l=3u ng=1   $ wide-swing diode
+
+* test copy of the reference current
+xp8  ITEST pg  VDD  VDD sg13_lv_pmos w=4u    l=2u ng=1   $ 1:1 with xp1 and xp2
+
+* ------------------------------------------------------------------------------
+* Decoupling
+* ------------------------------------------------------------------------------
+
+* The lines must take the charge of three units turning on at once.
+xcd1 vbn  VSS  cap_cmim w=40u l=40u                      $ 2.4 pF
+xcd2 vbnc VSS  cap_cmim w=30u l=30u                      $ 1.4 pF
+xcd3 VDD  vbp  cap_cmim w=40u l=40u
+xcd4 VDD  vbpc cap_cmim w=30u l=30u
+xcd5 VDD  pg   cap_cmim w=10u l=10u                      $ steadies the mirror gate
+
+.ends karto_bias
