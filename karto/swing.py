@@ -10,7 +10,7 @@ MODE  = "11"
 SWING = 0.8             # differential peak to peak
 
 # The DC feedback carries an offset source on each side, so the loop holds
-# the differential output at twice that offset.
+# the differential output at minus twice that offset.
 OFFSET_LOOP = """\
 lfbp OUTN fbp 1G
 voffp fbp INP dc {offset}
@@ -22,7 +22,24 @@ cdiffp acp INP 1
 cdiffn acn INN 1"""
 
 
+LEVELS = (0, SWING / 4, -SWING / 4)
+
+
+def _runs():
+    """One operating point and AC run for each held output level."""
+    blocks = []
+    for index, level in enumerate(LEVELS):
+        blocks.append(f"""alterparam offset = {level:g}
+reset
+op
+print v(OUTP)-v(OUTN)
+ac dec 10 10 100k
+wrdata swing_{index}.txt v(OUTP)-v(OUTN)""")
+    return "\n".join(blocks)
+
+
 def deck(where, code):
+    runs = _runs()
     return f"""* swing
 {bench.header(where)}
 .param offset=0
@@ -31,15 +48,7 @@ def deck(where, code):
 {OFFSET_LOOP}
 
 .control
-let points = 0
-foreach level 0 {SWING / 4} {-SWING / 4}
-  alterparam offset = $level
-  reset
-  op
-  print v(OUTP)-v(OUTN)
-  ac dec 10 10 100k
-  wrdata swing_$level.txt v(OUTP)-v(OUTN)
-end
+{runs}
 .endc
 .end
 """
@@ -54,15 +63,15 @@ def main():
     folder = where["dir"] / "swing"
     log = spice.run(deck(where, code), folder, "swing")
     gains = {}
-    for level in (0, SWING / 4, -SWING / 4):
-        freq, data = spice.read_wrdata(folder / f"swing_{level:g}.txt", ["vd"])
+    for index, level in enumerate(LEVELS):
+        freq, data = spice.read_wrdata(folder / f"swing_{index}.txt", ["vd"])
         gains[level] = measure.dc_gain_db(freq, data["vd"])
     outputs = [float(v) for v in re.findall(r"v\(outp\)-v\(outn\) = (\S+)", log, re.I)]
     if len(outputs) != 3:
         raise measure.MeasurementError("the three operating points did not print their outputs")
-    for level, out in zip((0, SWING / 4, -SWING / 4), outputs):
-        if abs(out - 2 * level) > 0.02:
-            raise measure.MeasurementError(f"output held at {out:.3f} V, not {2 * level:.3f} V")
+    for level, out in zip(LEVELS, outputs):
+        if abs(out + 2 * level) > 0.02:
+            raise measure.MeasurementError(f"output held at {out:.3f} V, not {-2 * level:.3f} V")
     print(f"gain_centre_db = {gains[0]:.6g}")
     print(f"gain_drop_db = {measure.gain_drop_db(gains[0], [gains[SWING / 4], gains[-SWING / 4]]):.6g}")
     return 0
