@@ -17,7 +17,7 @@ xs4  VDD VSS EN4 vbn vbp vbpc vbnc vcmfb vbn4 vbp4 vbpc4 vbnc4 vcmfb4 karto_pdsw
 xu4  VDD VSS INP INN OUTP OUTN vbn4 vbp4 vbpc4 vbnc4 vcmfb4 karto_unit
 
 * common-mode feedback
-xcm  VDD VSS OUTP OUTN VCM vbn vcmfb_out karto_cmfb
+xcm  VDD VSS OUTP OUTN VCM vbn vbnc vcmfb_out karto_cmfb
 
 * estimated wire loads
 cw_outp  OUTP      VSS 25f   $ output bus across four units and the CMFB

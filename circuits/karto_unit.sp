@@ -7,21 +7,21 @@
 
 * input pair and tail
 xm0  tail vbn  VSS  VSS sg13_lv_nmos w=16u  l=2u  ng=4   $ 4 Iref, 1 uA/um keeps VDS,sat near 0.12 V
-xm1  fa   INP  tail VSS sg13_lv_nmos w=6.4u l=1u  ng=2   $ 8 uA at gm/Id 17, 6.4 um2 for offset
+xm1  fa   INP  tail VSS sg13_lv_nmos w=6.4u l=1u  ng=2   $ 2 Iref at gm/Id 17, 6.4 um2 for offset
 xm2  fb   INN  tail VSS sg13_lv_nmos w=6.4u l=1u  ng=2
 
 * folding sources and cascodes
-xm3  fa   vbp  VDD  VDD sg13_lv_pmos w=32u  l=2u  ng=8   $ 20 uA, long for output resistance
+xm3  fa   vbp  VDD  VDD sg13_lv_pmos w=32u  l=2u  ng=8   $ 5 Iref, long for output resistance
 xm4  fb   vbp  VDD  VDD sg13_lv_pmos w=32u  l=2u  ng=8
-xm5  OUTN vbpc fa   VDD sg13_lv_pmos w=12u  l=0.5u ng=4  $ 12 uA, short for the folding pole
+xm5  OUTN vbpc fa   VDD sg13_lv_pmos w=12u  l=0.5u ng=4  $ 3 Iref, short for the folding pole
 xm6  OUTP vbpc fb   VDD sg13_lv_pmos w=12u  l=0.5u ng=4
 
 * cascoded sinks
-xm7  OUTN vbnc na   VSS sg13_lv_nmos w=16u  l=2u  ng=4   $ 12 uA, long for output resistance
+xm7  OUTN vbnc na   VSS sg13_lv_nmos w=16u  l=2u  ng=4   $ 3 Iref, long for output resistance
 xm8  OUTP vbnc nb   VSS sg13_lv_nmos w=16u  l=2u  ng=4
 xm9  na   vbn  VSS  VSS sg13_lv_nmos w=8u   l=2u  ng=2   $ fixed 2 Iref, tail finger, 16 um2 for matching
 xm10 nb   vbn  VSS  VSS sg13_lv_nmos w=8u   l=2u  ng=2
-xm11 na   vcmfb VSS VSS sg13_lv_nmos w=1.2u l=2u  ng=1   $ about 0.8 Iref on vcmfb, small gate load
-xm12 nb   vcmfb VSS VSS sg13_lv_nmos w=1.2u l=2u  ng=1
+xm11 na   vcmfb VSS VSS sg13_lv_nmos w=4u   l=2u  ng=1   $ one tail finger on vcmfb, ratioed to the CMFB diode
+xm12 nb   vcmfb VSS VSS sg13_lv_nmos w=4u   l=2u  ng=1
 
 .ends karto_unit

@@ -30,7 +30,12 @@ RECOVER_LIMIT = 2 * US
 CM_BAND       = 5e-3        # recovery band on the output common mode
 GAIN_TOLERANCE = 0.03       # the loop gain of 2, relative
 CM_TOLERANCE  = 25e-3       # output common mode against VCM
-TAIL_MARGIN   = 0.15        # a conducting tail sits this far below VCM
+TAIL_MARGIN   = 0.15        # the always-on tail sits this far below VCM
+# A forced unit's tail follows the always-on unit's tail. An off unit's tail
+# floats up at low leakage and is pulled to VSS at high leakage, so it is
+# judged by its distance from unit 1's tail, never by its level.
+ON_WINDOW     = 0.03
+OFF_GAP       = 0.08
 ATEST_TOLERANCE = 10e-3
 
 CHANNELS = ("vbn", "vbp", "vbpc", "vbnc", "vcmfb")
@@ -209,9 +214,14 @@ def analyse(time, waves):
     for start, word, check, (kind, what) in test_loads():
         vcm = at("vcm", check)
         if kind == "unit":
-            on = {unit: at(f"tail{unit}", check) < vcm - TAIL_MARGIN for unit in (1, 2, 3, 4)}
-            wanted = {unit: unit in (1, what + 1) for unit in (1, 2, 3, 4)}
-            wrong = [unit for unit in on if on[unit] != wanted[unit]]
+            reference = at("tail1", check)
+            wrong = [] if reference < vcm - TAIL_MARGIN else [1]
+            for unit in (2, 3, 4):
+                distance = abs(at(f"tail{unit}", check) - reference)
+                if unit == what + 1:
+                    wrong += [unit] if distance > ON_WINDOW else []
+                else:
+                    wrong += [unit] if distance < OFF_GAP else []
             figures[f"unit{what + 1}_forced_ok"] = float(not wrong)
             failed += bool(wrong)
         elif kind == "channel":

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from karto import bench, supply, trim, whole
+from karto import bench, spice, startup, supply, trim, whole
 from karto.measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,7 +21,7 @@ VCM = 0.6
 LINES = {"vbn": 0.42, "vbp": 0.69, "vbpc": 0.45, "vbnc": 0.62, "vcmfb": 0.44}
 
 
-def healthy(gains=None, recover=None, forced=None, atest_error=None):
+def healthy(gains=None, recover=None, forced=None, atest_error=None, off_tail=VCM - 0.02):
     """Waveforms of a circuit that does what the whole bench expects."""
     gains = gains or {}
     recover = recover or {}
@@ -43,9 +43,9 @@ def healthy(gains=None, recover=None, forced=None, atest_error=None):
     waves["srcp"], waves["srcn"] = VCM + diff_in / 2, VCM - diff_in / 2
     waves["outp"], waves["outn"] = cm + diff_out / 2, cm - diff_out / 2
 
-    # test mode: tails of the units that conduct sit low
+    # test mode: tails of the units that conduct sit together, the others float
     for unit in (1, 2, 3, 4):
-        waves[f"tail{unit}"][:] = VCM - 0.02
+        waves[f"tail{unit}"][:] = off_tail
     waves["tail1"][:] = VCM - 0.33
     waves["atest"][:] = 0.0
     for start, word, check, (kind, what) in whole.test_loads():
@@ -84,9 +84,25 @@ def test_whole_recovery_limit(slow, expected):
     assert figures["recover_us"] == pytest.approx(slow / US, abs=0.02)
 
 
+@pytest.mark.parametrize("off_tail", [VCM - 0.02, 0.003])
+def test_whole_off_tails_high_or_low_pass(off_tail):
+    # off tails float near VCM at low leakage and sit at VSS at high leakage
+    figures = whole.analyse(*healthy(off_tail=off_tail))
+    assert figures["test_checks_failed"] == 0
+    assert figures["modes_ok"] == 4
+
+
+@pytest.mark.parametrize("off_tail", [VCM - 0.02, 0.003])
 @pytest.mark.parametrize("forced", [{2: 4}, {3: 3}, {1: 3}])
-def test_whole_wrong_forced_unit_lowers_modes(forced):
-    figures = whole.analyse(*healthy(forced=forced))
+def test_whole_wrong_forced_unit_lowers_modes(forced, off_tail):
+    figures = whole.analyse(*healthy(forced=forced, off_tail=off_tail))
+    assert figures["test_checks_failed"] >= 1
+    assert figures["modes_ok"] < 4
+
+
+def test_whole_off_tail_between_bands_fails():
+    # a tail 50 mV from unit 1's conducts in part: neither on nor off
+    figures = whole.analyse(*healthy(off_tail=VCM - 0.33 + 0.05))
     assert figures["test_checks_failed"] >= 1
     assert figures["modes_ok"] < 4
 
@@ -149,3 +165,44 @@ def test_supply_currents_per_mode_and_sign():
     for mode in drawn:
         assert found[mode] == pytest.approx(drawn[mode], rel=1e-3)
     assert found["00"] / found["11"] == pytest.approx(0.4, rel=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Start-up bench
+# ------------------------------------------------------------------------------
+
+def start_runs(parked_tau=0.5 * US, parked_final=4.5e-6):
+    time = np.linspace(0, 160 * US, 16001)
+    currents = {}
+    for name, vector, t_on in startup.RUNS:
+        tau = parked_tau if name == "parked" else 0.3 * US
+        final = parked_final if name == "parked" else 4.5e-6
+        currents[vector] = np.where(time >= t_on, final * (1 - np.exp(-(time - t_on) / tau)), 0.0)
+    return time, currents
+
+
+def test_startup_slowest_run():
+    time, currents = start_runs(parked_tau=2 * US)
+    figures = startup.analyse(time, currents, 4.5e-6)
+    assert figures["t_parked_us"] == pytest.approx(2 * np.log(20), rel=1e-2)
+    assert figures["t_start_us"] == pytest.approx(figures["t_parked_us"])
+    assert figures["t_ramp1_us"] < figures["t_parked_us"]
+    assert figures["settled_runs"] == 3
+
+
+def test_startup_stuck_parked_run_fails_the_row():
+    time, currents = start_runs(parked_final=3e-9)
+    figures = startup.analyse(time, currents, 4.5e-6)
+    assert figures["settled_runs"] == 2
+    assert figures["t_start_us"] > 20
+
+
+def test_startup_reference_must_conduct(tmp_path):
+    (tmp_path / "startup_op.txt").write_text(" 1.2 3.0e-09\n")
+    with pytest.raises(MeasurementError):
+        startup.reference(tmp_path)
+
+
+def test_startup_reference_missing(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        startup.reference(tmp_path)

@@ -10,7 +10,7 @@ import pytest
 
 from karto.measure import (
     MeasurementError, current_ratio, dc_gain_db, double_injection, gain_drop_db, power_mw,
-    select_trim, settling_time, sigma, spread_db, unity_gain, worst_max, worst_min)
+    select_trim, settling_time, sigma, spread_db, start_time, unity_gain, worst_max, worst_min)
 
 # ------------------------------------------------------------------------------
 # Loop gain
@@ -409,3 +409,66 @@ def test_double_injection_garbled_input_fails():
         double_injection([1, np.nan], [1, 2], [1, 2], [1, 2])
     with pytest.raises(MeasurementError):
         double_injection([1, 2], [0, 0], [1, 2], [1, 2])
+
+
+# ------------------------------------------------------------------------------
+# Start-up time
+# ------------------------------------------------------------------------------
+
+IREF = 4.5e-6
+T_ON = 2e-6
+TAU_START = 1e-6
+
+
+def rising_current(reference=IREF):
+    t = np.linspace(0, 40e-6, 40001)
+    i = np.where(t >= T_ON, reference * (1 - np.exp(-(t - T_ON) / TAU_START)), 0.0)
+    return t, i
+
+
+def test_start_time_first_order():
+    t, i = rising_current()
+    elapsed, settled = start_time(t, i, T_ON, IREF)
+    assert settled
+    assert elapsed == pytest.approx(TAU_START * math.log(20), rel=1e-3)
+
+
+def test_start_time_overshoot_counts_its_last_entry():
+    t, i = rising_current()
+    bump = np.where((t > 10e-6) & (t < 12e-6), 0.1 * IREF, 0.0)
+    elapsed, settled = start_time(t, i + bump, T_ON, IREF)
+    assert settled
+    assert elapsed == pytest.approx(12e-6 - T_ON, abs=2e-9)
+
+
+def test_start_time_against_a_separate_reference():
+    # a bias stuck at leakage is steady, but far from the conducting state
+    t = np.linspace(0, 40e-6, 4001)
+    leakage = np.full_like(t, 2e-9)
+    elapsed, settled = start_time(t, leakage, 0.0, IREF)
+    assert not settled
+    assert elapsed == pytest.approx(40e-6)
+
+
+def test_start_time_ends_ten_percent_high():
+    t, i = rising_current(reference=1.1 * IREF)
+    elapsed, settled = start_time(t, i, T_ON, IREF)
+    assert not settled
+
+
+@pytest.mark.parametrize("case", ["zero_reference", "after_record", "nan", "unequal", "bad_tolerance"])
+def test_start_time_rejects(case):
+    t, i = rising_current()
+    t_on, reference, tolerance = T_ON, IREF, 0.05
+    if case == "zero_reference":
+        reference = 0.0
+    elif case == "after_record":
+        t_on = 50e-6
+    elif case == "nan":
+        i[5] = np.nan
+    elif case == "unequal":
+        i = i[:-1]
+    elif case == "bad_tolerance":
+        tolerance = 1.5
+    with pytest.raises(MeasurementError):
+        start_time(t, i, t_on, reference, tolerance)
