@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/karto.toml
 
-.PHONY: all main build check test signoff deck-check clean
+.PHONY: all setup main build check test signoff pdsw-ron ctrl-smoke clean
 
 all: main
 
@@ -14,9 +14,12 @@ all: main
 # Build
 # ------------------------------------------------------------------------------
 
-build: build/karto_ctrl.vvp
+setup:
+	scripts/setup
 
-build/karto_ctrl.vvp: rtl/karto_ctrl.sv
+build: setup build/karto_ctrl.vvp
+
+build/karto_ctrl.vvp: rtl/karto_ctrl.sv | setup
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
@@ -37,7 +40,20 @@ test: build
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 signoff: build
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
 	$(SIGNOFF) run $(CONFIG)
+
+# ------------------------------------------------------------------------------
+# Runs outside CI
+# ------------------------------------------------------------------------------
+
+# switch on-resistance at the slow cold corner, where it is worst
+pdsw-ron: build
+	$(SIGNOFF) sim $(CONFIG) pdsw_ron --corner ss_cold
+
+ctrl-smoke: build
+	$(SIGNOFF) sim $(CONFIG) ctrl_smoke --corner tt
 
 clean:
 	rm -rf build spec

@@ -99,4 +99,9 @@ xcd3 VDD  vbp  cap_cmim w=40u l=40u
 xcd4 VDD  vbpc cap_cmim w=30u l=30u
 xcd5 VDD  pg   cap_cmim w=10u l=10u                      $ steadies the mirror gate
 
+* estimated wire loads
+cw_pg  pg   VSS 15f                                      $ mirror gate across the block
+cw_ng  ng   VSS 5f
+cw_nr  nr   VSS 10f                                      $ trim resistor run
+
 .ends karto_bias

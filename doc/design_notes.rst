@@ -29,6 +29,17 @@ unit current by tens of percent. The weak-inversion current of this process
 depends on finger width. Every bias replica therefore uses the finger width
 and length of the device that it biases.
 
+1.3 Sinks in triode
+-------------------
+
+The fixed sinks (4.8 um by 4 um at 2 uA/um) ran in strong inversion, and
+with their drains near 0.19 V they had a gm/gds of only 6, which held the DC
+gain at 48.0 dB at tt in the first ac run with the bias block (trim code 4).
+The tail, the sinks, the vbn diode and the CMFB tails now share L = 2 um and
+4 um fingers at about 1.1 uA/um, which took the gain to 53.3 dB at tt in the
+next ac run.
+
+
 2. Common-mode loop
 ===================
 
@@ -45,6 +56,30 @@ were degenerated with about 50 kOhm of rppd between split tails, which also
 widens their input range, and the mirror gain was raised to 3 to move the
 vcmfb pole up. The margin became 72 to 84 degrees over the three corners
 (scratch runs, ideal bias).
+
+2.2 Output common mode off by 40 mV at the corners
+--------------------------------------------------
+
+With the bias block in place, the output common mode sat 17 mV low at tt,
+43 mV high at ss_cold and 51 mV low at ff_hot (scratch operating points,
+code 8). The current that the units need on vcmfb stays within 5% of Iref
+over the corners, but the copy from the CMFB diode to the unit sinks moved by
+11%: the sinks on vcmfb were narrow, strongly inverted devices whose drains
+sit at the cascode source, while the diode's drain sat at its gate. The
+degenerated DDA gives only about 3 mV of output common mode for each percent
+of current error, so the copy had to be made exact rather than the loop made
+faster. The unit sinks on vcmfb are now one 4 um tail finger each, the CMFB
+diode is two such fingers under a cascode on vbnc, so that its drain sits
+where the sink drains do, and the CMFB tails are 4 um fingers on vbn. The
+whole bench at tt then read 3 mV of common-mode error.
+
+2.3 Narrow CMFB tails at ss_cold
+--------------------------------
+
+CMFB tails of 0.5 um and then 2 um fingers carried 0.38 to 0.48 Iref over the
+corners where 0.5 Iref was drawn, because the weak-inversion current of this
+process depends on finger width (see 1.2). They are now 4 um fingers at Iref.
+
 
 3. Register inside ngspice
 ==========================
@@ -74,3 +109,63 @@ transient bench therefore runs its whole sequence (power-up, register loads,
 trim codes) in one transient, and the operating-point and AC benches drive the
 block inputs that the register decodes (EN2 = MODE0, EN3 = EN4 = MODE1, no
 channel selected) from the tester side of the analog part.
+
+4. Bias
+=======
+
+4.1 Replica sinks at the wrong drain voltage
+--------------------------------------------
+
+The NMOS sinks that feed the vbp and vbpc branches first had their drains at
+the branch voltage, about 0.65 V, while the unit sinks sit near 0.19 V. At
+L = 2 um the extra drain voltage gave the replica 8% more current, vbp fell by
+16 mV, every folding source carried 15% more than drawn, and the CM loop ran
+out of range with both outputs near 0.98 V at tt. Those sinks now sit under a
+cascode on vbnc, like the unit sinks.
+
+4.2 Trim steps uneven
+---------------------
+
+The first trim switches had 140 Ohm of on-resistance against a 430 Ohm
+step, so the code steps alternated between 1.9% and 4.9% (ac bench at tt).
+The switches were made four times wider, still scaled with their segments,
+and the steps now lie between 2.4% and 4.1%.
+
+4.3 Start-up fault caught only by time
+--------------------------------------
+
+With the start-up kick removed, the beta multiplier still left the parked
+state after 30.6 us at tt, carried by leakage, and both ramps started it
+through coupling. The planted fault is therefore caught by the 20 us limit of
+the parked-state run and by the comparison with the separately solved
+conducting point, and not by a bias that never starts.
+
+5. Benches
+==========
+
+5.1 Reset switches wired gate for source
+----------------------------------------
+
+The reset switches of the gain-of-2 network were written with the gate and
+source pins exchanged, so the reset line drove the summing nodes through a
+transistor gated by the output. During reset the inputs sat 90 mV below the
+outputs, and at release they fell to 0 V, which turned off the input pair and
+sent both outputs to the rail (whole bench at tt, gain 0 in every mode). The
+pin order is now drain, gate, source, bulk, as the kit's subcircuit takes it.
+
+5.2 Off units read as on at ff_hot
+----------------------------------
+
+The whole bench first took a tail below VCM - 0.15 V as conducting. At
+ff_hot the tail of an off unit is pulled to VSS by the leakage of its own
+tail device, so every off unit read as on and modes_ok fell to 0. A forced
+unit is now judged by its distance from the always-on unit's tail: within
+30 mV is on, beyond 80 mV is off, and anything between is a failure.
+
+5.3 Swing bench run names and sign
+----------------------------------
+
+The swing bench named its output files after the held level, which ngspice
+read as a variable name, and it expected the output at plus twice the loop
+offset where the loop holds it at minus twice. Both were mended in the
+bench; the circuit was not touched.
