@@ -79,7 +79,7 @@ xp5  px   vbp  VDD  VDD sg13_lv_pmos w=6.4u  l=2u ng=2   $ 0.625 uA/um as in the
 * vbpc: long diode gives the extra drop that keeps the sources saturated
 xn8  vbpc vbnc nx5  VSS sg13_lv_nmos w=4u    l=2u ng=1   $ cascode
 xn5  nx5  vbn  VSS  VSS sg13_lv_nmos w=4u    l=2u ng=1   $ Iref
-xp6  vbpc vbpc VDD  VDD sg13_lv_pmos w=0.8u  l=1.5u ng=1   $ wide-swing diode
+xp6  vbpc vbpc VDD  VDD sg13_lv_pmos w=1.1u  l=1.5u ng=1   $ wide-swing diode, sources at 0.15 V at ss_cold
 
 * vbnc: long diode, sets the sink drains near 0.2 V
 xp7  vbnc pg   VDD  VDD sg13_lv_pmos w=4u    l=2u ng=1   $ Iref

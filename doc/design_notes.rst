@@ -140,6 +140,16 @@ through coupling. The planted fault is therefore caught by the 20 us limit of
 the parked-state run and by the comparison with the separately solved
 conducting point, and not by a bias that never starts.
 
+4.4 Swing lost at the top at ss_cold
+------------------------------------
+
+The swing bench at ss_cold read a 3.84 dB gain drop at 0.8 Vpp (trim code
+14). The high output reached 0.77 V against folding nodes at 0.89 V, which
+left the PMOS cascode 0.12 V, while the folding sources kept 0.19 V. The
+vbpc diode was widened from 0.8 um to 1.1 um, which moves the folding nodes
+up by about 35 mV. A scratch run of the same swing deck then read 2.87 dB,
+with the centre gain down from 54.3 dB to 53.1 dB.
+
 5. Benches
 ==========
 
