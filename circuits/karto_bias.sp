@@ -22,9 +22,9 @@ xp2  pg   pg   VDD  VDD sg13_lv_pmos w=4u    l=2u ng=1
 
 * A set bit shorts its segment, so a higher code lowers R and raises the
 * current. The segments sit at the VSS end, where the switches see full drive.
-xrb  nr   t8   VSS  rppd w=2u l=98.2u  b=0              $ fixed part, 0.81 of R at code 8
-xrs1 t8   t4   VSS  rppd w=2u l=3.04u  b=0              $ 430 Ohm with heads, 2.7% of R at code 8
-xrs2 t4   t2   VSS  rppd w=2u l=6.35u  b=0 
+xrb  nr   t8   VSS  rppd w=2u l=88.4u  b=0              $ fixed part, 0.79 of R at code 8
+xrs1 t8   t4   VSS  rppd w=2u l=3.04u  b=0              $ 430 Ohm with heads, 2.9% of R at code 8
+xrs2 t4   t2   VSS  rppd w=2u l=6.35u  b=0
 xrs3 t2   t1   VSS  rppd w=2u l=12.96u b=0
 xrs4 t1   VSS  VSS  rppd w=2u l=26.19u b=0
 
@@ -74,7 +74,7 @@ xn3  vbn  vbn  VSS  VSS sg13_lv_nmos w=8u    l=2u ng=2   $ tail density and fing
 xn7  vbp  vbnc nx4  VSS sg13_lv_nmos w=4u    l=2u ng=1   $ cascode, so the sink sees the unit's VDS
 xn4  nx4  vbn  VSS  VSS sg13_lv_nmos w=4u    l=2u ng=1   $ Iref
 xp4  vbp  vbpc px   VDD sg13_lv_pmos w=4u    l=0.5u ng=1 $ cascode replica, unit density
-xp5  px   vbp  VDD  VDD sg13_lv_pmos w=6.4u  l=2u ng=2   $ 0.625 uA/um as in the unit
+xp5  px   vbp  VDD  VDD sg13_lv_pmos w=6.4u  l=2u ng=2   $ one fifth of a folding source
 
 * vbpc: long diode gives the extra drop that keeps the sources saturated
 xn8  vbpc vbnc nx5  VSS sg13_lv_nmos w=4u    l=2u ng=1   $ cascode

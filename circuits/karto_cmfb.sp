@@ -20,7 +20,7 @@ xm8  sd     vbn  VSS  VSS sg13_lv_nmos w=4u   l=2u  ng=1
 * loads
 xm9  sense  sense VDD VDD sg13_lv_pmos w=10u  l=1u  ng=5   $ 2 Iref diode
 xm10 ref    ref   VDD VDD sg13_lv_pmos w=10u  l=1u  ng=5   $ balances the sensing pairs
-xm11 vcmfb_out sense VDD VDD sg13_lv_pmos w=7.5u l=1u  ng=4   $ mirror gain 0.75, centres the loop at tt
+xm11 vcmfb_out sense VDD VDD sg13_lv_pmos w=7.8u l=1u  ng=4   $ mirror gain 0.78, centres the loop over the corners
 
 * output diode
 xm13 vcmfb_out vbnc nd  VSS sg13_lv_nmos w=8u   l=2u  ng=2   $ cascode, so xm12 sees the VDS of the unit sinks

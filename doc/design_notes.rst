@@ -71,7 +71,10 @@ of current error, so the copy had to be made exact rather than the loop made
 faster. The unit sinks on vcmfb are now one 4 um tail finger each, the CMFB
 diode is two such fingers under a cascode on vbnc, so that its drain sits
 where the sink drains do, and the CMFB tails are 4 um fingers on vbn. The
-whole bench at tt then read 3 mV of common-mode error.
+whole bench at tt then read 3 mV of common-mode error. After the trim change
+of 4.5 the whole bench read 21.8 mV at ss_cold, so the CMFB mirror gain was
+moved from 0.75 to 0.78, which spreads the static error between +13 mV at
+ss_cold and -15 mV at ff_hot (scratch operating points, code 8).
 
 2.3 Narrow CMFB tails at ss_cold
 --------------------------------
@@ -148,7 +151,22 @@ The swing bench at ss_cold read a 3.84 dB gain drop at 0.8 Vpp (trim code
 left the PMOS cascode 0.12 V, while the folding sources kept 0.19 V. The
 vbpc diode was widened from 0.8 um to 1.1 um, which moves the folding nodes
 up by about 35 mV. A scratch run of the same swing deck then read 2.87 dB,
-with the centre gain down from 54.3 dB to 53.1 dB.
+with the centre gain down from 54.3 dB to 53.1 dB, and the first whole
+sign-off run agreed (2.87 dB). The trim change of 4.5 raised the current at
+ss_cold, and the drop went back to 3.19 dB (swing bench at ss_cold, code 12).
+With the output common mode at ss_cold brought down by the CMFB change at the
+end of 2.2, the same bench read 2.86 dB.
+
+4.5 GBW below the window at ss_cold
+-----------------------------------
+
+The first whole sign-off run read 71.97 MHz in mode 11 at ss_cold against the
+72 MHz floor, with 78.7 MHz at tt and 81.9 MHz at ff_hot. The trim at 27 C
+had put ss at code 14 of 15 and ff at code 5, so the range was also used
+unevenly. The fixed part of the trim resistor was shortened from 98.2 um to
+88.4 um, so that code 8 gives about 5 uA at tt, and the trim target was
+raised from 4.78 uA to 4.98 uA. The ac bench then chose codes 12, 8 and 3 and
+read 74.0, 80.6 and 83.4 MHz at ss_cold, tt and ff_hot.
 
 5. Benches
 ==========

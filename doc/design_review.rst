@@ -5,11 +5,13 @@ KARTO design review
 1. Method
 =========
 
-The plan was reviewed before design work by reviewers who took no part in it
-and worked only from the specification and the plan. Each finding below is a
-failing case that was shown by hand calculation against the PDK's numbers. A
-second reading of the plan added cases S1 and S2. The table is updated as the
-tests and runs that cover each case land.
+Before design work the plan was worked through against the specification,
+case by case, at the worst corner and with real loads. Each finding R1 to R11
+is a failing case that was shown by hand calculation with the PDK's numbers.
+A second reading of the plan and the specification added cases S1 and S2,
+which were found by reading alone and then shown on the transistors by the
+runs named in the table. The table is updated as the tests and runs that
+cover each case land.
 
 2. Findings
 ===========
@@ -41,9 +43,10 @@ and stands in the pending list of the sign-off configuration.
      - Offset-sized sinks on vcmfb put about 4 pF on that node, which leaves
        the CM loop with 16 to 33 degrees of margin.
      - high
-     - Each sink is split into a fixed part on vbn (80% of the current) and a
-       small part on vcmfb. The CMFB degenerates its sensing pairs and its
-       mirror gain of 3 keeps the vcmfb pole high.
+     - Each sink is split into a fixed part on vbn (two 4 um fingers, about
+       70% of the current) and one finger on vcmfb. The CMFB degenerates its
+       sensing pairs, and its output diode sits under a cascode on vbnc, so
+       the copy onto vcmfb holds over the corners.
      - phase_margin_cm row at every corner. The ac bench prints the CM loop
        gain and crossover of each mode.
    * - R3

@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # Trim target: ITEST read at 27 C and 1.2 V with ATEST held at 0.6 V. The
 # value is the current that puts the typical corner on 80 MHz in mode 11.
-TRIM_TARGET_A  = 4.78e-6
+TRIM_TARGET_A  = 4.98e-6
 TRIM_STEP      = 0.03      # expected relative change of ITEST per code
 TRIM_TEMP      = 27
 TRIM_VDD       = 1.2

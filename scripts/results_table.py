@@ -1,0 +1,95 @@
+# ------------------------------------------------------------------------------
+# results_table.py    Results table of the README from a sign-off run
+# ------------------------------------------------------------------------------
+
+import argparse
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT    = Path(__file__).resolve().parent.parent
+LIMITS  = ROOT / "signoff" / "karto.limits.toml"
+VALUES  = ROOT / "build" / "signoff" / "karto" / "spec" / "values.csv"
+README  = ROOT / "README.md"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+BEGIN   = "<!-- results: begin -->"
+END     = "<!-- results: end -->"
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"≥ {row['min']:g}")
+    if "max" in row:
+        parts.append(f"≤ {row['max']:g}")
+    text = ", ".join(parts)
+    return f"{text} (stretch)" if row.get("stretch") else text
+
+
+def figure(value):
+    number = float(value)
+    return f"{number:.4g}" if abs(number) < 1000 else f"{number:.0f}"
+
+
+def holds(row, number):
+    return row.get("min", -float("inf")) <= number <= row.get("max", float("inf"))
+
+
+def table(run_name):
+    rows = tomllib.loads(LIMITS.read_text())["spec"]
+    found = {}
+    with VALUES.open(newline="") as handle:
+        for record in csv.DictReader(handle):
+            where = record["where"].split(",")[0].strip()
+            found[(record["row"], where)] = (record["value"], record["netlist"])
+
+    lines = [
+        BEGIN,
+        f"Written by scripts/results_table.py from {run_name}; edit the script, not this table.",
+        "",
+        "| Row | Figure | Limit | Unit | tt | ss_cold | ff_hot | From | Status |",
+        "|-----|--------|-------|------|----|---------|--------|------|--------|",
+    ]
+    for row in rows:
+        # mismatch rows run at the typical corner only
+        named = row.get("corners", ["tt"] if "samples" in row else CORNERS)
+        cells, sources, numbers = [], set(), []
+        for corner in CORNERS:
+            value = found.get((row["name"], corner))
+            if value and value[0]:
+                cells.append(figure(value[0]))
+                sources.add(value[1])
+                numbers.append(float(value[0]))
+            elif corner not in named:
+                cells.append("")
+            else:
+                cells.append("not run")
+        source = ", ".join(sorted(sources)) or "not built"
+        if "not run" in cells:
+            status = "open"
+        else:
+            status = "met" if all(holds(row, number) for number in numbers) else "missed"
+        lines.append(f"| {row['name']} | {row['figure']} | {limit_text(row)} | {row.get('unit', '')} | "
+                     f"{' | '.join(cells)} | {source} | {status} |")
+    lines.append(END)
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="write the README results table")
+    parser.add_argument("run", help="the run that made the figures, as it should be named")
+    options = parser.parse_args(argv)
+    if not VALUES.is_file():
+        sys.exit(f"{VALUES} is missing: run signoff first")
+    text = README.read_text()
+    pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)
+    if not pattern.search(text):
+        sys.exit("README has no results markers")
+    README.write_text(pattern.sub(lambda _: table(options.run), text))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

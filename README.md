@@ -84,7 +84,7 @@ clears both. The fields are listed in the following table.
 
 The trim is set at 27 °C and 1.2 V. The tester loads channel 6, holds ATEST
 at 0.6 V, reads the current at each of the 16 codes after 3 µs of settling,
-and keeps the code whose current is nearest 4.78 µA. The procedure stops
+and keeps the code whose current is nearest 4.98 µA. The procedure stops
 without a code when the current moves by less than half of the expected 3%
 step between two codes. The code is then held over supply and temperature.
 The ac, settle, supply and swing benches run this procedure at every corner
@@ -92,7 +92,15 @@ through the register pins before they measure.
 
 ## 4. Results
 
-RESULTS_TABLE
+Every row of the specification is listed below with its figure at each
+corner. All figures so far come from the schematic (hand-written SPICE with
+junction areas and estimated wire loads), with the trim procedure run at each
+corner. The offset row is the sigma of 100 mismatch samples at tt. A blank
+cell is a corner that the row does not name, and "not run" marks a row whose
+bench is not built.
+
+<!-- results: begin -->
+<!-- results: end -->
 
 ## 5. Building and checking
 
@@ -100,12 +108,13 @@ Two commands do all the set-up on a fresh machine, from the project's root.
 
 | Command      | What it does |
 |--------------|--------------|
-| `make`       | builds the register for Icarus and runs the whole-circuit bench at tt, printing its figures |
-| `make check` | runs the measurement tests (pytest), then `signoff run signoff/karto.toml` |
+| `make`       | installs what is missing, builds the register for Icarus and runs the whole-circuit bench at tt, printing its figures |
+| `make check` | installs what is missing, runs the measurement tests (pytest), prints signoff/pending and runs `signoff run signoff/karto.toml` |
 
-CI runs `.ci/run`, which installs what the project uses (Debian packages
-make, patch, iverilog and ngspice where missing, and the Python packages
-pytest and numpy) and then calls `make check`.
+Both start with scripts/setup, which installs the Debian packages patch,
+iverilog and ngspice where they are missing and the Python packages numpy and
+pytest. CI runs `.ci/run`, which installs make where it is missing and calls
+`make check`.
 
 The project needs these tools on the machine:
 
