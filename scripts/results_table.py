@@ -37,10 +37,10 @@ def holds(row, number):
     return row.get("min", -float("inf")) <= number <= row.get("max", float("inf"))
 
 
-def table(run_name):
+def table(run_name, values):
     rows = tomllib.loads(LIMITS.read_text())["spec"]
     found = {}
-    with VALUES.open(newline="") as handle:
+    with values.open(newline="") as handle:
         for record in csv.DictReader(handle):
             where = record["where"].split(",")[0].strip()
             found[(record["row"], where)] = (record["value"], record["netlist"])
@@ -80,14 +80,15 @@ def table(run_name):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write the README results table")
     parser.add_argument("run", help="the run that made the figures, as it should be named")
+    parser.add_argument("--values", type=Path, default=VALUES, help="values.csv of that run")
     options = parser.parse_args(argv)
-    if not VALUES.is_file():
-        sys.exit(f"{VALUES} is missing: run signoff first")
+    if not options.values.is_file():
+        sys.exit(f"{options.values} is missing: run signoff first")
     text = README.read_text()
     pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)
     if not pattern.search(text):
         sys.exit("README has no results markers")
-    README.write_text(pattern.sub(lambda _: table(options.run), text))
+    README.write_text(pattern.sub(lambda _: table(options.run, options.values), text))
     return 0
 
 

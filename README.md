@@ -100,6 +100,31 @@ cell is a corner that the row does not name, and "not run" marks a row whose
 bench is not built.
 
 <!-- results: begin -->
+Written by scripts/results_table.py from the CI run (.ci/run, signoff run signoff/karto.toml) of commit aff6096 on 2026-12-24, schematic netlists; edit the script, not this table.
+
+| Row | Figure | Limit | Unit | tt | ss_cold | ff_hot | From | Status |
+|-----|--------|-------|------|----|---------|--------|------|--------|
+| gbw_mode00 | ac.gbw00_mhz | ≥ 17 | MHz | 20.63 | 18.91 | 21.35 | schematic | met |
+| gbw_mode11 | ac.gbw11_mhz | ≥ 72, ≤ 88 | MHz | 80.37 | 73.78 | 83.24 | schematic | met |
+| gbw_ratio | ac.gbw_ratio | ≥ 3.6 (stretch) |  | 3.896 | 3.902 | 3.898 | schematic | met |
+| dc_gain | ac.gain_min_db | ≥ 50 | dB | 52.4 | 53.03 | 51.68 | schematic | met |
+| dc_gain_spread | ac.gain_spread_db | ≤ 3 | dB | 0.0236 | 0.00155 | 0.5071 | schematic | met |
+| phase_margin | ac.pm_min_deg | ≥ 60 | deg | 78.11 | 78.06 | 78.36 | schematic | met |
+| phase_margin_cm | ac.pm_cm_min_deg | ≥ 60 | deg | 78.98 | 80.22 | 76.86 | schematic | met |
+| settling | settle.settle_ns | ≤ 90 | ns | 58.82 | 62.44 | 59 | schematic | met |
+| power_mode11 | supply.p11_mw | ≤ 0.8 | mW | 0.2952 |  |  | schematic | met |
+| current_ratio | supply.i00_ratio | ≤ 0.55 |  | 0.4393 | 0.4448 | 0.4352 | schematic | met |
+| offset | offset.vos_mv | ≤ 3 | mV | 2.606 |  |  | schematic | met |
+| swing | swing.gain_drop_db | ≤ 3 (stretch) | dB |  | 2.864 |  | schematic | met |
+| main_typical | whole.modes_ok | ≥ 4 |  | 4 |  |  | schematic | met |
+| main | whole.modes_ok | ≥ 4 |  | 4 | 4 | 4 | schematic | met |
+| startup | startup.t_start_us | ≤ 20 | us | 1.956 | 3.67 | 0.3204 | schematic | met |
+| model_gbw | model.gbw_err_pct | ≤ 10 | % | not run | not run | not run | not built | open |
+| logic_bench | logic.failures | ≤ 0 |  | not run |  |  | not built | open |
+| logic_reset | logic.x_outputs | ≤ 0 |  | not run |  |  | not built | open |
+| flow_setup | flow.setup_slack_ns | ≥ 0 | ns | not run |  |  | not built | open |
+| flow_hold | flow.hold_slack_ns | ≥ 0 | ns | not run |  |  | not built | open |
+| flow_drc | flow.drc_errors | ≤ 0 |  | not run |  |  | not built | open |
 <!-- results: end -->
 
 ## 5. Building and checking
@@ -114,7 +139,9 @@ Two commands do all the set-up on a fresh machine, from the project's root.
 Both start with scripts/setup, which installs the Debian packages patch,
 iverilog and ngspice where they are missing and the Python packages numpy and
 pytest. CI runs `.ci/run`, which installs make where it is missing and calls
-`make check`.
+`make check`. The last CI run, on a clean clone of commit aff6096 with an
+empty HOME, took 4 min 41 s on a 2-core machine and ended in SIGNOFF OPEN,
+against the 30 minutes allowed on 8 cores.
 
 The project needs these tools on the machine:
 
