@@ -41,6 +41,24 @@ def _scalar(value, name):
     return number
 
 
+def _fraction(value, name):
+    value = _scalar(value, name)
+    if not 0 < value < 1:
+        raise MeasurementError(f"{name} must lie between 0 and 1, got {value}")
+    return value
+
+
+def _last_entry(t, error, band):
+    """Time at which error last comes inside the band, found between samples.
+
+    The last sample must lie inside the band and an earlier one outside.
+    """
+    j = int(np.nonzero(np.abs(error) > band)[0][-1])
+    edge = math.copysign(band, error[j])
+    fraction = (error[j] - edge) / (error[j] - error[j + 1])
+    return t[j] + fraction * (t[j + 1] - t[j])
+
+
 def _paired(x, y, x_name, y_name, y_dtype=float):
     x = _series(x, x_name)
     y = _series(y, y_name, dtype=y_dtype)
@@ -156,9 +174,7 @@ def settling_time(t, v, t_step, tolerance=1e-3):
     """Time from t_step until v last leaves the band of tolerance times the step."""
     t, v = _paired(t, v, "t", "v")
     t_step = _scalar(t_step, "t_step")
-    tolerance = _scalar(tolerance, "tolerance")
-    if not 0 < tolerance < 1:
-        raise MeasurementError(f"tolerance must lie between 0 and 1, got {tolerance}")
+    tolerance = _fraction(tolerance, "tolerance")
     if not t[0] < t_step < t[-1]:
         raise MeasurementError("t_step lies outside the record")
 
@@ -186,13 +202,9 @@ def settling_time(t, v, t_step, tolerance=1e-3):
 
     # last exit from the band
     error = v[last_before:] - final
-    outside = np.nonzero(np.abs(error) > band)[0]
-    j = int(outside[-1])
-    if j == error.size - 1:
+    if abs(error[-1]) > band:
         raise MeasurementError("record ends outside the band")
-    edge = math.copysign(band, error[j])
-    fraction = (error[j] - edge) / (error[j] - error[j + 1])
-    t_exit = t[last_before + j] + fraction * (t[last_before + j + 1] - t[last_before + j])
+    t_exit = _last_entry(t[last_before:], error, band)
     return float(max(t_exit - t_step, 0.0))
 
 
@@ -205,9 +217,7 @@ def start_time(t, i, t_on, reference, tolerance=0.05):
     t, i = _paired(t, i, "t", "i")
     t_on = _scalar(t_on, "t_on")
     reference = _scalar(reference, "reference")
-    tolerance = _scalar(tolerance, "tolerance")
-    if not 0 < tolerance < 1:
-        raise MeasurementError(f"tolerance must lie between 0 and 1, got {tolerance}")
+    tolerance = _fraction(tolerance, "tolerance")
     if reference <= 0:
         raise MeasurementError(f"reference current must be positive, got {reference:.4g}")
     # ngspice may drop the time-zero point of a uic run, so t_on may precede
@@ -216,16 +226,13 @@ def start_time(t, i, t_on, reference, tolerance=0.05):
         raise MeasurementError("t_on lies outside the record")
 
     band = tolerance * reference
-    outside = np.abs(i - reference) > band
+    error = i - reference
+    outside = np.abs(error) > band
     if outside[-1]:
         return float(t[-1] - t_on), False
     if not outside.any():
         return 0.0, True
-    j = int(np.nonzero(outside)[0][-1])
-    edge = reference + math.copysign(band, i[j] - reference)
-    fraction = (i[j] - edge) / (i[j] - i[j + 1])
-    t_enter = t[j] + fraction * (t[j + 1] - t[j])
-    return float(max(t_enter - t_on, 0.0)), True
+    return float(max(_last_entry(t, error, band) - t_on, 0.0)), True
 
 
 # ------------------------------------------------------------------------------
@@ -300,9 +307,7 @@ def select_trim(codes, currents, target, expected_step):
     """
     currents = _series(currents, "currents", minimum=1)
     target = _scalar(target, "target")
-    expected_step = _scalar(expected_step, "expected_step")
-    if not 0 < expected_step < 1:
-        raise MeasurementError(f"expected_step must lie between 0 and 1, got {expected_step}")
+    expected_step = _fraction(expected_step, "expected_step")
     if target <= 0:
         raise MeasurementError(f"target must be positive, got {target}")
 
