@@ -197,3 +197,11 @@ The swing bench named its output files after the held level, which ngspice
 read as a variable name, and it expected the output at plus twice the loop
 offset where the loop holds it at minus twice. Both were mended in the
 bench; the circuit was not touched.
+
+5.4 vcmfb probed at the wrong level
+-----------------------------------
+
+The whole bench first probed vcmfb inside karto_analog, where the net is a
+pair of ports (vcmfb_out and vcmfb) joined only in the top level, and ngspice
+stopped with "no such vector" (whole bench at tt). The probe now reads the
+joined net in karto.
