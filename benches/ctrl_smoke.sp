@@ -14,11 +14,13 @@
 vdd    VDD 0 {vdd}
 
 * Distinct levels, so every mux channel reads back as its own line.
+vbt    vbt_src   0 0.46
 vbn    vbn_src   0 0.50
 vbp    vbp_src   0 0.72
 vbpc   vbpc_src  0 0.35
 vbnc   vbnc_src  0 0.65
 vcmfb  vcmfb_src 0 0.55
+rbt    vbt_src   vbt   10k
 rbn    vbn_src   vbn   10k
 rbp    vbp_src   vbp   10k
 rbpc   vbpc_src  vbpc  10k
@@ -85,26 +87,32 @@ xrlyp  ATEST rlyb force VDD sg13_lv_pmos w=40u l=0.5u ng=8
 * ------------------------------------------------------------------------------
 
 xctrl VDD 0 rst_n sclk sdi sle mode0 mode1 en2 en3 en4
-+ sel1 sel2 sel3 sel4 sel5 sel6 karto_ctrl
++ sel1 sel2 sel3 sel4 sel5 sel6 sel7 karto_ctrl
 
-xsw2 VDD 0 en2 vbn vbp vbpc vbnc vcmfb vbn2 vbp2 vbpc2 vbnc2 vcmfb2 karto_pdsw
-xsw3 VDD 0 en3 vbn vbp vbpc vbnc vcmfb vbn3 vbp3 vbpc3 vbnc3 vcmfb3 karto_pdsw
-xsw4 VDD 0 en4 vbn vbp vbpc vbnc vcmfb vbn4 vbp4 vbpc4 vbnc4 vcmfb4 karto_pdsw
+xsw2 VDD 0 en2 vbt vbn vbp vbpc vbnc vcmfb vbt2 vbn2 vbp2 vbpc2 vbnc2 vcmfb2
++ karto_pdsw
+xsw3 VDD 0 en3 vbt vbn vbp vbpc vbnc vcmfb vbt3 vbn3 vbp3 vbpc3 vbnc3 vcmfb3
++ karto_pdsw
+xsw4 VDD 0 en4 vbt vbn vbp vbpc vbnc vcmfb vbt4 vbn4 vbp4 vbpc4 vbnc4 vcmfb4
++ karto_pdsw
 
-xmux VDD 0 sel1 sel2 sel3 sel4 sel5 sel6 vbn vbp vbpc vbnc vcmfb itest ATEST
+xmux VDD 0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vbn vbp vbpc vbnc vcmfb itest vbt ATEST
 + karto_mux
 
 * local gate loads of each unit
+cl_vbt2   vbt2   0 0.2p
 cl_vbn2   vbn2   0 0.2p
 cl_vbp2   vbp2   0 0.2p
 cl_vbpc2  vbpc2  0 0.2p
 cl_vbnc2  vbnc2  0 0.2p
 cl_cmfb2  vcmfb2 0 60f
+cl_vbt3   vbt3   0 0.2p
 cl_vbn3   vbn3   0 0.2p
 cl_vbp3   vbp3   0 0.2p
 cl_vbpc3  vbpc3  0 0.2p
 cl_vbnc3  vbnc3  0 0.2p
 cl_cmfb3  vcmfb3 0 60f
+cl_vbt4   vbt4   0 0.2p
 cl_vbn4   vbn4   0 0.2p
 cl_vbp4   vbp4   0 0.2p
 cl_vbpc4  vbpc4  0 0.2p

@@ -20,8 +20,8 @@ ren3   EN3 0 1k
 ren4   EN4 0 1k
 
 * core and bias in unity-gain feedback
-xbias VDD 0 TRIM0 TRIM1 TRIM2 TRIM3 vbn vbp vbpc vbnc itest karto_bias
-xcore VDD 0 OUTN OUTP OUTP OUTN VCM EN2 EN3 EN4 vbn vbp vbpc vbnc vcmfb vcmfb karto_core
+xbias VDD 0 VCM TRIM0 TRIM1 TRIM2 TRIM3 vbt vbn vbp vbpc vbnc itest karto_bias
+xcore VDD 0 OUTN OUTP OUTP OUTN VCM EN2 EN3 EN4 vbt vbn vbp vbpc vbnc vcmfb vcmfb karto_core
 cloadp OUTP 0 1p
 cloadn OUTN 0 1p
 

@@ -15,18 +15,20 @@ ren    en_src EN 1k
 
 * Each local line is held 5 mV above its global line, so the current in
 * the offset source gives the gate's conductance at the swept voltage.
+vvbt   vbt    0 0.45
 vvbn   vbn    0 0.5
 vvbp   vbp    0 0.7
 vvbpc  vbpc   0 0.35
 vvbnc  vbnc   0 0.7
 vvcmfb vcmfb  0 0.5
+vdbt   vbt_l   vbt   5m
 vdbn   vbn_l   vbn   5m
 vdbp   vbp_l   vbp   5m
 vdbpc  vbpc_l  vbpc  5m
 vdbnc  vbnc_l  vbnc  5m
 vdcmfb vcmfb_l vcmfb 5m
 
-xsw VDD 0 EN vbn vbp vbpc vbnc vcmfb vbn_l vbp_l vbpc_l vbnc_l vcmfb_l karto_pdsw
+xsw VDD 0 EN vbt vbn vbp vbpc vbnc vcmfb vbt_l vbn_l vbp_l vbpc_l vbnc_l vcmfb_l karto_pdsw
 
 * ------------------------------------------------------------------------------
 * Sweeps
@@ -35,6 +37,10 @@ xsw VDD 0 EN vbn vbp vbpc vbnc vcmfb vbn_l vbp_l vbpc_l vbnc_l vcmfb_l karto_pds
 * Each figure is the highest resistance over the line's range at the corner.
 .control
 set num_threads=1
+
+dc vvbt 0.35 0.55 0.005
+let r_vbt = 5m/abs(i(vdbt))
+meas dc ron_vbt max r_vbt
 
 dc vvbn 0.45 0.6 0.005
 let r_vbn = 5m/abs(i(vdbn))

@@ -3,7 +3,7 @@
 * karto_bias.sp    trimmed beta-multiplier bias and bias lines
 * ------------------------------------------------------------------------------
 
-.subckt karto_bias VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 vbn vbp vbpc vbnc ITEST
+.subckt karto_bias VDD VSS VCM TRIM0 TRIM1 TRIM2 TRIM3 vbt vbn vbp vbpc vbnc ITEST
 
 * ------------------------------------------------------------------------------
 * Beta multiplier
@@ -69,6 +69,12 @@ xs2  pg   sx   VSS  VSS sg13_lv_nmos w=1u   l=1u  ng=1   $ kick
 xp3  vbn  pg   VDD  VDD sg13_lv_pmos w=8u    l=2u ng=2   $ 2 Iref
 xn3  vbn  vbn  VSS  VSS sg13_lv_nmos w=8u    l=2u ng=2   $ tail density and finger
 
+* vbt: input device on VCM over a tail copy, so the tail sees the unit's
+* drain voltage at every supply
+xp9  vbt  pg   VDD  VDD sg13_lv_pmos w=8u    l=2u ng=2   $ 2 Iref, one input device's share
+xn9  vbt  VCM  tr   VSS sg13_lv_nmos w=6.4u  l=1u ng=2   $ input device replica
+xn10 tr   vbt  VSS  VSS sg13_lv_nmos w=8u    l=2u ng=2   $ half a tail
+
 * vbp: folding-source replica under its cascode, so its drain sits where the
 * unit's does
 xn7  vbp  vbnc nx4  VSS sg13_lv_nmos w=4u    l=2u ng=1   $ cascode, so the sink sees the unit's VDS
@@ -94,6 +100,7 @@ xp8  ITEST pg  VDD  VDD sg13_lv_pmos w=4u    l=2u ng=1   $ 1:1 with xp1 and xp2
 
 * The lines must take the charge of three units turning on at once.
 xcd1 vbn  VSS  cap_cmim w=40u l=40u                      $ 2.4 pF
+xcd6 vbt  VSS  cap_cmim w=40u l=40u
 xcd2 vbnc VSS  cap_cmim w=30u l=30u                      $ 1.4 pF
 xcd3 VDD  vbp  cap_cmim w=40u l=40u
 xcd4 VDD  vbpc cap_cmim w=30u l=30u

@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------------------
 
 .subckt karto_ctrl VDD VSS RST_N SCLK SDI SLE MODE0 MODE1 EN2 EN3 EN4
-+ SEL1 SEL2 SEL3 SEL4 SEL5 SEL6
++ SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7
 
 * ------------------------------------------------------------------------------
 * Input bridges
@@ -35,7 +35,7 @@ aor [d_rst_pin d_start] d_rst_n ctrl_or
 .model ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/karto_ctrl.vvp"]
 
 artl [d_rst_n d_sclk d_sdi d_sle d_mode0 d_mode1]
-+ [d_en2 d_en3 d_en4 d_sel1 d_sel2 d_sel3 d_sel4 d_sel5 d_sel6] ctrl_rtl
++ [d_en2 d_en3 d_en4 d_sel1 d_sel2 d_sel3 d_sel4 d_sel5 d_sel6 d_sel7] ctrl_rtl
 
 * ------------------------------------------------------------------------------
 * Output bridges
@@ -44,7 +44,7 @@ artl [d_rst_n d_sclk d_sdi d_sle d_mode0 d_mode1]
 .model ctrl_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + t_rise=1n t_fall=1n
 
-aout [d_en2 d_en3 d_en4 d_sel1 d_sel2 d_sel3 d_sel4 d_sel5 d_sel6]
-+ [EN2 EN3 EN4 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6] ctrl_out
+aout [d_en2 d_en3 d_en4 d_sel1 d_sel2 d_sel3 d_sel4 d_sel5 d_sel6 d_sel7]
++ [EN2 EN3 EN4 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7] ctrl_out
 
 .ends karto_ctrl

@@ -3,8 +3,8 @@
 * karto_mux.sp    one-hot analog test mux to ATEST
 * ------------------------------------------------------------------------------
 
-.subckt karto_mux VDD VSS SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 vbn vbp vbpc vbnc vcmfb
-+ ITEST ATEST
+.subckt karto_mux VDD VSS SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 vbn vbp vbpc vbnc vcmfb
++ ITEST vbt ATEST
 
 * ------------------------------------------------------------------------------
 * Select inverters
@@ -40,6 +40,11 @@ xb6p selb6 SEL6  VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1
 xt6n selt6 selb6 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 xt6p selt6 selb6 VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1
 
+xb7n selb7 SEL7  VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xb7p selb7 SEL7  VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1
+xt7n selt7 selb7 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xt7p selt7 selb7 VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1
+
 * ------------------------------------------------------------------------------
 * Voltage channels
 * ------------------------------------------------------------------------------
@@ -55,6 +60,8 @@ xg3n vbpc selt3 ATEST VSS sg13_lv_nmos w=1u l=0.5u ng=1
 xg3p vbpc selb3 ATEST VDD sg13_lv_pmos w=2u l=0.5u ng=1
 xg4n vbnc selt4 ATEST VSS sg13_lv_nmos w=1u l=0.5u ng=1
 xg4p vbnc selb4 ATEST VDD sg13_lv_pmos w=2u l=0.5u ng=1
+xg7n vbt  selt7 ATEST VSS sg13_lv_nmos w=1u l=0.5u ng=1
+xg7p vbt  selb7 ATEST VDD sg13_lv_pmos w=2u l=0.5u ng=1
 
 * The series resistor keeps the tester's capacitance off the CM loop.
 xr5  vcmfb vcmfb_r VSS rppd w=0.5u l=24u b=7                $ about 100 kOhm

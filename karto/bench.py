@@ -136,13 +136,13 @@ def analog(code, mode, vdd, loop=("vcmfb", "vcmfb")):
     inputs that it drives.
     """
     enables = {"EN2": vdd * int(mode[1]), "EN3": vdd * int(mode[0]), "EN4": vdd * int(mode[0])}
-    selects = {f"SEL{channel}": 0.0 for channel in range(1, 7)}
+    selects = {f"SEL{channel}": 0.0 for channel in range(1, 8)}
     lines = _supply_and_loads()
     lines += _pins(trim_levels(code, vdd) | enables | selects)
     lines += [
         "rmeter ATEST 0 1e9",
         "xchip VDD 0 INP INN OUTP OUTN VCM TRIM0 TRIM1 TRIM2 TRIM3",
-        f"+ EN2 EN3 EN4 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 ATEST {loop[0]} {loop[1]} karto_analog",
+        f"+ EN2 EN3 EN4 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 ATEST {loop[0]} {loop[1]} karto_analog",
     ]
     return "\n".join(lines)
 

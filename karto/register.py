@@ -7,7 +7,7 @@ import operator
 
 WORD_BITS = 6
 UNITS     = 4
-CHANNELS  = 7
+CHANNELS  = 8
 
 
 def _field(value, name, count):

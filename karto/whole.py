@@ -38,7 +38,7 @@ ON_WINDOW     = 0.03
 OFF_GAP       = 0.08
 ATEST_TOLERANCE = 10e-3
 
-CHANNELS = ("vbn", "vbp", "vbpc", "vbnc", "vcmfb")
+CHANNELS = {1: "vbn", 2: "vbp", 3: "vbpc", 4: "vbnc", 5: "vcmfb", 7: "vbt"}
 
 
 def mode_times():
@@ -59,7 +59,7 @@ def test_loads():
     for unit in (1, 2, 3):
         loads.append((start, register.word(1, unit, 0), start + UNIT_DWELL - 0.2 * US, ("unit", unit)))
         start += UNIT_DWELL
-    for channel, node in enumerate(CHANNELS, 1):
+    for channel, node in CHANNELS.items():
         loads.append((start, register.word(1, 0, channel), start + CHANNEL_DWELL - 0.2 * US, ("channel", node)))
         start += CHANNEL_DWELL
     loads.append((start, register.word(0, 0, 0), start + 1.0 * US, ("normal", None)))
@@ -79,7 +79,7 @@ PROBES = {
     "srcp": "v(srcp_dm)", "srcn": "v(srcn_dm)", "atest": "v(ATEST)",
     "tail2": "v(xchip.xana.xcore.xu2.tail)", "tail3": "v(xchip.xana.xcore.xu3.tail)",
     "tail4": "v(xchip.xana.xcore.xu4.tail)", "tail1": "v(xchip.xana.xcore.xu1.tail)",
-    **{node: f"v(xchip.xana.{node})" for node in CHANNELS if node != "vcmfb"},
+    **{node: f"v(xchip.xana.{node})" for node in CHANNELS.values() if node != "vcmfb"},
     "vcmfb": "v(xchip.vcmfb)",    # joined to vcmfb_out in the top level
 }
 

@@ -19,7 +19,8 @@ module karto_ctrl (
     output logic sel3,
     output logic sel4,
     output logic sel5,
-    output logic sel6
+    output logic sel6,
+    output logic sel7
 );
 
     logic [5:0] shift_q;
@@ -60,5 +61,6 @@ module karto_ctrl (
     assign sel4 = test_en && (channel == 3'd4);
     assign sel5 = test_en && (channel == 3'd5);
     assign sel6 = test_en && (channel == 3'd6);
+    assign sel7 = test_en && (channel == 3'd7);
 
 endmodule

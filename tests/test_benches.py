@@ -18,7 +18,7 @@ US = 1e-6
 # ------------------------------------------------------------------------------
 
 VCM = 0.6
-LINES = {"vbn": 0.42, "vbp": 0.69, "vbpc": 0.45, "vbnc": 0.62, "vcmfb": 0.44}
+LINES = {"vbn": 0.42, "vbp": 0.69, "vbpc": 0.45, "vbnc": 0.62, "vcmfb": 0.44, "vbt": 0.47}
 
 
 def healthy(gains=None, recover=None, forced=None, atest_error=None, off_tail=VCM - 0.02):

@@ -63,10 +63,11 @@ def test_word_fields():
     assert word(0, 0, 6) == 0b000110
     assert word(1, 1, 4) == 0b101100
     assert word(True, 2, 5) == 0b110101
+    assert word(1, 0, 7) == 0b100111
 
 
 @pytest.mark.parametrize("fields", [
-    (2, 0, 0), (-1, 0, 0), (0, 4, 0), (0, -1, 0), (0, 0, 7), (0, 0, -1), (0, 1.0, 0), (0, 0, "6")])
+    (2, 0, 0), (-1, 0, 0), (0, 4, 0), (0, -1, 0), (0, 0, 8), (0, 0, -1), (0, 1.0, 0), (0, 0, "6")])
 def test_word_range(fields):
     with pytest.raises(ValueError):
         word(*fields)
