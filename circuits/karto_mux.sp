@@ -49,24 +49,30 @@ xt7p selt7 selb7 VDD VDD sg13_lv_pmos w=1u   l=0.13u ng=1
 * Voltage channels
 * ------------------------------------------------------------------------------
 
-* Every node sits between 0.25 V and 0.8 V, so the gates use L = 0.5 um as
-* in karto_pdsw, whose thresholds at ss_cold are far below those of short
-* channels.
-xg1n vbn  selt1 ATEST VSS sg13_lv_nmos w=1u l=0.5u ng=1   $ 17 kOhm worst, meter load only
-xg1p vbn  selb1 ATEST VDD sg13_lv_pmos w=2u l=0.5u ng=1
-xg2n vbp  selt2 ATEST VSS sg13_lv_nmos w=1u l=0.5u ng=1
-xg2p vbp  selb2 ATEST VDD sg13_lv_pmos w=2u l=0.5u ng=1
-xg3n vbpc selt3 ATEST VSS sg13_lv_nmos w=1u l=0.5u ng=1
-xg3p vbpc selb3 ATEST VDD sg13_lv_pmos w=2u l=0.5u ng=1
-xg4n vbnc selt4 ATEST VSS sg13_lv_nmos w=1u l=0.5u ng=1
-xg4p vbnc selb4 ATEST VDD sg13_lv_pmos w=2u l=0.5u ng=1
-xg7n vbt  selt7 ATEST VSS sg13_lv_nmos w=1u l=0.5u ng=1
-xg7p vbt  selb7 ATEST VDD sg13_lv_pmos w=2u l=0.5u ng=1
+* Each line reaches its gate through about 200 kOhm of rppd, so the tester's
+* pin capacitance charges through it and never pulls a bias line or the CM
+* loop (2 pF settles in about 2 us). The lines sit between 0.25 V and 0.8 V,
+* so the gates use L = 0.5 um as in karto_pdsw, whose thresholds at ss_cold
+* are far below those of short channels.
+xr1  vbn   vbn_r   VSS rppd w=0.5u l=24u b=15
+xr2  vbp   vbp_r   VSS rppd w=0.5u l=24u b=15
+xr3  vbpc  vbpc_r  VSS rppd w=0.5u l=24u b=15
+xr4  vbnc  vbnc_r  VSS rppd w=0.5u l=24u b=15
+xr5  vcmfb vcmfb_r VSS rppd w=0.5u l=24u b=15
+xr7  vbt   vbt_r   VSS rppd w=0.5u l=24u b=15
 
-* The series resistor keeps the tester's capacitance off the CM loop.
-xr5  vcmfb vcmfb_r VSS rppd w=0.5u l=24u b=7                $ about 100 kOhm
+xg1n vbn_r   selt1 ATEST VSS sg13_lv_nmos w=1u l=0.5u ng=1   $ 17 kOhm worst, meter load only
+xg1p vbn_r   selb1 ATEST VDD sg13_lv_pmos w=2u l=0.5u ng=1
+xg2n vbp_r   selt2 ATEST VSS sg13_lv_nmos w=1u l=0.5u ng=1
+xg2p vbp_r   selb2 ATEST VDD sg13_lv_pmos w=2u l=0.5u ng=1
+xg3n vbpc_r  selt3 ATEST VSS sg13_lv_nmos w=1u l=0.5u ng=1
+xg3p vbpc_r  selb3 ATEST VDD sg13_lv_pmos w=2u l=0.5u ng=1
+xg4n vbnc_r  selt4 ATEST VSS sg13_lv_nmos w=1u l=0.5u ng=1
+xg4p vbnc_r  selb4 ATEST VDD sg13_lv_pmos w=2u l=0.5u ng=1
 xg5n vcmfb_r selt5 ATEST VSS sg13_lv_nmos w=1u l=0.5u ng=1
 xg5p vcmfb_r selb5 ATEST VDD sg13_lv_pmos w=2u l=0.5u ng=1
+xg7n vbt_r   selt7 ATEST VSS sg13_lv_nmos w=1u l=0.5u ng=1
+xg7p vbt_r   selb7 ATEST VDD sg13_lv_pmos w=2u l=0.5u ng=1
 
 * ------------------------------------------------------------------------------
 * Current channel

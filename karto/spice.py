@@ -22,6 +22,8 @@ VOID_PHRASES  = (
     "undefined parameter",
     "could not find a valid modelname",
     "mismatched xspice/co-simulator",
+    # a failed operating point that ngspice replaced with a transient one
+    "transient op",
 )
 
 _NUMBER  = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?(?:nan|inf)"

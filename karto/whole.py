@@ -4,6 +4,7 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -24,7 +25,7 @@ STEP_DELAY    = 0.2 * US    # reset release to input step
 READ_DELAY    = 1.0 * US    # input step to gain reading
 STEP_VOLTS    = 0.2         # differential input step
 UNIT_DWELL    = 2.0 * US
-CHANNEL_DWELL = 1.5 * US
+CHANNEL_DWELL = 3.0 * US    # 2 pF on ATEST charges through the mux's 200 kOhm
 
 RECOVER_LIMIT = 2 * US
 CM_BAND       = 5e-3        # recovery band on the output common mode
@@ -166,7 +167,7 @@ cloadn OUTN 0 {bench.LOAD_FARADS}
 
 .control
 save {probes}
-tran 2n {stop_time():.9g}
+tran 2n {stop_time():.9g} uic
 wrdata whole.txt {probes}
 echo whole_run_done = 1
 .endc
@@ -210,7 +211,7 @@ def analyse(time, waves):
             good += 1
 
     # test mode: forced units and mux channels
-    failed = 0
+    failed, disturbance = 0, 0.0
     for start, word, check, (kind, what) in test_loads():
         vcm = at("vcm", check)
         if kind == "unit":
@@ -228,7 +229,10 @@ def analyse(time, waves):
             error = abs(at("atest", check) - at(what, check))
             figures[f"atest_{what}_err_mv"] = error * 1e3
             failed += error > ATEST_TOLERANCE
+            span = (time >= start) & (time <= check)
+            disturbance = max(disturbance, float(np.max(np.abs(vocm[span] - waves["vcm"][span]))))
     figures["test_checks_failed"] = failed
+    figures["channel_cm_dev_mv"] = disturbance * 1e3
     figures["recover_us"] = max(recovers) / US
     figures["modes_ok"] = max(good - failed, 0)
     return figures
@@ -243,6 +247,11 @@ def main(argv=None):
         sys.stdout.write(deck())
         return 0
     if options.analyse:
+        # the deck starts from a stated power-up, never from a fallback
+        log = Path(options.analyse) / "run.log"
+        if not log.is_file():
+            raise spice.SimulationError(f"{log} is missing")
+        spice.check_log(log.read_text(errors="replace"))
         time, waves = spice.read_wrdata(f"{options.analyse}/whole.txt", list(PROBES))
         for name, value in analyse(time, waves).items():
             print(f"{name} = {value:.6g}")

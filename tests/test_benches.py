@@ -49,7 +49,8 @@ def healthy(gains=None, recover=None, forced=None, atest_error=None, off_tail=VC
     waves["tail1"][:] = VCM - 0.33
     waves["atest"][:] = 0.0
     for start, word, check, (kind, what) in whole.test_loads():
-        span = (time >= start) & (time < start + 2 * US)
+        dwell = whole.UNIT_DWELL if kind == "unit" else whole.CHANNEL_DWELL
+        span = (time >= start) & (time < start + dwell)
         if kind == "unit":
             lit = (forced or {}).get(what, what + 1)
             waves[f"tail{lit}"][span] = VCM - 0.33
@@ -112,6 +113,17 @@ def test_whole_wrong_mux_channel_lowers_modes():
     figures = whole.analyse(*healthy(atest_error={"vbpc": LINES["vbp"] - LINES["vbpc"]}))
     assert figures["test_checks_failed"] == 1
     assert figures["modes_ok"] == 3
+
+
+def test_whole_channel_disturbance_is_read():
+    time, waves = healthy()
+    start, _, check, _ = next(load for load in whole.test_loads() if load[3] == ("channel", "vbp"))
+    bump = (time > start + 0.5 * US) & (time < start + 0.9 * US)
+    waves["outp"][bump] += 0.06
+    waves["outn"][bump] += 0.02
+    figures = whole.analyse(time, waves)
+    assert figures["channel_cm_dev_mv"] == pytest.approx(40.0, rel=1e-6)
+    assert whole.analyse(*healthy())["channel_cm_dev_mv"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_whole_missing_step_fails():

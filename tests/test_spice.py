@@ -93,6 +93,7 @@ def test_run_exit_code(tmp_path, init_dir, monkeypatch):
     "Unable to open nokit.lib",
     "Undefined parameter [rx]",
     "could not find a valid modelname",
+    "Note: Transient op started",
 ])
 def test_log_void_lines(line):
     with pytest.raises(SimulationError):
