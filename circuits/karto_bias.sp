@@ -65,9 +65,12 @@ xs2  pg   sx   VSS  VSS sg13_lv_nmos w=1u   l=1u  ng=1   $ kick
 * Bias lines
 * ------------------------------------------------------------------------------
 
-* vbn: tail and fixed sinks, same finger and length
-xp3  vbn  pg   VDD  VDD sg13_lv_pmos w=8u    l=2u ng=2   $ 2 Iref
-xn3  vbn  vbn  VSS  VSS sg13_lv_nmos w=8u    l=2u ng=2   $ tail density and finger
+* vbr: sink gate for the replicas inside this block
+xp3  vbr  pg   VDD  VDD sg13_lv_pmos w=8u    l=2u ng=2   $ 2 Iref
+xn3  vbr  vbr  VSS  VSS sg13_lv_nmos w=8u    l=2u ng=2   $ tail density and finger
+
+* vbn: fixed sinks, from a replica of source less input current
+xsr  VDD  VSS  VCM  vbt  vbp  vbpc vbnc vbn  karto_sinkref
 
 * vbt: input device on VCM over a tail copy, so the tail sees the unit's
 * drain voltage at every supply
@@ -78,13 +81,13 @@ xn10 tr   vbt  VSS  VSS sg13_lv_nmos w=8u    l=2u ng=2   $ half a tail
 * vbp: folding-source replica under its cascode, so its drain sits where the
 * unit's does
 xn7  vbp  vbnc nx4  VSS sg13_lv_nmos w=4u    l=2u ng=1   $ cascode, so the sink sees the unit's VDS
-xn4  nx4  vbn  VSS  VSS sg13_lv_nmos w=4u    l=2u ng=1   $ Iref
+xn4  nx4  vbr  VSS  VSS sg13_lv_nmos w=4u    l=2u ng=1   $ Iref
 xp4  vbp  vbpc px   VDD sg13_lv_pmos w=4u    l=0.5u ng=1 $ cascode replica, unit density
 xp5  px   vbp  VDD  VDD sg13_lv_pmos w=6.4u  l=2u ng=2   $ one fifth of a folding source
 
 * vbpc: long diode gives the extra drop that keeps the sources saturated
 xn8  vbpc vbnc nx5  VSS sg13_lv_nmos w=4u    l=2u ng=1   $ cascode
-xn5  nx5  vbn  VSS  VSS sg13_lv_nmos w=4u    l=2u ng=1   $ Iref
+xn5  nx5  vbr  VSS  VSS sg13_lv_nmos w=4u    l=2u ng=1   $ Iref
 xp6  vbpc vbpc VDD  VDD sg13_lv_pmos w=1.1u  l=1.5u ng=1   $ wide-swing diode, sources at 0.15 V at ss_cold
 
 * vbnc: long diode, sets the sink drains near 0.2 V

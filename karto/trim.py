@@ -18,10 +18,14 @@ def _code_times(first):
     return [first + code * bench.CODE_DWELL for code in range(16)]
 
 
-def deck(where):
-    """The tester's trim run: channel 6 selected, ATEST held, every code in turn."""
+def deck(where, tester=True):
+    """The tester's trim run: channel 6 selected, ATEST held, every code in turn.
+
+    With tester false the run keeps the corner's own supply and temperature.
+    """
+    logic = bench.TRIM_VDD if tester else where["vdd"]
     waves, (loaded,) = register.shift_sequence([(SHIFT_AT, register.word(1, 0, 6))],
-                                               bench.SHIFT_PERIOD, bench.EDGE, bench.TRIM_VDD)
+                                               bench.SHIFT_PERIOD, bench.EDGE, logic)
     first = loaded + 1 * US
     starts = _code_times(first)
 
@@ -30,7 +34,7 @@ def deck(where):
     for bit in range(4):
         points, level = ["0 0"], 0.0
         for code, start in enumerate(starts):
-            new = bench.TRIM_VDD * (code >> bit & 1)
+            new = logic * (code >> bit & 1)
             if new != level:
                 points += [f"{start:.9g} {level:.6g}", f"{start + bench.EDGE:.9g} {new:.6g}"]
                 level = new
@@ -39,7 +43,7 @@ def deck(where):
 
     stop = starts[-1] + bench.CODE_DWELL
     text = f"""* trim
-{bench.header(where, temp=bench.TRIM_TEMP, vdd=bench.TRIM_VDD)}
+{bench.header(where, temp=bench.TRIM_TEMP, vdd=bench.TRIM_VDD) if tester else bench.header(where)}
 {bench.circuit(where)}
 
 vdd VDD 0 pwl(0 0 {RAMP:.9g} {{vdd}})
@@ -101,3 +105,13 @@ def run(where):
     currents = readings(time, waves["i(vatest)"], starts)
     code = measure.select_trim(range(16), currents, bench.TRIM_TARGET_A, bench.TRIM_STEP)
     return code, currents
+
+
+def held(where):
+    """The tester's code, and ITEST read with that code at the corner's own supply and temperature."""
+    code, _ = run(where)
+    text, starts = deck(where, tester=False)
+    folder = where["dir"] / "held"
+    spice.run(text, folder, "held")
+    time, waves = spice.read_wrdata(folder / "trim.txt", ["i(vatest)"])
+    return code, readings(time, waves["i(vatest)"], starts)[code]
