@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/karto.toml
 
-.PHONY: all setup main build check test signoff pdsw-ron ctrl-smoke clean
+.PHONY: all setup main build check test signoff pdsw-ron ctrl-smoke sweeps crossings mismatch clean
 
 all: main
 
@@ -54,6 +54,18 @@ pdsw-ron: build
 
 ctrl-smoke: build
 	$(SIGNOFF) sim $(CONFIG) ctrl_smoke --corner tt
+
+# recorded in doc/ by scripts/record_runs.py
+JOBS ?= 4
+
+sweeps: build
+	$(PYTHON) scripts/record_runs.py sweeps -j $(JOBS)
+
+crossings: build
+	$(PYTHON) scripts/record_runs.py crossings -j $(JOBS)
+
+mismatch: build
+	$(PYTHON) scripts/record_runs.py mismatch -j $(JOBS)
 
 clean:
 	rm -rf build spec

@@ -50,6 +50,85 @@ wrdata cmi.txt i(vcmm)
 """
 
 
+# ------------------------------------------------------------------------------
+# Headroom of the output stacks
+# ------------------------------------------------------------------------------
+
+# Unit 1 in mode 11, with each output held 0.2 V either side of VCM through
+# offset sources in the DC feedback, as in the swing bench.
+UNIT    = "xchip.xcore.xu1"
+STACK   = {"xm3": "pmos", "xm4": "pmos", "xm5": "pmos", "xm6": "pmos",
+           "xm7": "nmos", "xm8": "nmos", "xm9": "nmos", "xm10": "nmos",
+           "xm11": "nmos", "xm12": "nmos"}
+HELD    = (0.2, -0.2)       # offset per side; each output sits this far from VCM
+OFFSET_LOOP = """\
+lfbp OUTN fbp 1G
+voffp fbp INP dc {offset}
+lfbn OUTP fbn 1G
+voffn INN fbn dc {offset}"""
+
+
+def _device(name, kind, field):
+    return f"@n.{UNIT}.{name}.nsg13_lv_{kind}[{field}]"
+
+
+def headroom_deck(where, code):
+    runs = []
+    for index, level in enumerate(HELD):
+        runs += [f"alterparam offset = {level:g}", "reset", "op",
+                 f"let held{index}_vd = v(OUTP)-v(OUTN)", f"print held{index}_vd"]
+        for name, kind in STACK.items():
+            runs += [f"let held{index}_{name} = abs({_device(name, kind, 'vds')})"
+                     f" - abs({_device(name, kind, 'vdss')})", f"print held{index}_{name}"]
+    runs += ["alterparam offset = 0", "reset", "op"]
+    gain_terms = {"xm1": "nmos", "xm3": "pmos", "xm5": "pmos", "xm7": "nmos", "xm9": "nmos", "xm11": "nmos"}
+    for name, kind in gain_terms.items():
+        runs += [f"let centre_{name}_gm = {_device(name, kind, 'gm')}",
+                 f"let centre_{name}_gds = {_device(name, kind, 'gds')}",
+                 f"print centre_{name}_gm centre_{name}_gds"]
+    control = "\n".join(runs)
+    return f"""* output stack headroom
+{bench.header(where)}
+.param offset=0
+{bench.circuit(where)}
+{bench.analog(code, "11", where["vdd"])}
+{OFFSET_LOOP}
+
+.control
+{control}
+.endc
+.end
+"""
+
+
+def headroom_figures(log):
+    """Smallest VDS - VDS,sat over the stacks at both held outputs, and the unit's gm/gds."""
+    found = spice.values(log)
+    margins = {}
+    for index, level in enumerate(HELD):
+        held = found.get(f"held{index}_vd")
+        if held is None or abs(held + 2 * level) > 0.02:
+            raise measure.MeasurementError(f"outputs not held at {-2 * level:.2f} V apart")
+        for name in STACK:
+            value = found.get(f"held{index}_{name}")
+            if value is None or not np.isfinite(value):
+                raise measure.MeasurementError(f"no VDS - VDS,sat for {name} at {-2 * level:.2f} V")
+            margins[f"{name}@{-2 * level:+.1f}"] = value
+    worst = min(margins, key=margins.get)
+
+    def term(name, field):
+        value = found.get(f"centre_{name}_{field}")
+        if value is None or not value > 0:
+            raise measure.MeasurementError(f"no {field} for {name}")
+        return value
+
+    # cascoded output resistance of each side, from the centred operating point
+    r_up = term("xm5", "gm") / term("xm5", "gds") / (term("xm3", "gds") + term("xm1", "gds"))
+    r_down = term("xm7", "gm") / term("xm7", "gds") / (term("xm9", "gds") + term("xm11", "gds"))
+    unit_gain = term("xm1", "gm") * r_up * r_down / (r_up + r_down)
+    return margins[worst] * 1e3, worst, unit_gain
+
+
 def mode_figures(folder):
     """Differential and CM loop figures of one run."""
     freq, diff = spice.read_wrdata(folder / "diff.txt", ["vd"])
@@ -88,6 +167,13 @@ def main():
         found[mode] = mode_figures(folder)
         for name, value in found[mode].items():
             print(f"{NAMES[name].format(mode=mode)} = {value:.6g}")
+
+    folder = where["dir"] / "headroom"
+    log = spice.run(headroom_deck(where, code), folder, "headroom")
+    margin, device, unit_gain = headroom_figures(log)
+    print(f"smallest VDS - VDS,sat: {device} in unit 1, mode 11, outputs held apart by the volts given")
+    print(f"headroom_min_mv = {margin:.6g}")
+    print(f"unit_gm_gds = {unit_gain:.6g}")
 
     gains = [found[mode]["gain"] for mode in bench.MODES]
     print(f"gbw_ratio = {found['11']['gbw'] / found['00']['gbw']:.6g}")

@@ -33,6 +33,8 @@ def _runs():
 reset
 op
 print v(OUTP)-v(OUTN)
+let held{index}_cm = (v(OUTP)+v(OUTN))/2-v(VCM)
+print held{index}_cm
 ac dec 10 10 100k
 wrdata swing_{index}.txt v(OUTP)-v(OUTN)""")
     return "\n".join(blocks)
@@ -72,6 +74,15 @@ def main():
     for level, out in zip(LEVELS, outputs):
         if abs(out + 2 * level) > 0.02:
             raise measure.MeasurementError(f"output held at {out:.3f} V, not {-2 * level:.3f} V")
+    found = spice.values(log)
+    shifts = []
+    for index in range(len(LEVELS)):
+        if f"held{index}_cm" not in found:
+            raise measure.MeasurementError(f"no output common mode at level {index}")
+        shifts.append(found[f"held{index}_cm"])
+    print(f"cm_centre_mv = {shifts[0] * 1e3:.6g}")
+    print(f"cm_shift_mv = {max(abs(s - shifts[0]) for s in shifts[1:]) * 1e3:.6g}")
+    print(f"cm_err_swing_mv = {max(abs(s) for s in shifts) * 1e3:.6g}")
     print(f"gain_centre_db = {gains[0]:.6g}")
     print(f"gain_drop_db = {measure.gain_drop_db(gains[0], [gains[SWING / 4], gains[-SWING / 4]]):.6g}")
     return 0

@@ -218,3 +218,41 @@ def test_startup_reference_must_conduct(tmp_path):
 def test_startup_reference_missing(tmp_path):
     with pytest.raises(spice.SimulationError):
         startup.reference(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Output stack headroom
+# ------------------------------------------------------------------------------
+
+def headroom_log(margin=0.08, held=(-0.4, 0.4), missing=None):
+    from karto import ac
+    lines = []
+    for index, volts in enumerate(held):
+        lines.append(f"held{index}_vd = {volts}")
+        for name in ac.STACK:
+            if name != missing:
+                lines.append(f"held{index}_{name} = {margin + 0.001 * index}")
+    for name in ("xm1", "xm3", "xm5", "xm7", "xm9", "xm11"):
+        lines += [f"centre_{name}_gm = 2e-4", f"centre_{name}_gds = 2e-6"]
+    return "\n".join(lines)
+
+
+def test_headroom_reads_smallest_margin_and_unit_gain():
+    from karto import ac
+    margin, device, unit_gain = ac.headroom_figures(headroom_log())
+    assert margin == pytest.approx(80)
+    assert device.endswith("@-0.4")
+    # each side: 100 x 1/(4 uS), halved by the two sides in parallel, times 200 uS
+    assert unit_gain == pytest.approx(2e-4 * 0.5 * 100 / 4e-6)
+
+
+def test_headroom_fails_on_missing_device():
+    from karto import ac
+    with pytest.raises(MeasurementError):
+        ac.headroom_figures(headroom_log(missing="xm7"))
+
+
+def test_headroom_fails_when_outputs_not_held():
+    from karto import ac
+    with pytest.raises(MeasurementError):
+        ac.headroom_figures(headroom_log(held=(0.0, 0.4)))
