@@ -127,3 +127,135 @@ and stands in the pending list of the sign-off configuration.
        modes_ok.
      - main and main_typical rows. Known-answer tests in
        ``tests/test_benches.py``. The planted enable fault is pending.
+
+3. Review of the first stage
+============================
+
+The first stage was run at the three corners it was built for and at the far
+corners of the supply and temperature box, with the project's benches changed
+only in corner. The findings G1 to G8, their fixes and the tests or runs that
+cover them are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - DC gain 46.4 dB at ss, 1.08 V, 85 C and 48.8 dB at ff, 1.08 V, 85 C,
+       so the 50 dB row failed inside the specification's range.
+     - high
+     - ss_hot joins the corners, with 52 dB as the design target there. Each
+       output-stack device keeps 50 mV above VDS,sat at VCM +- 0.2 V.
+     - dc_gain row at ss_hot. The ac bench prints headroom_min_mv and
+       unit_gm_gds. ff at 1.08 V and 85 C in ``make crossings``.
+   * - G2
+     - With the code held, GBW in mode 11 moved from 75.7 to 84.5 MHz between
+       1.08 V and 1.32 V at tt, and after trim it spanned 70.9 to 90.5 MHz
+       over the corners.
+     - high
+     - The bias holds ITEST and GBW11 within 1% over supply and 2% over
+       temperature, the tails have their own line vbt, and the trim target
+       sits at the centre of the five corners.
+     - gbw_mode11 row at ss_hot and ff_cold. ``make sweeps`` (doc/sweeps.rst).
+   * - G3
+     - The CM loop's centre rested on a mirror ratio, so the output CM was
+       55 mV off at ss_hot and 64 mV off at ff_cold, and every mode failed.
+     - high
+     - The fixed sinks are biased from a replica of source less input current
+       (karto_sinkref), so the CM loop corrects only mismatch and drift.
+     - main row at five corners. whole prints cm_err per mode. swing prints
+       cm_shift_mv at ss_cold. ac prints cm_gain per mode.
+   * - G4
+     - At ss_hot a 0.2 V step settled in 371 ns, because the CM error pushed
+       the output stacks out of saturation.
+     - high
+     - Follows from G1 and G3.
+     - settling row at ss_hot.
+   * - G5
+     - Offset sigma read 2.61 mV with 100 samples, above the 2.4 mV design
+       target.
+     - medium
+     - Smaller input-referred share of the folding sources and fixed sinks,
+       long vcmfb sink parts, ABBA sources and sinks in the drawn core.
+     - offset row. ``make mismatch`` (doc/mismatch.rst).
+   * - G6
+     - The whole bench's operating point came from ngspice's transient
+       fallback.
+     - medium
+     - The whole bench ramps VDD from 0 V with uic, and any fallback note
+       voids a run.
+     - whole bench, whose post-processing voids a run whose log holds the
+       fallback note. Unit test ``test_log_void_lines``.
+   * - G7
+     - A voltage channel put the tester's capacitance on its bias line, and
+       with 2 pF on vbp the outputs rose to 1.05 V for about 1 us.
+     - low
+     - Each voltage channel of the mux passes through an rppd isolation
+       resistor.
+     - whole bench test-mode run with 2 pF on ATEST (channel_cm_dev_mv).
+   * - G8
+     - The start-up fault's header claimed that the bias keeps its zero-current
+       state, while it leaves it after about 30 us through leakage.
+     - low
+     - The header states what the patch does and what the parked-state run
+       sees.
+     - Text of tests/faults/startup_disabled.patch.
+
+4. Review of the revised plan
+=============================
+
+The plan as revised for the second stage was read against the specification
+and the first-stage netlists, and worked through by hand calculation. The
+findings V1 to V5 are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A single-pole CM loop with a 4 MHz crossover has 26 to 32 dB of DC
+       gain, so a loop-gain budget of 40 dB cannot hold, and even 40 dB
+       leaves 11 to 28 mV of the first cut's imbalance.
+     - high
+     - The CM budget is set on the error (10 mV), and the imbalance is cut by
+       the sink replica.
+     - main row at five corners. whole cm_err per mode. ac cm_gain and
+       pm_cm_min_deg.
+   * - V2
+     - With the outputs at 0.34 V and 0.74 V at ss_cold, an NMOS sensing
+       device in strong inversion lacks about 0.13 V of headroom, and the DDA
+       under-reads the common mode.
+     - high
+     - Sensing devices in weak inversion with low-VDS,sat tails, degeneration
+       sized for +- 0.2 V per output.
+     - swing bench cm_shift_mv at ss_cold. settling row at ss_cold.
+   * - V3
+     - The tail's drain follows VCM less the input VGS, so the tail current
+       and input gm move 1.4% to 2.8% over supply whatever the reference does.
+     - medium
+     - The tails get their own line vbt from a replica of the input device on
+       VCM over a tail copy, passed by each pdsw and read on mux channel 7.
+     - ``make sweeps``. whole bench reads channel 7 (atest_vbt_err_mv).
+   * - V4
+     - The offset budget left out the sink parts on vcmfb, which add 0.65 to
+       0.85 mV at 4 um by 2 um.
+     - medium
+     - Long vcmfb sink parts in strong inversion.
+     - offset row. ``make mismatch``.
+   * - V5
+     - Extracted, each folding node carries about 100 fF, so the phase margin
+       falls to about 70 degrees.
+     - low
+     - fa and fb are routed apart, and the extracted margin is budgeted at
+       68 degrees.
+     - phase_margin row on the extracted core at five corners.
