@@ -2,6 +2,8 @@
 # ac.py    Open-loop AC and CM loop gain in each mode
 # ------------------------------------------------------------------------------
 
+import re
+
 import numpy as np
 
 from karto import bench, measure, spice
@@ -55,12 +57,12 @@ wrdata cmi.txt i(vcmm)
 # ------------------------------------------------------------------------------
 
 # Unit 1 in mode 11, with each output held 0.2 V either side of VCM through
-# offset sources in the DC feedback, as in the swing bench.
-UNIT    = "xchip.xcore.xu1"
-STACK   = {"xm3": "pmos", "xm4": "pmos", "xm5": "pmos", "xm6": "pmos",
-           "xm7": "nmos", "xm8": "nmos", "xm9": "nmos", "xm10": "nmos",
-           "xm11": "nmos", "xm12": "nmos"}
+# offset sources in the DC feedback, as in the swing bench. The devices are
+# found by their nets, because an extracted core is flat and split by finger.
 HELD    = (0.2, -0.2)       # offset per side; each output sits this far from VCM
+FOLDS   = {"fa": "a", "na": "a", "fb": "b", "nb": "b"}
+OUTPUTS = ("outp", "outn")
+INPUTS  = ("inp", "inn")
 OFFSET_LOOP = """\
 lfbp OUTN fbp 1G
 voffp fbp INP dc {offset}
@@ -68,24 +70,75 @@ lfbn OUTP fbn 1G
 voffn INN fbn dc {offset}"""
 
 
-def _device(name, kind, field):
-    return f"@n.{UNIT}.{name}.nsg13_lv_{kind}[{field}]"
+def _subckt(text, name):
+    match = re.search(rf"(?ims)^\.subckt\s+{name}\b(.*?)^\.ends", text)
+    return match.group(1) if match else None
 
 
-def headroom_deck(where, code):
+def _role(kind, nets, gate):
+    if gate in INPUTS:
+        return "input"
+    if kind == "pmos":
+        return "cascode_p" if set(nets) & set(OUTPUTS) else "source"
+    if set(nets) & set(OUTPUTS):
+        return "cascode_n"
+    return "sink"
+
+
+def unit_devices(netlist):
+    """Unit 1's output-stack and input devices: ngspice path, kind, role and side.
+
+    In a schematic netlist they sit inside karto_unit under xu1; in an
+    extracted one they sit flat in karto_core on nets named xu1_fa and so on.
+    """
+    unit, prefix, path = _subckt(netlist, "karto_unit"), "", "xchip.xcore.xu1"
+    if unit is None:
+        unit, prefix, path = _subckt(netlist, "karto_core"), "xu1_", "xchip.xcore"
+    if unit is None:
+        raise measure.MeasurementError("netlist holds neither karto_unit nor karto_core")
+    devices = []
+    for line in unit.splitlines():
+        fields = line.split()
+        if len(fields) < 6 or not fields[0].lower().startswith("x"):
+            continue
+        model = fields[5].lower()
+        if model not in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            continue
+        drain, gate, source = (net.lower() for net in fields[1:4])
+        local = [net[len(prefix):] if net.startswith(prefix) else "" for net in (drain, source)]
+        folds = [FOLDS[net] for net in local if net in FOLDS]
+        if not folds:
+            continue
+        nets = [net[len(prefix):] if net.startswith(prefix) else net for net in (drain, source)]
+        kind = model[-4:]
+        devices.append({"path": f"{path}.{fields[0].lower()}", "kind": kind,
+                        "role": _role(kind, nets, gate), "side": folds[0]})
+    roles = {(d["role"], d["side"]) for d in devices}
+    wanted = {(role, side) for role in ("input", "source", "cascode_p", "cascode_n", "sink") for side in "ab"}
+    if not wanted <= roles:
+        missing = ", ".join(f"{r} {s}" for r, s in sorted(wanted - roles))
+        raise measure.MeasurementError(f"unit 1 lacks devices: {missing}")
+    return devices
+
+
+def _device(device, field):
+    return f"@n.{device['path']}.nsg13_lv_{device['kind']}[{field}]"
+
+
+def headroom_deck(where, code, devices):
     runs = []
     for index, level in enumerate(HELD):
         runs += [f"alterparam offset = {level:g}", "reset", "op",
                  f"let held{index}_vd = v(OUTP)-v(OUTN)", f"print held{index}_vd"]
-        for name, kind in STACK.items():
-            runs += [f"let held{index}_{name} = abs({_device(name, kind, 'vds')})"
-                     f" - abs({_device(name, kind, 'vdss')})", f"print held{index}_{name}"]
+        for number, device in enumerate(devices):
+            if device["role"] != "input":
+                runs += [f"let held{index}_{number} = abs({_device(device, 'vds')})"
+                         f" - abs({_device(device, 'vdss')})", f"print held{index}_{number}"]
     runs += ["alterparam offset = 0", "reset", "op"]
-    gain_terms = {"xm1": "nmos", "xm3": "pmos", "xm5": "pmos", "xm7": "nmos", "xm9": "nmos", "xm11": "nmos"}
-    for name, kind in gain_terms.items():
-        runs += [f"let centre_{name}_gm = {_device(name, kind, 'gm')}",
-                 f"let centre_{name}_gds = {_device(name, kind, 'gds')}",
-                 f"print centre_{name}_gm centre_{name}_gds"]
+    for number, device in enumerate(devices):
+        runs += [f"let centre{number}_gm = abs({_device(device, 'gm')})",
+                 f"let centre{number}_gds = abs({_device(device, 'gds')})",
+                 f"print centre{number}_gm centre{number}_gds"]
     control = "\n".join(runs)
     return f"""* output stack headroom
 {bench.header(where)}
@@ -101,7 +154,7 @@ def headroom_deck(where, code):
 """
 
 
-def headroom_figures(log):
+def headroom_figures(log, devices):
     """Smallest VDS - VDS,sat over the stacks at both held outputs, and the unit's gm/gds."""
     found = spice.values(log)
     margins = {}
@@ -109,24 +162,32 @@ def headroom_figures(log):
         held = found.get(f"held{index}_vd")
         if held is None or abs(held + 2 * level) > 0.02:
             raise measure.MeasurementError(f"outputs not held at {-2 * level:.2f} V apart")
-        for name in STACK:
-            value = found.get(f"held{index}_{name}")
+        for number, device in enumerate(devices):
+            if device["role"] == "input":
+                continue
+            value = found.get(f"held{index}_{number}")
             if value is None or not np.isfinite(value):
-                raise measure.MeasurementError(f"no VDS - VDS,sat for {name} at {-2 * level:.2f} V")
-            margins[f"{name}@{-2 * level:+.1f}"] = value
+                raise measure.MeasurementError(f"no VDS - VDS,sat for {device['path']}")
+            label = f"{device['role']} {device['side']} ({device['path']}) at {-2 * level:+.1f} V"
+            margins[label] = value
     worst = min(margins, key=margins.get)
 
-    def term(name, field):
-        value = found.get(f"centre_{name}_{field}")
-        if value is None or not value > 0:
-            raise measure.MeasurementError(f"no {field} for {name}")
-        return value
+    def total(role, side, field):
+        values = [found.get(f"centre{number}_{field}") for number, device in enumerate(devices)
+                  if device["role"] == role and device["side"] == side]
+        if any(value is None or not value > 0 for value in values):
+            raise measure.MeasurementError(f"no {field} for {role} {side}")
+        return sum(values)
 
     # cascoded output resistance of each side, from the centred operating point
-    r_up = term("xm5", "gm") / term("xm5", "gds") / (term("xm3", "gds") + term("xm1", "gds"))
-    r_down = term("xm7", "gm") / term("xm7", "gds") / (term("xm9", "gds") + term("xm11", "gds"))
-    unit_gain = term("xm1", "gm") * r_up * r_down / (r_up + r_down)
-    return margins[worst] * 1e3, worst, unit_gain
+    gains = []
+    for side in "ab":
+        r_up = (total("cascode_p", side, "gm") / total("cascode_p", side, "gds")
+                / (total("source", side, "gds") + total("input", side, "gds")))
+        r_down = (total("cascode_n", side, "gm") / total("cascode_n", side, "gds")
+                  / total("sink", side, "gds"))
+        gains.append(total("input", side, "gm") * r_up * r_down / (r_up + r_down))
+    return margins[worst] * 1e3, worst, min(gains)
 
 
 def mode_figures(folder):
@@ -169,9 +230,10 @@ def main():
             print(f"{NAMES[name].format(mode=mode)} = {value:.6g}")
 
     folder = where["dir"] / "headroom"
-    log = spice.run(headroom_deck(where, code), folder, "headroom")
-    margin, device, unit_gain = headroom_figures(log)
-    print(f"smallest VDS - VDS,sat: {device} in unit 1, mode 11, outputs held apart by the volts given")
+    devices = unit_devices(where["netlist"].read_text())
+    log = spice.run(headroom_deck(where, code, devices), folder, "headroom")
+    margin, device, unit_gain = headroom_figures(log, devices)
+    print(f"smallest VDS - VDS,sat in unit 1, mode 11: {device}")
     print(f"headroom_min_mv = {margin:.6g}")
     print(f"unit_gm_gds = {unit_gain:.6g}")
 

@@ -224,35 +224,102 @@ def test_startup_reference_missing(tmp_path):
 # Output stack headroom
 # ------------------------------------------------------------------------------
 
-def headroom_log(margin=0.08, held=(-0.4, 0.4), missing=None):
-    from karto import ac
+SCHEMATIC_UNIT = """
+.subckt karto_unit VDD VSS INP INN OUTP OUTN vbt vbn vbp vbpc vbnc vcmfb
+xm0  tail vbt  VSS  VSS sg13_lv_nmos w=16u l=2u ng=4
+xm1  fa   INP  tail VSS sg13_lv_nmos w=6.4u l=1u ng=2
+xm2  fb   INN  tail VSS sg13_lv_nmos w=6.4u l=1u ng=2
+xm3  fa   vbp  VDD  VDD sg13_lv_pmos w=32u l=2u ng=8
+xm4  fb   vbp  VDD  VDD sg13_lv_pmos w=32u l=2u ng=8
+xm5  OUTN vbpc fa   VDD sg13_lv_pmos w=12u l=0.5u ng=4
+xm6  OUTP vbpc fb   VDD sg13_lv_pmos w=12u l=0.5u ng=4
+xm7  OUTN vbnc na   VSS sg13_lv_nmos w=16u l=2u ng=4
+xm8  OUTP vbnc nb   VSS sg13_lv_nmos w=16u l=2u ng=4
+xm9  na   vbn  VSS  VSS sg13_lv_nmos w=8u l=2u ng=2
+xm10 nb   vbn  VSS  VSS sg13_lv_nmos w=8u l=2u ng=2
+xm11 na   vcmfb VSS VSS sg13_lv_nmos w=4u l=2u ng=1
+xm12 nb   vcmfb VSS VSS sg13_lv_nmos w=4u l=2u ng=1
+.ends karto_unit
+"""
+
+# two fingers of one source, drawn with drain and source swapped, a dummy and
+# a device of unit 2
+EXTRACTED_CORE = """
+.subckt karto_core VDD VSS INP INN OUTP OUTN VCM EN2 EN3 EN4 vbt vbn vbp vbpc vbnc vcmfb_out vcmfb
+X1 xu1_fa INP xu1_tail VSS sg13_lv_nmos w=3.2u l=1u
+X2 xu1_fb INN xu1_tail VSS sg13_lv_nmos w=3.2u l=1u
+X3 VDD vbp xu1_fa VDD sg13_lv_pmos w=4u l=2u
+X4 xu1_fa vbp VDD VDD sg13_lv_pmos w=4u l=2u
+X5 xu1_fb vbp VDD VDD sg13_lv_pmos w=4u l=2u
+X6 OUTN vbpc xu1_fa VDD sg13_lv_pmos w=3u l=0.5u
+X7 OUTP vbpc xu1_fb VDD sg13_lv_pmos w=3u l=0.5u
+X8 xu1_na vbnc OUTN VSS sg13_lv_nmos w=4u l=2u
+X9 OUTP vbnc xu1_nb VSS sg13_lv_nmos w=4u l=2u
+X10 xu1_na vbn VSS VSS sg13_lv_nmos w=4u l=2u
+X11 xu1_nb vcmfb VSS VSS sg13_lv_nmos w=4u l=2u
+X12 VSS VSS VSS VSS sg13_lv_nmos w=4u l=2u
+X13 xu2_fa vbp2 VDD VDD sg13_lv_pmos w=4u l=2u
+.ends
+"""
+
+
+def headroom_log(devices, margin=0.08, held=(-0.4, 0.4), missing=None):
     lines = []
     for index, volts in enumerate(held):
         lines.append(f"held{index}_vd = {volts}")
-        for name in ac.STACK:
-            if name != missing:
-                lines.append(f"held{index}_{name} = {margin + 0.001 * index}")
-    for name in ("xm1", "xm3", "xm5", "xm7", "xm9", "xm11"):
-        lines += [f"centre_{name}_gm = 2e-4", f"centre_{name}_gds = 2e-6"]
+        for number, device in enumerate(devices):
+            if device["role"] != "input" and number != missing:
+                lines.append(f"held{index}_{number} = {margin + 0.001 * (index + number)}")
+    for number, device in enumerate(devices):
+        lines += [f"centre{number}_gm = 2e-4", f"centre{number}_gds = 2e-6"]
     return "\n".join(lines)
+
+
+def test_unit_devices_in_schematic():
+    from karto import ac
+    devices = ac.unit_devices(SCHEMATIC_UNIT)
+    roles = {d["path"].rsplit(".", 1)[1]: (d["role"], d["side"]) for d in devices}
+    assert roles == {"xm1": ("input", "a"), "xm2": ("input", "b"), "xm3": ("source", "a"),
+                     "xm4": ("source", "b"), "xm5": ("cascode_p", "a"), "xm6": ("cascode_p", "b"),
+                     "xm7": ("cascode_n", "a"), "xm8": ("cascode_n", "b"), "xm9": ("sink", "a"),
+                     "xm10": ("sink", "b"), "xm11": ("sink", "a"), "xm12": ("sink", "b")}
+    assert devices[0]["path"].startswith("xchip.xcore.xu1.")
+
+
+def test_unit_devices_in_extracted_core():
+    from karto import ac
+    devices = ac.unit_devices(EXTRACTED_CORE)
+    names = [d["path"] for d in devices]
+    assert "xchip.xcore.x12" not in names and "xchip.xcore.x13" not in names
+    sources = [d for d in devices if d["role"] == "source" and d["side"] == "a"]
+    assert len(sources) == 2
+
+
+def test_unit_devices_fail_on_missing_role():
+    from karto import ac
+    with pytest.raises(MeasurementError):
+        ac.unit_devices(EXTRACTED_CORE.replace("X9 OUTP vbnc xu1_nb", "X9 OUTP vbnc xu1_xx"))
 
 
 def test_headroom_reads_smallest_margin_and_unit_gain():
     from karto import ac
-    margin, device, unit_gain = ac.headroom_figures(headroom_log())
-    assert margin == pytest.approx(80)
-    assert device.endswith("@-0.4")
-    # each side: 100 x 1/(4 uS), halved by the two sides in parallel, times 200 uS
+    devices = ac.unit_devices(SCHEMATIC_UNIT)
+    margin, device, unit_gain = ac.headroom_figures(headroom_log(devices), devices)
+    assert margin == pytest.approx(82)        # first stack device, first level
+    assert "-0.4 V" in device
+    # sink side: two devices in parallel; each side 100 x 1/(4 uS) up, 100 x 1/(4 uS) down
     assert unit_gain == pytest.approx(2e-4 * 0.5 * 100 / 4e-6)
 
 
 def test_headroom_fails_on_missing_device():
     from karto import ac
+    devices = ac.unit_devices(SCHEMATIC_UNIT)
     with pytest.raises(MeasurementError):
-        ac.headroom_figures(headroom_log(missing="xm7"))
+        ac.headroom_figures(headroom_log(devices, missing=5), devices)
 
 
 def test_headroom_fails_when_outputs_not_held():
     from karto import ac
+    devices = ac.unit_devices(SCHEMATIC_UNIT)
     with pytest.raises(MeasurementError):
-        ac.headroom_figures(headroom_log(held=(0.0, 0.4)))
+        ac.headroom_figures(headroom_log(devices, held=(0.0, 0.4)), devices)
