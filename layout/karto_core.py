@@ -1,0 +1,426 @@
+# ------------------------------------------------------------------------------
+# karto_core.py    drawn KARTO core from SG13_dev PCells
+# ------------------------------------------------------------------------------
+
+import os
+import klayout.db as db
+
+# ------------------------------------------------------------------------------
+# Device sizes (w um, l um, ng; rppd: w um, l um, bends)
+# ------------------------------------------------------------------------------
+
+SIZES = {
+    "unit.xm0":  (16.0, 2.0, 4),
+    "unit.xm1":  (6.4,  1.0, 2),
+    "unit.xm2":  (6.4,  1.0, 2),
+    "unit.xm3":  (32.0, 2.0, 8),
+    "unit.xm4":  (32.0, 2.0, 8),
+    "unit.xm5":  (12.0, 0.5, 4),
+    "unit.xm6":  (12.0, 0.5, 4),
+    "unit.xm7":  (16.0, 2.0, 4),
+    "unit.xm8":  (16.0, 2.0, 4),
+    "unit.xm9":  (8.0,  2.0, 2),
+    "unit.xm10": (8.0,  2.0, 2),
+    "unit.xm11": (4.0,  2.0, 1),
+    "unit.xm12": (4.0,  2.0, 1),
+    "pdsw.xi1n": (0.5,  0.13, 1),
+    "pdsw.xi1p": (1.0,  0.13, 1),
+    "pdsw.xi2n": (0.5,  0.13, 1),
+    "pdsw.xi2p": (1.0,  0.13, 1),
+    "pdsw.xtn":  (1.0,  0.5, 1),
+    "pdsw.xtp":  (2.0,  0.5, 1),
+    "pdsw.xtn5": (2.0,  0.5, 2),
+    "pdsw.xtp5": (4.0,  0.5, 2),
+    "pdsw.xpd":  (0.5,  0.5, 1),
+    "pdsw.xpu":  (0.5,  0.5, 1),
+    "cmfb.xm1":  (4.0,  2.0, 1),
+    "cmfb.xm2":  (4.0,  2.0, 1),
+    "cmfb.xm3":  (4.0,  2.0, 1),
+    "cmfb.xm4":  (4.0,  2.0, 1),
+    "cmfb.xm5":  (4.0,  2.0, 1),
+    "cmfb.xm6":  (4.0,  2.0, 1),
+    "cmfb.xm7":  (4.0,  2.0, 1),
+    "cmfb.xm8":  (4.0,  2.0, 1),
+    "cmfb.xm9":  (10.0, 1.0, 5),
+    "cmfb.xm10": (10.0, 1.0, 5),
+    "cmfb.xm11": (7.8,  1.0, 4),
+    "cmfb.xm12": (8.0,  2.0, 2),
+    "cmfb.xm13": (8.0,  2.0, 2),
+    "cmfb.xr1":  (0.5,  24.0, 3),
+    "cmfb.xr2":  (0.5,  24.0, 3),
+}
+
+GDS = os.environ.get("KARTO_GDS", "build/karto_core.gds")
+
+# ------------------------------------------------------------------------------
+# Layers and rules
+# ------------------------------------------------------------------------------
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "psd": (14, 0),
+    "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0),
+    "v3": (49, 0), "m4": (50, 0), "m4pin": (50, 2), "m4text": (50, 25),
+    "m1pin": (8, 2), "m1text": (8, 25),
+}
+
+WIRE   = 0.26    # M1 strip extensions, M2 tracks, M3 columns
+TRACK  = 0.5     # M2 track pitch
+BUS    = 0.4     # M4 bus width
+VIA    = 0.19
+PAD    = 0.4     # M2 pad of a gate via stack, 0.16 um2 for the M2 area rule
+BAR_IN = 0.18    # gate poly beyond the active edge
+BAR_H  = 0.36    # gate poly bar height
+GAP    = 0.6     # active to active in a row
+
+ly = db.Layout()
+ly.technology_name = "sg13g2"
+ly.dbu = 0.001
+layer = {name: ly.layer(*spec) for name, spec in LAYERS.items()}
+
+
+def dbox(x1, y1, x2, y2):
+    return db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(cell, name, x1, y1, x2, y2):
+    cell.shapes(layer[name]).insert(dbox(snap(x1), snap(y1), snap(x2), snap(y2)))
+
+
+def square(cell, name, x, y, size):
+    rect(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def pcell(kind, params):
+    return ly.create_cell(kind, "SG13_dev", params)
+
+
+def um(value):
+    return "%gu" % value
+
+# ------------------------------------------------------------------------------
+# Devices and rows
+# ------------------------------------------------------------------------------
+
+
+class Device:
+    def __init__(self, kind, w, l, ng, s, d, g, dummy=False):
+        self.kind, self.w, self.l, self.ng = kind, w, l, ng
+        self.nets = (s, d, g)
+        self.dummy = dummy
+
+    def strip_net(self, index):
+        return self.nets[1] if index % 2 else self.nets[0]
+
+
+def part(key, parts, s, d, g, kind=None):
+    w, l, ng = SIZES[key]
+    kind = kind or ("pmos" if key in PMOS else "nmos")
+    if ng % parts == 0:
+        return Device(kind, w / parts, l, ng // parts, s, d, g)
+    return Device(kind, w / parts, l, 1, s, d, g)
+
+
+def dummy_like(device, net):
+    return Device(device.kind, device.w / device.ng, device.l, 1, net, net, net, dummy=True)
+
+
+PMOS = {"unit.xm3", "unit.xm4", "unit.xm5", "unit.xm6", "pdsw.xi1p", "pdsw.xi2p", "pdsw.xtp",
+        "pdsw.xtp5", "pdsw.xpu", "cmfb.xm9", "cmfb.xm10", "cmfb.xm11"}
+
+
+def active_width(device):
+    return device.ng * (device.l + 0.38) + 0.3
+
+
+def row_width(devices):
+    return sum(active_width(d) for d in devices) + GAP * (len(devices) - 1)
+
+
+class Block:
+    """One cell: rows of devices, M2 tracks, M3 columns, M4 buses."""
+
+    def __init__(self, name):
+        self.cell = ly.create_cell(name)
+        self.tracks = {}       # (zone, net) -> [y, xmin, xmax]
+        self.bars = []         # (net, x1, x2, y)
+        self.columns = []      # (net, x)
+        self.buses = {}        # net -> (y, x1, x2)
+        self.taps = []         # (net, x1, x2, y1, y2) of tap metal
+        self.extra = []        # (net, x, y) points that a column must reach
+
+    # one row of devices, strips toward `side` (+1 up, -1 down)
+    def row(self, x0, y0, side, devices, zone, track_nets, tap=None):
+        cell = self.cell
+        x = x0
+        fw_max = max(d.w / d.ng for d in devices)
+        placed = []
+        for device in devices:
+            fw = device.w / device.ng
+            sub = pcell(device.kind, {"w": um(device.w), "l": um(device.l), "ng": device.ng})
+            y = y0 if side > 0 else y0 + fw_max - fw
+            if side > 0:
+                y = y0
+            cell.insert(db.DCellInstArray(sub.cell_index(), db.DTrans(x, y)))
+            strips = sorted({round((s.bbox().left + s.bbox().right) / 2000, 3)
+                             for s in sub.shapes(layer["m1"]).each()})
+            gates = sorted({(s.bbox().left / 1000, s.bbox().right / 1000)
+                            for s in sub.shapes(layer["poly"]).each()})
+            placed.append((device, x, y, fw, [x + s for s in strips], [(x + a, x + b) for a, b in gates]))
+            x += sub.dbbox_per_layer(layer["activ"]).width() + GAP
+        width = x - GAP - x0
+
+        # zone tracks beyond the strip ends
+        edge = y0 + fw_max if side > 0 else y0
+        track_y = {}
+        for k, net in enumerate(track_nets):
+            track_y[net] = edge + side * (0.45 + TRACK * k)
+            self.tracks[(zone, net)] = [track_y[net], None, None]
+
+        # strips to tracks or to the tap
+        merge = False
+        for device, x, y, fw, strips, gates in placed:
+            top, bottom = y + fw, y
+            for index, sx in enumerate(strips):
+                net = device.strip_net(index)
+                start = top if side > 0 else bottom
+                if tap and net == tap[0]:
+                    end = tap[1]
+                else:
+                    end = track_y[net] + side * 0.15
+                    self.via1(zone, net, sx)
+                rect(self.cell, "m1", sx - WIRE / 2, start - side * 0.1, sx + WIRE / 2, end)
+
+            # gate bar on the far side
+            g1 = min(a for a, b in gates)
+            g2 = max(b for a, b in gates)
+            centres = [(a + b) / 2 for a, b in gates]
+            g1, g2 = min(g1, centres[0] - 0.15), max(g2, centres[-1] + 0.15)
+            if side > 0:
+                by1, by2 = bottom - BAR_IN - BAR_H, bottom - BAR_IN + 0.01
+            else:
+                by1, by2 = top + BAR_IN - 0.01, top + BAR_IN + BAR_H
+            rect(cell, "poly", g1, by1, g2, by2)
+            cy = (by1 + by2) / 2 - side * 0.005
+            for c in centres:
+                square(cell, "cont", c, cy, 0.16)
+            rect(cell, "m1", g1 - 0.05, cy - 0.13, g2 + 0.05, cy + 0.13)
+            last = self.bars[-1] if merge and not device.dummy else None
+            merge = not device.dummy
+            if last and last[0] == device.nets[2] and abs(last[3] - cy) < 0.001:
+                rect(cell, "poly", last[2] - 0.1, by1, g1 + 0.1, by2)
+                rect(cell, "m1", last[2] - 0.1, cy - 0.13, g1 + 0.1, cy + 0.13)
+                self.bars[-1] = (last[0], last[1], g2 + 0.05, cy)
+                continue
+            if device.dummy:
+                sx = strips[0]
+                near = bottom if side > 0 else top
+                rect(cell, "m1", sx - 0.08, near + side * 0.1, sx + 0.08, cy)
+                rect(cell, "m1", sx - 0.08, cy - 0.13, g2 + 0.05, cy + 0.13)
+            else:
+                self.bars.append((device.nets[2], g1 - 0.05, g2 + 0.05, cy))
+        self.placed = [(d, x, x + active_width(d)) for d, x, y, fw, strips, gates in placed]
+        return self.placed
+
+    def via1(self, zone, net, x):
+        track = self.tracks[(zone, net)]
+        y = track[0]
+        square(self.cell, "v1", x, y, VIA)
+        track[1] = x if track[1] is None else min(track[1], x)
+        track[2] = x if track[2] is None else max(track[2], x)
+
+    def tap(self, kind, net, x1, x2, y):
+        sub = pcell(kind, {"w": um(x2 - x1), "l": "1u"})
+        self.cell.insert(db.DCellInstArray(sub.cell_index(), db.DTrans(x1, y)))
+        self.taps.append((net, x1 + 0.21, x2 - 0.21, y + 0.03, y + 0.97))
+        return y + 0.5
+
+    def stretch(self, zone, net, x1, x2):
+        track = self.tracks[(zone, net)]
+        track[1] = x1 if track[1] is None else min(track[1], x1)
+        track[2] = x2 if track[2] is None else max(track[2], x2)
+
+    def bus(self, net, y, x1, x2):
+        self.buses[net] = (y, x1, x2)
+        rect(self.cell, "m4", x1, y - BUS / 2, x2, y + BUS / 2)
+
+    def column(self, net, x):
+        self.columns.append((net, x))
+
+    # join every attachment to the columns of its net
+    def wire(self):
+        cell = self.cell
+        spans = {}
+        for net, x in self.columns:
+            ys = []
+            for (zone, tnet), (y, x1, x2) in self.tracks.items():
+                if tnet == net:
+                    ys.append(y)
+                    square(cell, "v2", x, y, VIA)
+            for bnet, b1, b2, y in self.bars:
+                if bnet == net and b1 + 0.15 <= x <= b2 - 0.15:
+                    ys.append(y)
+                    square(cell, "v1", x, y, VIA)
+                    square(cell, "m2", x, y, PAD)
+                    square(cell, "v2", x, y, VIA)
+            for tnet, t1, t2, ty1, ty2 in self.taps:
+                if tnet == net and t1 + 0.3 <= x <= t2 - 0.3:
+                    y = (ty1 + ty2) / 2
+                    ys.append(y)
+                    square(cell, "v1", x, y, VIA)
+                    square(cell, "m2", x, y, PAD)
+                    square(cell, "v2", x, y, VIA)
+            if net in self.buses:
+                y = self.buses[net][0]
+                ys.append(y)
+                square(cell, "v3", x, y, VIA)
+            for pnet, px, py in self.extra:
+                if pnet == net and abs(px - x) < 0.01:
+                    ys.append(py)
+            assert len(ys) > 1, (cell.name, net, x)
+            y1, y2 = min(ys) - 0.15, max(ys) + 0.15
+            if y2 - y1 < 0.6:
+                y1, y2 = (y1 + y2) / 2 - 0.3, (y1 + y2) / 2 + 0.3
+            rect(cell, "m3", x - WIRE / 2, y1, x + WIRE / 2, y2)
+            for other, ox, oy1, oy2 in spans.get("all", []):
+                if abs(ox - x) < WIRE + 0.22 and oy1 < y2 + 0.22 and y1 < oy2 + 0.22:
+                    raise ValueError("columns %s and %s collide in %s at x=%.2f" % (net, other, cell.name, x))
+            spans.setdefault("all", []).append((net, x, y1, y2))
+        for bnet, b1, b2, y in self.bars:
+            assert any(n == bnet and b1 + 0.15 <= x <= b2 - 0.15 for n, x in self.columns), \
+                (cell.name, "gate bar without column", bnet)
+
+        # tracks reach every column of their net
+        for (zone, net), (y, x1, x2) in self.tracks.items():
+            xs = [x for n, x in self.columns if n == net] + [v for v in (x1, x2) if v is not None]
+            assert xs, (cell.name, zone, net)
+            rect(cell, "m2", min(xs) - 0.15, y - WIRE / 2, max(xs) + 0.15, y + WIRE / 2)
+
+# ------------------------------------------------------------------------------
+# Unit amplifier
+# ------------------------------------------------------------------------------
+
+UNIT_BUSES = ["vbp", "vbpc", "vbt", "OUTN", "OUTP", "vbnc", "vbn", "vcmfb"]
+SHARED = {"OUTP", "OUTN", "INP", "INN"}
+
+
+def centred(block, centre, y, side, devices, zone, tracks, tap=None):
+    return block.row(centre - row_width(devices) / 2, y, side, devices, zone, tracks, tap)
+
+
+def span(placed, index):
+    device, x1, x2 = placed[index]
+    return (x1 + x2) / 2
+
+
+def unit():
+    block = Block("karto_unit")
+    cell = block.cell
+
+    # rows from the bottom up
+    m9a, m9b = part("unit.xm9", 2, "VSS", "na", "vbn"), part("unit.xm9", 2, "VSS", "na", "vbn")
+    m10a, m10b = part("unit.xm10", 2, "VSS", "nb", "vbn"), part("unit.xm10", 2, "VSS", "nb", "vbn")
+    m11 = part("unit.xm11", 1, "VSS", "na", "vcmfb")
+    m12 = part("unit.xm12", 1, "VSS", "nb", "vcmfb")
+    sinks = [dummy_like(m9a, "VSS"), m11, m9a, m10a, m10b, m9b, m12, dummy_like(m9a, "VSS")]
+    m7 = part("unit.xm7", 1, "na", "OUTN", "vbnc")
+    m8 = part("unit.xm8", 1, "nb", "OUTP", "vbnc")
+    cascodes_n = [dummy_like(m7, "VSS"), m7, m8, dummy_like(m8, "VSS")]
+    m0 = part("unit.xm0", 1, "VSS", "tail", "vbt")
+    tails = [dummy_like(m0, "VSS"), m0, dummy_like(m0, "VSS")]
+    m1a, m1b = part("unit.xm1", 2, "tail", "fa", "INP"), part("unit.xm1", 2, "tail", "fa", "INP")
+    m2a, m2b = part("unit.xm2", 2, "tail", "fb", "INN"), part("unit.xm2", 2, "tail", "fb", "INN")
+    quad_low = [dummy_like(m1a, "VSS"), m2a, m1b, dummy_like(m1a, "VSS")]
+    quad_high = [dummy_like(m1a, "VSS"), m1a, m2b, dummy_like(m1a, "VSS")]
+    m5 = part("unit.xm5", 1, "fa", "OUTN", "vbpc")
+    m6 = part("unit.xm6", 1, "fb", "OUTP", "vbpc")
+    cascodes_p = [dummy_like(m5, "VDD"), m5, m6, dummy_like(m6, "VDD")]
+    m3a, m3b = part("unit.xm3", 2, "VDD", "fa", "vbp"), part("unit.xm3", 2, "VDD", "fa", "vbp")
+    m4a, m4b = part("unit.xm4", 2, "VDD", "fb", "vbp"), part("unit.xm4", 2, "VDD", "fb", "vbp")
+    sources = [dummy_like(m3a, "VDD"), m3a, m4a, m4b, m3b, dummy_like(m3a, "VDD")]
+
+    width = max(row_width(r) for r in (sinks, cascodes_n, tails, quad_low, cascodes_p, sources)) + 1.0
+    xc = width / 2
+    fw = lambda devices: max(d.w / d.ng for d in devices)
+
+    y = 0.0
+    tap_k = block.tap("ptap1", "VSS", 0.5, width - 0.5, y)
+    y_j = 2.4
+    p_sinks = centred(block, xc, y_j, -1, sinks, "sinks", ["na", "nb"], ("VSS", tap_k))
+    y_i = y_j + fw(sinks) + 1.5
+    y_g = y_i + fw(cascodes_n) + 0.45 + 3 * TRACK + 0.5
+    p_casn = centred(block, xc, y_i, +1, cascodes_n, "casn", ["na", "nb", "OUTN", "OUTP"], ("VSS", y_g + 0.5))
+    tap_g = block.tap("ptap1", "VSS", 0.5, width - 0.5, y_g)
+    y_f = y_g + 1.9
+    p_tail = centred(block, xc, y_f, -1, tails, "tail", ["tail"], ("VSS", tap_g))
+    y_e = y_f + fw(tails) + 3.0
+    p_qlow = centred(block, xc, y_e, -1, quad_low, "qlow", ["fa", "tail", "fb", "VSS"])
+    y_d = y_e + fw(quad_low) + 1.6
+    p_qhigh = centred(block, xc, y_d, +1, quad_high, "qhigh", ["fa", "tail", "fb", "VSS"])
+    y_c = y_d + fw(quad_high) + 0.45 + 3 * TRACK + 1.05
+    p_casp = centred(block, xc, y_c, +1, cascodes_p, "casp", ["fa", "VDD", "fb", "OUTN", "OUTP"])
+    y_b = y_c + fw(cascodes_p) + 0.45 + 4 * TRACK + 1.05
+    y_a = y_b + fw(sources) + 0.45 + 2 * TRACK + 0.6
+    p_src = centred(block, xc, y_b, +1, sources, "src", ["fa", "VDD", "fb"], ("VDD", y_a + 0.5))
+    tap_a = block.tap("ntap1", "VDD", 0.5, width - 0.5, y_a)
+    height = y_a + 1.5
+
+    # wells and implant
+    rect(cell, "nwell", 0, y_c - 0.9, width, height - 0.2)
+    for placed, y_row, h in ((p_casp, y_c, fw(cascodes_p)), (p_src, y_b, fw(sources))):
+        rect(cell, "psd", placed[0][1] - 0.18, y_row - 0.6, placed[-1][2] + 0.18, y_row + h + 0.3)
+
+    # supply rails across the whole width, so that units abut
+    for tap_y in (tap_k, tap_g, tap_a):
+        rect(cell, "m1", 0, tap_y - 0.3, width, tap_y + 0.3)
+
+    # local and shared buses
+    bus_top = y_f + fw(tails) - 0.4
+    bus_y = {net: bus_top - 0.7 * k for k, net in enumerate(UNIT_BUSES)}
+    for net, by in bus_y.items():
+        inset = 0.0 if net in SHARED else 0.4
+        block.bus(net, by, inset, width - inset)
+    quad_bar_high = y_d - 0.365
+    quad_bar_low = y_e + fw(quad_low) + 0.365
+    block.bus("INP", quad_bar_high, 0.0, width)
+    block.bus("INN", quad_bar_low, 0.0, width)
+
+    # shield between the folding nodes under the sources
+    fa_track = block.tracks[("src", "fa")]
+    block.stretch("src", "VDD", fa_track[1], fa_track[2])
+
+    # columns
+    x_qa = span(p_qhigh, 1)
+    x_qb = span(p_qhigh, 2)
+    columns = [
+        ("fa", xc - 6.0), ("fb", xc + 6.0), ("tail", xc - 5.0), ("VSS", xc + 5.0),
+        ("INP", x_qa - 0.3), ("INN", x_qa + 0.3), ("INP", x_qb - 0.3), ("INN", x_qb + 0.3),
+        ("vbp", xc - 8.5), ("vbpc", xc - 3.5), ("OUTN", xc - 10.0), ("OUTP", xc + 10.0),
+        ("VDD", xc + 12.0), ("vbt", xc + 2.0), ("vbnc", xc - 2.0), ("vbn", xc + 1.0),
+        ("vcmfb", span(p_sinks, 1)), ("vcmfb", span(p_sinks, 6)), ("na", xc - 7.0), ("nb", xc + 7.0),
+        ("VSS", xc + 12.0),
+    ]
+    for net, x in columns:
+        block.column(net, x)
+    block.wire()
+    block.width, block.height, block.bus_y = width, height, dict(bus_y, INP=quad_bar_high, INN=quad_bar_low)
+    block.rails = {"VSS": [tap_k, tap_g], "VDD": [tap_a]}
+    return block
+
+
+def label(cell, name, x, y, layer_name="m4"):
+    cell.shapes(layer[layer_name + "text"]).insert(db.DText(name, db.DTrans(x, y)))
+    square(cell, layer_name + "pin", x, y, 0.2)
+
+
+if __name__ == "__main__" and os.environ.get("KARTO_TEST") == "unit":
+    block = unit()
+    for net, by in block.bus_y.items():
+        label(block.cell, net, 1.0, by)
+    label(block.cell, "VSS", 1.0, block.rails["VSS"][0], "m1")
+    label(block.cell, "VDD", 1.0, block.rails["VDD"][0], "m1")
+    os.makedirs(os.path.dirname(GDS), exist_ok=True)
+    ly.write(GDS)
