@@ -60,6 +60,8 @@ LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "psd": (14, 0),
     "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0),
     "v3": (49, 0), "m4": (50, 0), "m4pin": (50, 2), "m4text": (50, 25),
+    "v4": (66, 0), "m5": (67, 0), "m5pin": (67, 2), "m5text": (67, 25),
+    "m3pin": (30, 2), "m3text": (30, 25),
     "m1pin": (8, 2), "m1text": (8, 25),
 }
 
@@ -111,6 +113,7 @@ class Device:
         self.kind, self.w, self.l, self.ng = kind, w, l, ng
         self.nets = (s, d, g)
         self.dummy = dummy
+        self.before = 0.0
 
     def strip_net(self, index):
         return self.nets[1] if index % 2 else self.nets[0]
@@ -137,7 +140,7 @@ def active_width(device):
 
 
 def row_width(devices):
-    return sum(active_width(d) for d in devices) + GAP * (len(devices) - 1)
+    return sum(active_width(d) + d.before for d in devices) + GAP * (len(devices) - 1)
 
 
 class Block:
@@ -159,6 +162,7 @@ class Block:
         fw_max = max(d.w / d.ng for d in devices)
         placed = []
         for device in devices:
+            x += device.before
             fw = device.w / device.ng
             sub = pcell(device.kind, {"w": um(device.w), "l": um(device.l), "ng": device.ng})
             y = y0 if side > 0 else y0 + fw_max - fw
@@ -176,9 +180,10 @@ class Block:
         # zone tracks beyond the strip ends
         edge = y0 + fw_max if side > 0 else y0
         track_y = {}
-        for k, net in enumerate(track_nets):
-            track_y[net] = edge + side * (0.45 + TRACK * k)
-            self.tracks[(zone, net)] = [track_y[net], None, None]
+        for k, lane in enumerate(track_nets):
+            for net in (lane if isinstance(lane, tuple) else (lane,)):
+                track_y[net] = edge + side * (0.45 + TRACK * k)
+                self.tracks[(zone, net)] = [track_y[net], None, None]
 
         # strips to tracks or to the tap
         merge = False
@@ -222,7 +227,7 @@ class Block:
                 rect(cell, "m1", sx - 0.08, cy - 0.13, g2 + 0.05, cy + 0.13)
             else:
                 self.bars.append((device.nets[2], g1 - 0.05, g2 + 0.05, cy))
-        self.placed = [(d, x, x + active_width(d)) for d, x, y, fw, strips, gates in placed]
+        self.placed = [(d, x, x + active_width(d), strips) for d, x, y, fw, strips, gates in placed]
         return self.placed
 
     def via1(self, zone, net, x):
@@ -247,8 +252,23 @@ class Block:
         self.buses[net] = (y, x1, x2)
         rect(self.cell, "m4", x1, y - BUS / 2, x2, y + BUS / 2)
 
-    def column(self, net, x):
+    def column(self, net, x, *points):
         self.columns.append((net, x))
+        for y, via in points:
+            self.extra.append((net, x, y, via))
+
+    # a column end on M1 (m1), on M4 (m4) or on M5 (m5)
+    def landing(self, x, y, via):
+        cell = self.cell
+        if via == "m1":
+            square(cell, "v1", x, y, VIA)
+            square(cell, "m2", x, y, PAD)
+            square(cell, "v2", x, y, VIA)
+        elif via in ("m4", "m5"):
+            square(cell, "v3", x, y, VIA)
+        if via == "m5":
+            square(cell, "m4", x, y, PAD)
+            square(cell, "v4", x, y, VIA)
 
     # join every attachment to the columns of its net
     def wire(self):
@@ -277,9 +297,10 @@ class Block:
                 y = self.buses[net][0]
                 ys.append(y)
                 square(cell, "v3", x, y, VIA)
-            for pnet, px, py in self.extra:
+            for pnet, px, py, via in self.extra:
                 if pnet == net and abs(px - x) < 0.01:
                     ys.append(py)
+                    self.landing(x, py, via)
             assert len(ys) > 1, (cell.name, net, x)
             y1, y2 = min(ys) - 0.15, max(ys) + 0.15
             if y2 - y1 < 0.6:
@@ -294,10 +315,18 @@ class Block:
                 (cell.name, "gate bar without column", bnet)
 
         # tracks reach every column of their net
+        drawn = []
         for (zone, net), (y, x1, x2) in self.tracks.items():
             xs = [x for n, x in self.columns if n == net] + [v for v in (x1, x2) if v is not None]
             assert xs, (cell.name, zone, net)
-            rect(cell, "m2", min(xs) - 0.15, y - WIRE / 2, max(xs) + 0.15, y + WIRE / 2)
+            a, b = min(xs) - 0.15, max(xs) + 0.15
+            if b - a < 0.6:
+                a, b = (a + b) / 2 - 0.3, (a + b) / 2 + 0.3
+            for other, oy, oa, ob in drawn:
+                if abs(oy - y) < 0.01 and oa < b + 0.25 and a < ob + 0.25:
+                    raise ValueError("tracks %s and %s overlap in %s" % (net, other, cell.name))
+            drawn.append((net, y, a, b))
+            rect(cell, "m2", a, y - WIRE / 2, b, y + WIRE / 2)
 
 # ------------------------------------------------------------------------------
 # Unit amplifier
@@ -312,7 +341,7 @@ def centred(block, centre, y, side, devices, zone, tracks, tap=None):
 
 
 def span(placed, index):
-    device, x1, x2 = placed[index]
+    device, x1, x2, strips = placed[index]
     return (x1 + x2) / 2
 
 
@@ -365,7 +394,7 @@ def unit():
     y_b = y_c + fw(cascodes_p) + 0.45 + 4 * TRACK + 1.05
     y_a = y_b + fw(sources) + 0.45 + 2 * TRACK + 0.6
     p_src = centred(block, xc, y_b, +1, sources, "src", ["fa", "VDD", "fb"], ("VDD", y_a + 0.5))
-    tap_a = block.tap("ntap1", "VDD", 0.5, width - 0.5, y_a)
+    tap_a = block.tap("ntap1", "VDD", 0.0, width, y_a)
     height = y_a + 1.5
 
     # wells and implant
@@ -411,16 +440,231 @@ def unit():
     return block
 
 
+# ------------------------------------------------------------------------------
+# Power-down switch and the unit 1 jumpers
+# ------------------------------------------------------------------------------
+
+LINES = ["vbt", "vbn", "vbp", "vbpc", "vbnc", "vcmfb"]
+GLOBALS = ["VCM", "vcmfb", "vbt", "vbn", "vbp", "vbpc", "vbnc"]
+GLOBAL_Y = {net: 1.0 + 0.8 * k for k, net in enumerate(GLOBALS)}
+LOCAL_X = {net: 2.0 + 0.7 * k for k, net in enumerate(LINES)}
+
+
+def pdsw(width, unit_bus_y):
+    block = Block("karto_pdsw")
+    cell = block.cell
+    local = {line: line + "_l" for line in LINES}
+
+    n_inv = [part("pdsw.xi1n", 1, "VSS", "enb", "EN"), part("pdsw.xi2n", 1, "VSS", "ent", "enb")]
+    n_park = [part("pdsw.xpd", 1, "VSS", local[line], "enb") for line in ("vbt", "vbn", "vbnc", "vcmfb")]
+    n_gate = [part("pdsw.xtn5" if line == "vcmfb" else "pdsw.xtn", 1, local[line], line, "ent") for line in LINES]
+    p_inv = [part("pdsw.xi1p", 1, "VDD", "enb", "EN"), part("pdsw.xi2p", 1, "VDD", "ent", "enb")]
+    p_park = [part("pdsw.xpu", 1, "VDD", local[line], "ent") for line in ("vbp", "vbpc")]
+    p_gate = [part("pdsw.xtp5" if line == "vcmfb" else "pdsw.xtp", 1, local[line], line, "enb") for line in LINES]
+    p_gate[0].before = row_width(n_inv + n_park) - row_width(p_inv)
+
+    lanes = ["enb", "ent", tuple(LINES)] + [local[line] for line in LINES]
+    x0 = 13.0
+    y_tap = block.tap("ptap1", "VSS", 0.5, width - 0.5, 0.0)
+    y_n = 0.45 + TRACK * (len(lanes) - 1) + 0.15 + 1.2 + 0.35
+    rows_n = block.row(x0, y_n, -1, n_inv + n_park + n_gate, "n", lanes, ("VSS", y_tap))
+    fw_n = max(d.w / d.ng for d in n_inv + n_park + n_gate)
+    y_p = y_n + fw_n + 1.6
+    fw_p = max(d.w / d.ng for d in p_inv + p_park + p_gate)
+    y_t = y_p + fw_p + 0.45 + TRACK * (len(lanes) - 1) + 0.6
+    rows_p = block.row(x0, y_p, +1, p_inv + p_gate + p_park, "p", lanes, ("VDD", y_t + 0.5))
+    y_vdd = block.tap("ntap1", "VDD", 0.0, width, y_t)
+    height = y_t + 1.5
+
+    rect(cell, "nwell", 0, y_p - 0.9, width, height - 0.2)
+    rect(cell, "psd", rows_p[0][1] - 0.18, y_p - 0.6, rows_p[-1][2] + 0.18, y_p + fw_p + 0.3)
+    for tap_y in (y_tap, y_vdd):
+        rect(cell, "m1", 0, tap_y - 0.3, width, tap_y + 0.3)
+
+    # columns
+    block.column("EN", span(rows_n, 0))
+    block.column("enb", span(rows_n, 1))
+    block.column("ent", rows_n[6][1] + 0.5)
+    block.column("ent", span(rows_p, len(rows_p) - 1))
+    for k, line in enumerate(LINES):
+        strips = rows_n[6 + k][3]
+        block.column(line, strips[1], (GLOBAL_Y[line], "m5"))
+        block.column(local[line], LOCAL_X[line], (unit_bus_y[line], "m4"))
+    block.wire()
+    block.width, block.height = width, height
+    block.rails = {"VSS": y_tap, "VDD": y_vdd}
+    block.en_x = span(rows_n, 0)
+    return block
+
+
+def jumper(unit_bus_y):
+    block = Block("karto_jumper")
+    for line in LINES:
+        block.column(line, LOCAL_X[line], (GLOBAL_Y[line], "m5"), (unit_bus_y[line], "m4"))
+    block.wire()
+    return block
+
+
+# ------------------------------------------------------------------------------
+# Common-mode feedback amplifier, centred on x = 0
+# ------------------------------------------------------------------------------
+
+CMFB_BUSES = ["OUTP", "OUTN", "VCM", "vbn", "vbnc"]
+CMFB_X = {net: -1.5 - 0.7 * k for k, net in enumerate(CMFB_BUSES + ["VDD", "VSS"])}
+
+
+def cmfb(reach):
+    block = Block("karto_cmfb")
+    cell = block.cell
+
+    m1a, m1b = part("cmfb.xm1", 2, "sa", "sense", "OUTP"), part("cmfb.xm1", 2, "sa", "sense", "OUTP")
+    m2a, m2b = part("cmfb.xm2", 2, "sb", "ref", "VCM"), part("cmfb.xm2", 2, "sb", "ref", "VCM")
+    m3a, m3b = part("cmfb.xm3", 2, "sc", "sense", "OUTN"), part("cmfb.xm3", 2, "sc", "sense", "OUTN")
+    m4a, m4b = part("cmfb.xm4", 2, "sd", "ref", "VCM"), part("cmfb.xm4", 2, "sd", "ref", "VCM")
+    sensing = [dummy_like(m1a, "VSS"), m1a, m2a, m3a, m4a, m4b, m3b, m2b, m1b, dummy_like(m1a, "VSS")]
+    sinks = [part("cmfb.xm%d" % k, 1, "VSS", net, "vbn") for k, net in zip((5, 6, 7, 8), ("sa", "sb", "sc", "sd"))]
+    m13 = part("cmfb.xm13", 1, "nd", "vcmfb_out", "vbnc")
+    m12 = part("cmfb.xm12", 1, "VSS", "nd", "vcmfb_out")
+    tails = [dummy_like(sinks[0], "VSS")] + sinks + [m13, m12, dummy_like(m12, "VSS")]
+    m9 = part("cmfb.xm9", 1, "VDD", "sense", "sense")
+    m11 = part("cmfb.xm11", 1, "VDD", "vcmfb_out", "sense")
+    m10 = part("cmfb.xm10", 1, "VDD", "ref", "ref")
+    loads = [dummy_like(m9, "VDD"), m9, m11, m10, dummy_like(m10, "VDD")]
+    fw = lambda devices: max(d.w / d.ng for d in devices)
+
+    rw, rl, bends = SIZES["cmfb.xr1"]
+    resistor = pcell("rppd", {"w": um(rw), "l": um(rl), "b": bends})
+    r_width = resistor.dbbox().width()
+    width = max(row_width(r) for r in (sensing, tails, loads)) + 2 * r_width + 6.0
+    x1, x2 = -width / 2, width / 2
+
+    tail_lanes = ["sa", "sb", "sc", "sd", "nd", "vcmfb_out"]
+    y_tap = block.tap("ptap1", "VSS", x1 + 0.5, x2 - 0.5, 0.0)
+    y_t = 0.45 + TRACK * (len(tail_lanes) - 1) + 0.15 + 1.2 + 0.35
+    p_tail = centred(block, 0.0, y_t, -1, tails, "tail", tail_lanes, ("VSS", y_tap))
+    y_s = y_t + fw(tails) + 1.6
+    sense_lanes = ["sa", "sb", "sc", "sd", "sense", "ref", "VSS"]
+    p_sense = centred(block, 0.0, y_s, +1, sensing, "sense", sense_lanes)
+    y_l = y_s + fw(sensing) + 0.45 + TRACK * (len(sense_lanes) - 1) + 1.05
+    load_lanes = ["sense", "ref", "vcmfb_out"]
+    y_n = y_l + fw(loads) + 0.45 + TRACK * (len(load_lanes) - 1) + 0.6
+    p_load = centred(block, 0.0, y_l, +1, loads, "load", load_lanes, ("VDD", y_n + 0.5))
+    well = row_width(loads) / 2 + 1.5
+    y_vdd = block.tap("ntap1", "VDD", -well + 0.3, well - 0.3, y_n)
+
+    rect(cell, "nwell", -well, y_l - 0.9, well, y_n + 1.3)
+    rect(cell, "psd", p_load[0][1] - 0.18, y_l - 0.6, p_load[-1][2] + 0.18, y_l + fw(loads) + 0.3)
+
+    # degeneration resistors beside the rows, terminals down
+    y_r = 2.0
+    terminals = {}
+    for name, x, nets in (("xr1", x1 + 1.5, ("sa", "sb")), ("xr2", x2 - 1.5 - r_width, ("sc", "sd"))):
+        cell.insert(db.DCellInstArray(resistor.cell_index(), db.DTrans(x, y_r)))
+        pins = sorted(s.dbbox() for s in resistor.shapes(layer["m1"]).each())
+        for net, pin in zip(nets, pins):
+            terminals[net] = (x + pin.center().x, y_r + pin.center().y)
+
+    # buses toward the units
+    bus_y = {net: y_s + 0.6 + 0.7 * k for k, net in enumerate(CMFB_BUSES)}
+    for net, by in bus_y.items():
+        block.bus(net, by, x1 + r_width + 2.0, x2 - r_width - 2.0)
+
+    # columns inside
+    for net in ("sa", "sb", "sc", "sd"):
+        block.column(net, terminals[net][0], (terminals[net][1], "m1"))
+    for index in (1, 8):
+        block.column("OUTP", span(p_sense, index) + (0.3 if index == 1 else -0.3))
+    for index in (3, 6):
+        block.column("OUTN", span(p_sense, index))
+    for index in (2, 7):
+        block.column("VCM", span(p_sense, index))
+    block.column("VCM", (span(p_sense, 4) + span(p_sense, 5)) / 2)
+    block.column("vbnc", span(p_tail, 5))
+    block.column("vcmfb_out", span(p_tail, 6))
+    block.column("sense", span(p_load, 1))
+    block.column("ref", span(p_load, 3))
+    block.rails = {"VSS": y_tap, "VDD": y_vdd}
+    block.height = max(y_n + 1.5, y_r + resistor.dbbox().top)
+    block.width = width
+    return block
+
+
+# ------------------------------------------------------------------------------
+# Core
+# ------------------------------------------------------------------------------
+
+ORDER = [3, 1, 2, 4]
+
+
+def core():
+    top = ly.create_cell("karto_core")
+    u = unit()
+    width, height = u.width, u.height
+    y_band = height + 0.6
+    band = {net: y - y_band for net, y in u.bus_y.items()}
+    switch = pdsw(width, band)
+    jump = Block("karto_jumper")
+    for line in LINES:
+        jump.column(line, LOCAL_X[line], (GLOBAL_Y[line], "m5"), (band[line], "m4"))
+    jump.column("VDD", 7.0, (switch.rails["VDD"], "m1"), (u.rails["VDD"][0] - y_band, "m1"))
+    jump.column("VSS", 7.7, (switch.rails["VSS"], "m1"), (u.rails["VSS"][1] - y_band, "m1"))
+    jump.wire()
+
+    for slot, number in enumerate(ORDER):
+        x = slot * width
+        top.insert(db.DCellInstArray(u.cell.cell_index(), db.DTrans(x, 0)))
+        block = jump if number == 1 else switch
+        top.insert(db.DCellInstArray(block.cell.cell_index(), db.DTrans(x, y_band)))
+        if number != 1:
+            ex = x + switch.en_x
+            rect(top, "m3", ex - WIRE / 2, y_band + switch.height / 2 - 0.3, ex + WIRE / 2, y_band + switch.height / 2 + 0.3)
+            label(top, "EN%d" % number, ex, y_band + switch.height / 2, "m3")
+
+    # rails and global lines across the row
+    total = len(ORDER) * width
+    for y in list(switch.rails.values()):
+        rect(top, "m1", 0, y_band + y - 0.3, total, y_band + y + 0.3)
+    for net, y in GLOBAL_Y.items():
+        rect(top, "m5", 0, y_band + y - BUS / 2, total, y_band + y + BUS / 2)
+        label(top, net, 1.0, y_band + y, "m5")
+
+    # CMFB under units 1 and 2
+    cm = cmfb(None)
+    y_cm = -cm.height - 0.6
+    for net in CMFB_BUSES:
+        target = (u.bus_y[net] - y_cm, "m4") if net in u.bus_y else (y_band + GLOBAL_Y[net] - y_cm, "m5")
+        cm.column(net, CMFB_X[net], target)
+    cm.column("VDD", CMFB_X["VDD"], (cm.rails["VDD"], "m1"), (u.rails["VDD"][0] - y_cm, "m1"))
+    cm.column("VSS", CMFB_X["VSS"], (cm.rails["VSS"], "m1"), (u.rails["VSS"][0] - y_cm, "m1"))
+    cm.wire()
+    top.insert(db.DCellInstArray(cm.cell.cell_index(), db.DTrans(2 * width, y_cm)))
+
+    # ports
+    x_out = 2 * width + next(x for net, x in cm.columns if net == "vcmfb_out")
+    y_out = y_cm + cm.tracks[("load", "vcmfb_out")][0]
+    rect(top, "m3", x_out - WIRE / 2, y_out - 0.3, x_out + WIRE / 2, y_out + 0.3)
+    label(top, "vcmfb_out", x_out, y_out, "m3")
+    for net in ("INP", "INN", "OUTP", "OUTN"):
+        label(top, net, 0.2, u.bus_y[net])
+    label(top, "VSS", 0.2, u.rails["VSS"][0], "m1")
+    label(top, "VDD", 0.2, u.rails["VDD"][0], "m1")
+    return top
+
+
 def label(cell, name, x, y, layer_name="m4"):
     cell.shapes(layer[layer_name + "text"]).insert(db.DText(name, db.DTrans(x, y)))
     square(cell, layer_name + "pin", x, y, 0.2)
 
 
-if __name__ == "__main__" and os.environ.get("KARTO_TEST") == "unit":
+if os.environ.get("KARTO_TEST") == "unit":
     block = unit()
     for net, by in block.bus_y.items():
         label(block.cell, net, 1.0, by)
     label(block.cell, "VSS", 1.0, block.rails["VSS"][0], "m1")
     label(block.cell, "VDD", 1.0, block.rails["VDD"][0], "m1")
     os.makedirs(os.path.dirname(GDS), exist_ok=True)
+    ly.write(GDS)
+else:
+    core()
+    os.makedirs(os.path.dirname(GDS) or ".", exist_ok=True)
     ly.write(GDS)
