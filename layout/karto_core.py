@@ -27,12 +27,24 @@ SIZES = {
     "pdsw.xi1p": (1.0,  0.13, 1),
     "pdsw.xi2n": (0.5,  0.13, 1),
     "pdsw.xi2p": (1.0,  0.13, 1),
-    "pdsw.xtn":  (1.0,  0.5, 1),
-    "pdsw.xtp":  (2.0,  0.5, 1),
+    "pdsw.xtn0": (1.0,  0.5, 1),
+    "pdsw.xtn1": (1.0,  0.5, 1),
+    "pdsw.xtn2": (1.0,  0.5, 1),
+    "pdsw.xtn3": (1.0,  0.5, 1),
+    "pdsw.xtn4": (1.0,  0.5, 1),
     "pdsw.xtn5": (2.0,  0.5, 2),
+    "pdsw.xtp0": (2.0,  0.5, 1),
+    "pdsw.xtp1": (2.0,  0.5, 1),
+    "pdsw.xtp2": (2.0,  0.5, 1),
+    "pdsw.xtp3": (2.0,  0.5, 1),
+    "pdsw.xtp4": (2.0,  0.5, 1),
     "pdsw.xtp5": (4.0,  0.5, 2),
-    "pdsw.xpd":  (0.5,  0.5, 1),
-    "pdsw.xpu":  (0.5,  0.5, 1),
+    "pdsw.xpd0": (0.5,  0.5, 1),
+    "pdsw.xpd1": (0.5,  0.5, 1),
+    "pdsw.xpd4": (0.5,  0.5, 1),
+    "pdsw.xpd5": (0.5,  0.5, 1),
+    "pdsw.xpu2": (0.5,  0.5, 1),
+    "pdsw.xpu3": (0.5,  0.5, 1),
     "cmfb.xm1":  (4.0,  2.0, 1),
     "cmfb.xm2":  (4.0,  2.0, 1),
     "cmfb.xm3":  (4.0,  2.0, 1),
@@ -50,7 +62,7 @@ SIZES = {
     "cmfb.xr2":  (0.5,  24.0, 3),
 }
 
-GDS = os.environ.get("KARTO_GDS", "build/karto_core.gds")
+GDS = "build/karto_core.gds"
 
 # ------------------------------------------------------------------------------
 # Layers and rules
@@ -119,9 +131,9 @@ class Device:
         return self.nets[1] if index % 2 else self.nets[0]
 
 
-def part(key, parts, s, d, g, kind=None):
+def part(key, parts, s, d, g):
     w, l, ng = SIZES[key]
-    kind = kind or ("pmos" if key in PMOS else "nmos")
+    kind = "pmos" if key in PMOS else "nmos"
     if ng % parts == 0:
         return Device(kind, w / parts, l, ng // parts, s, d, g)
     return Device(kind, w / parts, l, 1, s, d, g)
@@ -131,8 +143,8 @@ def dummy_like(device, net):
     return Device(device.kind, device.w / device.ng, device.l, 1, net, net, net, dummy=True)
 
 
-PMOS = {"unit.xm3", "unit.xm4", "unit.xm5", "unit.xm6", "pdsw.xi1p", "pdsw.xi2p", "pdsw.xtp",
-        "pdsw.xtp5", "pdsw.xpu", "cmfb.xm9", "cmfb.xm10", "cmfb.xm11"}
+PMOS = {"unit.xm3", "unit.xm4", "unit.xm5", "unit.xm6", "pdsw.xi1p", "pdsw.xi2p", "cmfb.xm9", "cmfb.xm10",
+        "cmfb.xm11"} | {"pdsw.xtp%d" % k for k in range(6)} | {"pdsw.xpu2", "pdsw.xpu3"}
 
 
 def active_width(device):
@@ -143,9 +155,8 @@ def row_width(devices):
     return sum(active_width(d) + d.before for d in devices) + GAP * (len(devices) - 1)
 
 
+# one cell of rows, M2 tracks, M3 columns and M4 buses
 class Block:
-    """One cell: rows of devices, M2 tracks, M3 columns, M4 buses."""
-
     def __init__(self, name):
         self.cell = ly.create_cell(name)
         self.tracks = {}       # (zone, net) -> [y, xmin, xmax]
@@ -153,7 +164,7 @@ class Block:
         self.columns = []      # (net, x)
         self.buses = {}        # net -> (y, x1, x2)
         self.taps = []         # (net, x1, x2, y1, y2) of tap metal
-        self.extra = []        # (net, x, y) points that a column must reach
+        self.extra = []        # (net, x, y, landing) ends that a column must reach
 
     # one row of devices, strips toward `side` (+1 up, -1 down)
     def row(self, x0, y0, side, devices, zone, track_nets, tap=None):
@@ -166,8 +177,6 @@ class Block:
             fw = device.w / device.ng
             sub = pcell(device.kind, {"w": um(device.w), "l": um(device.l), "ng": device.ng})
             y = y0 if side > 0 else y0 + fw_max - fw
-            if side > 0:
-                y = y0
             cell.insert(db.DCellInstArray(sub.cell_index(), db.DTrans(x, y)))
             strips = sorted({round((s.bbox().left + s.bbox().right) / 2000, 3)
                              for s in sub.shapes(layer["m1"]).each()})
@@ -175,7 +184,6 @@ class Block:
                             for s in sub.shapes(layer["poly"]).each()})
             placed.append((device, x, y, fw, [x + s for s in strips], [(x + a, x + b) for a, b in gates]))
             x += sub.dbbox_per_layer(layer["activ"]).width() + GAP
-        width = x - GAP - x0
 
         # zone tracks beyond the strip ends
         edge = y0 + fw_max if side > 0 else y0
@@ -273,7 +281,7 @@ class Block:
     # join every attachment to the columns of its net
     def wire(self):
         cell = self.cell
-        spans = {}
+        spans = []
         for net, x in self.columns:
             ys = []
             for (zone, tnet), (y, x1, x2) in self.tracks.items():
@@ -306,10 +314,10 @@ class Block:
             if y2 - y1 < 0.6:
                 y1, y2 = (y1 + y2) / 2 - 0.3, (y1 + y2) / 2 + 0.3
             rect(cell, "m3", x - WIRE / 2, y1, x + WIRE / 2, y2)
-            for other, ox, oy1, oy2 in spans.get("all", []):
+            for other, ox, oy1, oy2 in spans:
                 if abs(ox - x) < WIRE + 0.22 and oy1 < y2 + 0.22 and y1 < oy2 + 0.22:
                     raise ValueError("columns %s and %s collide in %s at x=%.2f" % (net, other, cell.name, x))
-            spans.setdefault("all", []).append((net, x, y1, y2))
+            spans.append((net, x, y1, y2))
         for bnet, b1, b2, y in self.bars:
             assert any(n == bnet and b1 + 0.15 <= x <= b2 - 0.15 for n, x in self.columns), \
                 (cell.name, "gate bar without column", bnet)
@@ -332,7 +340,9 @@ class Block:
 # Unit amplifier
 # ------------------------------------------------------------------------------
 
-UNIT_BUSES = ["vbp", "vbpc", "vbt", "OUTN", "OUTP", "vbnc", "vbn", "vcmfb"]
+# The outputs keep 1.6 um to their neighbours and 2.1 um to each other, because
+# every femtofarad between them loads each side twice in differential mode.
+UNIT_BUSES = {"vbp": 0.0, "vbpc": 0.7, "vbt": 1.4, "OUTN": 3.4, "OUTP": 5.9, "vbnc": 7.9, "vbn": 8.6, "vcmfb": 9.3}
 SHARED = {"OUTP", "OUTN", "INP", "INN"}
 
 
@@ -408,14 +418,14 @@ def unit():
 
     # local and shared buses
     bus_top = y_f + fw(tails) - 0.4
-    bus_y = {net: bus_top - 0.7 * k for k, net in enumerate(UNIT_BUSES)}
+    bus_y = {net: bus_top - depth for net, depth in UNIT_BUSES.items()}
     for net, by in bus_y.items():
         inset = 0.0 if net in SHARED else 0.4
         block.bus(net, by, inset, width - inset)
-    quad_bar_high = y_d - 0.365
-    quad_bar_low = y_e + fw(quad_low) + 0.365
-    block.bus("INP", quad_bar_high, 0.0, width)
-    block.bus("INN", quad_bar_low, 0.0, width)
+    input_high = y_d + fw(quad_high) / 2
+    input_low = y_e + fw(quad_low) / 2
+    block.bus("INP", input_high, 0.0, width)
+    block.bus("INN", input_low, 0.0, width)
 
     # shield between the folding nodes under the sources
     fa_track = block.tracks[("src", "fa")]
@@ -435,7 +445,7 @@ def unit():
     for net, x in columns:
         block.column(net, x)
     block.wire()
-    block.width, block.height, block.bus_y = width, height, dict(bus_y, INP=quad_bar_high, INN=quad_bar_low)
+    block.width, block.height, block.bus_y = width, height, dict(bus_y, INP=input_high, INN=input_low)
     block.rails = {"VSS": [tap_k, tap_g], "VDD": [tap_a]}
     return block
 
@@ -446,7 +456,7 @@ def unit():
 
 LINES = ["vbt", "vbn", "vbp", "vbpc", "vbnc", "vcmfb"]
 GLOBALS = ["VCM", "vcmfb", "vbt", "vbn", "vbp", "vbpc", "vbnc"]
-GLOBAL_Y = {net: 1.0 + 0.8 * k for k, net in enumerate(GLOBALS)}
+GLOBAL_Y = {net: 1.0 + 1.2 * k for k, net in enumerate(GLOBALS)}
 LOCAL_X = {net: 2.0 + 0.7 * k for k, net in enumerate(LINES)}
 
 
@@ -456,11 +466,11 @@ def pdsw(width, unit_bus_y):
     local = {line: line + "_l" for line in LINES}
 
     n_inv = [part("pdsw.xi1n", 1, "VSS", "enb", "EN"), part("pdsw.xi2n", 1, "VSS", "ent", "enb")]
-    n_park = [part("pdsw.xpd", 1, "VSS", local[line], "enb") for line in ("vbt", "vbn", "vbnc", "vcmfb")]
-    n_gate = [part("pdsw.xtn5" if line == "vcmfb" else "pdsw.xtn", 1, local[line], line, "ent") for line in LINES]
+    n_park = [part("pdsw.xpd%d" % k, 1, "VSS", local[LINES[k]], "enb") for k in (0, 1, 4, 5)]
+    n_gate = [part("pdsw.xtn%d" % k, 1, local[line], line, "ent") for k, line in enumerate(LINES)]
     p_inv = [part("pdsw.xi1p", 1, "VDD", "enb", "EN"), part("pdsw.xi2p", 1, "VDD", "ent", "enb")]
-    p_park = [part("pdsw.xpu", 1, "VDD", local[line], "ent") for line in ("vbp", "vbpc")]
-    p_gate = [part("pdsw.xtp5" if line == "vcmfb" else "pdsw.xtp", 1, local[line], line, "enb") for line in LINES]
+    p_park = [part("pdsw.xpu%d" % k, 1, "VDD", local[LINES[k]], "ent") for k in (2, 3)]
+    p_gate = [part("pdsw.xtp%d" % k, 1, local[line], line, "enb") for k, line in enumerate(LINES)]
     p_gate[0].before = row_width(n_inv + n_park) - row_width(p_inv)
 
     lanes = ["enb", "ent", tuple(LINES)] + [local[line] for line in LINES]
@@ -497,10 +507,13 @@ def pdsw(width, unit_bus_y):
     return block
 
 
-def jumper(unit_bus_y):
+# unit 1 takes the global lines straight, and the supplies of the band join the unit here
+def jumper(unit_bus_y, band_rails, unit_rails):
     block = Block("karto_jumper")
     for line in LINES:
         block.column(line, LOCAL_X[line], (GLOBAL_Y[line], "m5"), (unit_bus_y[line], "m4"))
+    block.column("VDD", 7.0, (band_rails["VDD"], "m1"), (unit_rails["VDD"], "m1"))
+    block.column("VSS", 7.7, (band_rails["VSS"], "m1"), (unit_rails["VSS"], "m1"))
     block.wire()
     return block
 
@@ -509,11 +522,11 @@ def jumper(unit_bus_y):
 # Common-mode feedback amplifier, centred on x = 0
 # ------------------------------------------------------------------------------
 
-CMFB_BUSES = ["OUTP", "OUTN", "VCM", "vbn", "vbnc"]
-CMFB_X = {net: -1.5 - 0.7 * k for k, net in enumerate(CMFB_BUSES + ["VDD", "VSS"])}
+CMFB_BUSES = ["OUTP", "VCM", "OUTN", "vbn", "vbnc"]
+CMFB_X = {"OUTP": -1.5, "VCM": -2.7, "OUTN": -3.9, "vbn": -6.1, "vbnc": -7.9, "VDD": -9.3, "VSS": -10.1}
 
 
-def cmfb(reach):
+def cmfb():
     block = Block("karto_cmfb")
     cell = block.cell
 
@@ -534,9 +547,8 @@ def cmfb(reach):
 
     rw, rl, bends = SIZES["cmfb.xr1"]
     resistor = pcell("rppd", {"w": um(rw), "l": um(rl), "b": bends})
-    r_width = resistor.dbbox().width()
-    width = max(row_width(r) for r in (sensing, tails, loads)) + 2 * r_width + 6.0
-    x1, x2 = -width / 2, width / 2
+    half = max(row_width(r) for r in (sensing, tails, loads)) / 2
+    x1, x2 = -half - 1.0, half + 1.0
 
     tail_lanes = ["sa", "sb", "sc", "sd", "nd", "vcmfb_out"]
     y_tap = block.tap("ptap1", "VSS", x1 + 0.5, x2 - 0.5, 0.0)
@@ -555,19 +567,27 @@ def cmfb(reach):
     rect(cell, "nwell", -well, y_l - 0.9, well, y_n + 1.3)
     rect(cell, "psd", p_load[0][1] - 0.18, y_l - 0.6, p_load[-1][2] + 0.18, y_l + fw(loads) + 0.3)
 
-    # degeneration resistors beside the rows, terminals down
-    y_r = 2.0
+    # degeneration resistors lying beside the tails, terminals toward the rows
+    pins = sorted(s.dbbox().center() for s in resistor.shapes(layer["m1"]).each())
     terminals = {}
-    for name, x, nets in (("xr1", x1 + 1.5, ("sa", "sb")), ("xr2", x2 - 1.5 - r_width, ("sc", "sd"))):
-        cell.insert(db.DCellInstArray(resistor.cell_index(), db.DTrans(x, y_r)))
-        pins = sorted(s.dbbox() for s in resistor.shapes(layer["m1"]).each())
-        for net, pin in zip(nets, pins):
-            terminals[net] = (x + pin.center().x, y_r + pin.center().y)
+    for nets, side, rotation in ((("sa", "sb"), -1, db.DTrans.R90), (("sc", "sd"), +1, db.DTrans.R270)):
+        turned = db.DTrans(rotation)
+        end = (turned * pins[0]).x
+        lift = y_t + 0.5 - min((turned * pin).y for pin in pins)
+        place = db.DTrans(rotation, db.DVector(side * (half + 2.0) - end, lift))
+        cell.insert(db.DCellInstArray(resistor.cell_index(), place))
+        for k, (net, pin) in enumerate(zip(nets, pins)):
+            x, y = (place * pin).x, (place * pin).y
+            if k:
+                rect(cell, "m1", x, y - 0.15, x - side * 1.0, y + 0.15)
+                x -= side * 0.8
+            terminals[net] = (x, y)
+    block.width = 2 * (half + 2.5) + 2 * resistor.dbbox().height()
 
     # buses toward the units
     bus_y = {net: y_s + 0.6 + 0.7 * k for k, net in enumerate(CMFB_BUSES)}
     for net, by in bus_y.items():
-        block.bus(net, by, x1 + r_width + 2.0, x2 - r_width - 2.0)
+        block.bus(net, by, x1, x2)
 
     # columns inside
     for net in ("sa", "sb", "sc", "sd"):
@@ -584,8 +604,7 @@ def cmfb(reach):
     block.column("sense", span(p_load, 1))
     block.column("ref", span(p_load, 3))
     block.rails = {"VSS": y_tap, "VDD": y_vdd}
-    block.height = max(y_n + 1.5, y_r + resistor.dbbox().top)
-    block.width = width
+    block.height = y_n + 1.5
     return block
 
 
@@ -603,12 +622,7 @@ def core():
     y_band = height + 0.6
     band = {net: y - y_band for net, y in u.bus_y.items()}
     switch = pdsw(width, band)
-    jump = Block("karto_jumper")
-    for line in LINES:
-        jump.column(line, LOCAL_X[line], (GLOBAL_Y[line], "m5"), (band[line], "m4"))
-    jump.column("VDD", 7.0, (switch.rails["VDD"], "m1"), (u.rails["VDD"][0] - y_band, "m1"))
-    jump.column("VSS", 7.7, (switch.rails["VSS"], "m1"), (u.rails["VSS"][1] - y_band, "m1"))
-    jump.wire()
+    jump = jumper(band, switch.rails, {"VDD": u.rails["VDD"][0] - y_band, "VSS": u.rails["VSS"][1] - y_band})
 
     for slot, number in enumerate(ORDER):
         x = slot * width
@@ -629,7 +643,7 @@ def core():
         label(top, net, 1.0, y_band + y, "m5")
 
     # CMFB under units 1 and 2
-    cm = cmfb(None)
+    cm = cmfb()
     y_cm = -cm.height - 0.6
     for net in CMFB_BUSES:
         target = (u.bus_y[net] - y_cm, "m4") if net in u.bus_y else (y_band + GLOBAL_Y[net] - y_cm, "m5")
@@ -656,15 +670,6 @@ def label(cell, name, x, y, layer_name="m4"):
     square(cell, layer_name + "pin", x, y, 0.2)
 
 
-if os.environ.get("KARTO_TEST") == "unit":
-    block = unit()
-    for net, by in block.bus_y.items():
-        label(block.cell, net, 1.0, by)
-    label(block.cell, "VSS", 1.0, block.rails["VSS"][0], "m1")
-    label(block.cell, "VDD", 1.0, block.rails["VDD"][0], "m1")
-    os.makedirs(os.path.dirname(GDS), exist_ok=True)
-    ly.write(GDS)
-else:
-    core()
-    os.makedirs(os.path.dirname(GDS) or ".", exist_ok=True)
-    ly.write(GDS)
+core()
+os.makedirs(os.path.dirname(GDS), exist_ok=True)
+ly.write(GDS)
