@@ -108,6 +108,11 @@ def square(cell, name, x, y, size):
     rect(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
+def label(cell, name, x, y, layer_name="m4"):
+    cell.shapes(layer[layer_name + "text"]).insert(db.DText(name, db.DTrans(x, y)))
+    square(cell, layer_name + "pin", x, y, 0.2)
+
+
 def pcell(kind, params):
     return ly.create_cell(kind, "SG13_dev", params)
 
@@ -189,7 +194,7 @@ class Block:
         edge = y0 + fw_max if side > 0 else y0
         track_y = {}
         for k, lane in enumerate(track_nets):
-            for net in (lane if isinstance(lane, tuple) else (lane,)):
+            for net in (lane if isinstance(lane, tuple) else (lane,) if lane else ()):
                 track_y[net] = edge + side * (0.45 + TRACK * k)
                 self.tracks[(zone, net)] = [track_y[net], None, None]
 
@@ -250,11 +255,6 @@ class Block:
         self.cell.insert(db.DCellInstArray(sub.cell_index(), db.DTrans(x1, y)))
         self.taps.append((net, x1 + 0.21, x2 - 0.21, y + 0.03, y + 0.97))
         return y + 0.5
-
-    def stretch(self, zone, net, x1, x2):
-        track = self.tracks[(zone, net)]
-        track[1] = x1 if track[1] is None else min(track[1], x1)
-        track[2] = x2 if track[2] is None else max(track[2], x2)
 
     def bus(self, net, y, x1, x2):
         self.buses[net] = (y, x1, x2)
@@ -403,7 +403,8 @@ def unit():
     p_casp = centred(block, xc, y_c, +1, cascodes_p, "casp", ["fa", "VDD", "fb", "OUTN", "OUTP"])
     y_b = y_c + fw(cascodes_p) + 0.45 + 4 * TRACK + 1.05
     y_a = y_b + fw(sources) + 0.45 + 2 * TRACK + 0.6
-    p_src = centred(block, xc, y_b, +1, sources, "src", ["fa", "VDD", "fb"], ("VDD", y_a + 0.5))
+    # an empty track between the folding nodes along the source row
+    p_src = centred(block, xc, y_b, +1, sources, "src", ["fa", None, "fb"], ("VDD", y_a + 0.5))
     tap_a = block.tap("ntap1", "VDD", 0.0, width, y_a)
     height = y_a + 1.5
 
@@ -426,10 +427,6 @@ def unit():
     input_low = y_e + fw(quad_low) / 2
     block.bus("INP", input_high, 0.0, width)
     block.bus("INN", input_low, 0.0, width)
-
-    # shield between the folding nodes under the sources
-    fa_track = block.tracks[("src", "fa")]
-    block.stretch("src", "VDD", fa_track[1], fa_track[2])
 
     # columns
     x_qa = span(p_qhigh, 1)
@@ -582,12 +579,6 @@ def cmfb():
                 rect(cell, "m1", x, y - 0.15, x - side * 1.0, y + 0.15)
                 x -= side * 0.8
             terminals[net] = (x, y)
-    block.width = 2 * (half + 2.5) + 2 * resistor.dbbox().height()
-
-    # buses toward the units
-    bus_y = {net: y_s + 0.6 + 0.7 * k for k, net in enumerate(CMFB_BUSES)}
-    for net, by in bus_y.items():
-        block.bus(net, by, x1, x2)
 
     # columns inside
     for net in ("sa", "sb", "sc", "sd"):
@@ -603,6 +594,12 @@ def cmfb():
     block.column("vcmfb_out", span(p_tail, 6))
     block.column("sense", span(p_load, 1))
     block.column("ref", span(p_load, 3))
+
+    # short buses from the gate columns to the columns toward the units
+    for k, net in enumerate(CMFB_BUSES):
+        xs = [x for n, x in block.columns if n == net] + [CMFB_X[net]]
+        if len(xs) > 1:
+            block.bus(net, y_s + 0.6 + 0.8 * k, min(xs) - 0.3, max(xs) + 0.3)
     block.rails = {"VSS": y_tap, "VDD": y_vdd}
     block.height = y_n + 1.5
     return block
@@ -642,7 +639,8 @@ def core():
         rect(top, "m5", 0, y_band + y - BUS / 2, total, y_band + y + BUS / 2)
         label(top, net, 1.0, y_band + y, "m5")
 
-    # CMFB under units 1 and 2
+    # CMFB under units 1 and 2; unit 1 carries the global lines on its own
+    # buses, so vbn and vbnc join there and VCM goes up to its M5 line
     cm = cmfb()
     y_cm = -cm.height - 0.6
     for net in CMFB_BUSES:
@@ -663,11 +661,6 @@ def core():
     label(top, "VSS", 0.2, u.rails["VSS"][0], "m1")
     label(top, "VDD", 0.2, u.rails["VDD"][0], "m1")
     return top
-
-
-def label(cell, name, x, y, layer_name="m4"):
-    cell.shapes(layer[layer_name + "text"]).insert(db.DText(name, db.DTrans(x, y)))
-    square(cell, layer_name + "pin", x, y, 0.2)
 
 
 core()
