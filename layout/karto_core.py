@@ -127,6 +127,9 @@ def um(value):
 
 class Device:
     def __init__(self, kind, w, l, ng, s, d, g, dummy=False):
+        finger = w / ng
+        # the PCell draws no contacts on such a finger
+        assert finger >= 0.3 or abs(finger * 100 - round(finger * 100)) < 1e-6, (kind, w, ng)
         self.kind, self.w, self.l, self.ng = kind, w, l, ng
         self.nets = (s, d, g)
         self.dummy = dummy
@@ -144,6 +147,7 @@ def part(key, parts, s, d, g):
     return Device(kind, w / parts, l, 1, s, d, g)
 
 
+# Gate, source and drain all go to the rail, so lvs drops the dummy.
 def dummy_like(device, net):
     return Device(device.kind, device.w / device.ng, device.l, 1, net, net, net, dummy=True)
 
@@ -278,7 +282,8 @@ class Block:
             square(cell, "m4", x, y, PAD)
             square(cell, "v4", x, y, VIA)
 
-    # join every attachment to the columns of its net
+    # Every column lands on each bar, track, tap and bus of its own net that it
+    # crosses, and tracks stretch to every column of their net.
     def wire(self):
         cell = self.cell
         spans = []
@@ -413,7 +418,7 @@ def unit():
     for placed, y_row, h in ((p_casp, y_c, fw(cascodes_p)), (p_src, y_b, fw(sources))):
         rect(cell, "psd", placed[0][1] - 0.18, y_row - 0.6, placed[-1][2] + 0.18, y_row + h + 0.3)
 
-    # supply rails across the whole width, so that units abut
+    # rails across the whole width
     for tap_y in (tap_k, tap_g, tap_a):
         rect(cell, "m1", 0, tap_y - 0.3, width, tap_y + 0.3)
 
@@ -504,7 +509,8 @@ def pdsw(width, unit_bus_y):
     return block
 
 
-# unit 1 takes the global lines straight, and the supplies of the band join the unit here
+# Unit 1 takes the global lines straight. The supplies of the switch band join
+# the unit rails here as well.
 def jumper(unit_bus_y, band_rails, unit_rails):
     block = Block("karto_jumper")
     for line in LINES:
@@ -639,8 +645,9 @@ def core():
         rect(top, "m5", 0, y_band + y - BUS / 2, total, y_band + y + BUS / 2)
         label(top, net, 1.0, y_band + y, "m5")
 
-    # CMFB under units 1 and 2; unit 1 carries the global lines on its own
-    # buses, so vbn and vbnc join there and VCM goes up to its M5 line
+    # CMFB under units 1 and 2
+    # Unit 1 carries the global lines on its own buses, so the CMFB takes vbn
+    # and vbnc there and only VCM climbs to the M5 lines.
     cm = cmfb()
     y_cm = -cm.height - 0.6
     for net in CMFB_BUSES:
