@@ -244,8 +244,7 @@ class Block:
                 rect(cell, "m1", sx - 0.08, cy - 0.13, g2 + 0.05, cy + 0.13)
             else:
                 self.bars.append((device.nets[2], g1 - 0.05, g2 + 0.05, cy))
-        self.placed = [(d, x, x + active_width(d), strips) for d, x, y, fw, strips, gates in placed]
-        return self.placed
+        return [(d, x, x + active_width(d), strips) for d, x, y, fw, strips, gates in placed]
 
     def via1(self, zone, net, x):
         track = self.tracks[(zone, net)]
