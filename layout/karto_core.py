@@ -505,6 +505,7 @@ def pdsw(width, unit_bus_y):
     block.width, block.height = width, height
     block.rails = {"VSS": y_tap, "VDD": y_vdd}
     block.en_x = span(rows_n, 0)
+    block.en_y = sum(y for net, x1, x2, y in block.bars if net == "EN") / 2
     return block
 
 
@@ -632,9 +633,9 @@ def core():
         block = jump if number == 1 else switch
         top.insert(db.DCellInstArray(block.cell.cell_index(), db.DTrans(x, y_band)))
         if number != 1:
-            ex = x + switch.en_x
-            rect(top, "m3", ex - WIRE / 2, y_band + switch.height / 2 - 0.3, ex + WIRE / 2, y_band + switch.height / 2 + 0.3)
-            label(top, "EN%d" % number, ex, y_band + switch.height / 2, "m3")
+            ex, ey = x + switch.en_x, y_band + switch.en_y
+            rect(top, "m3", ex - WIRE / 2, ey - 0.3, ex + WIRE / 2, ey + 0.3)
+            label(top, "EN%d" % number, ex, ey, "m3")
 
     # rails and global lines across the row
     total = len(ORDER) * width
