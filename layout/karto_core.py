@@ -62,6 +62,10 @@ SIZES = {
     "cmfb.xr2":  (0.5,  24.0, 3),
 }
 
+# Two rows place the folding sources ABBA over BAAB, a common centroid in both
+# directions, and keep the unit narrow as the sources grow longer.
+SOURCE_ROWS = 2
+
 GDS = "build/karto_core.gds"
 
 # ------------------------------------------------------------------------------
@@ -344,6 +348,11 @@ class Block:
 # Unit amplifier
 # ------------------------------------------------------------------------------
 
+# Unit columns stay within COLUMN_REACH of the centre. The EDGE strip on each
+# side is left to the switch lines and supplies (left) and the CMFB (right).
+COLUMN_REACH = 12.0
+EDGE = 10.8
+
 # The outputs keep 1.6 um to their neighbours and 2.1 um to each other, because
 # every femtofarad between them loads each side twice in differential mode.
 UNIT_BUSES = {"vbp": 0.0, "vbpc": 0.7, "vbt": 1.4, "OUTN": 3.4, "OUTP": 5.9, "vbnc": 7.9, "vbn": 8.6, "vcmfb": 9.3}
@@ -381,11 +390,15 @@ def unit():
     m5 = part("unit.xm5", 1, "fa", "OUTN", "vbpc")
     m6 = part("unit.xm6", 1, "fb", "OUTP", "vbpc")
     cascodes_p = [dummy_like(m5, "VDD"), m5, m6, dummy_like(m6, "VDD")]
-    m3a, m3b = part("unit.xm3", 2, "VDD", "fa", "vbp"), part("unit.xm3", 2, "VDD", "fa", "vbp")
-    m4a, m4b = part("unit.xm4", 2, "VDD", "fb", "vbp"), part("unit.xm4", 2, "VDD", "fb", "vbp")
-    sources = [dummy_like(m3a, "VDD"), m3a, m4a, m4b, m3b, dummy_like(m3a, "VDD")]
+    parts = 2 * SOURCE_ROWS
+    m3 = [part("unit.xm3", parts, "VDD", "fa", "vbp") for _ in range(parts)]
+    m4 = [part("unit.xm4", parts, "VDD", "fb", "vbp") for _ in range(parts)]
+    end = dummy_like(m3[0], "VDD")
+    sources = [end, m3[0], m4[0], m4[1], m3[1], end]
+    sources_low = [end, m4[2], m3[2], m3[3], m4[3], end] if SOURCE_ROWS == 2 else []
 
-    width = max(row_width(r) for r in (sinks, cascodes_n, tails, quad_low, cascodes_p, sources)) + 1.0
+    rows = (sinks, cascodes_n, tails, quad_low, cascodes_p, sources)
+    width = max(max(row_width(r) for r in rows) + 1.0, 2 * (COLUMN_REACH + EDGE))
     xc = width / 2
     fw = lambda devices: max(d.w / d.ng for d in devices)
 
@@ -403,9 +416,16 @@ def unit():
     p_qlow = centred(block, xc, y_e, -1, quad_low, "qlow", ["fa", "tail", "fb", "VSS"])
     y_d = y_e + fw(quad_low) + 1.6
     p_qhigh = centred(block, xc, y_d, +1, quad_high, "qhigh", ["fa", "tail", "fb", "VSS"])
-    y_c = y_d + fw(quad_high) + 0.45 + 3 * TRACK + 1.05
+    y_w = y_d + fw(quad_high) + 0.45 + 3 * TRACK + 0.35
+    tap_w = block.tap("ntap1", "VDD", 0.0, width, y_w)
+    y_c = y_w + 1.7
     p_casp = centred(block, xc, y_c, +1, cascodes_p, "casp", ["fa", "VDD", "fb", "OUTN", "OUTP"])
     y_b = y_c + fw(cascodes_p) + 0.45 + 4 * TRACK + 1.05
+    pmos_rows = [(p_casp, y_c, fw(cascodes_p))]
+    if sources_low:
+        p_low = centred(block, xc, y_b, +1, sources_low, "srclow", ["fa", None, "VDD", None, "fb"])
+        pmos_rows.append((p_low, y_b, fw(sources_low)))
+        y_b += fw(sources_low) + 0.45 + 4 * TRACK + 1.05
     y_a = y_b + fw(sources) + 0.45 + 2 * TRACK + 0.6
     # an empty track between the folding nodes along the source row
     p_src = centred(block, xc, y_b, +1, sources, "src", ["fa", None, "fb"], ("VDD", y_a + 0.5))
@@ -413,12 +433,12 @@ def unit():
     height = y_a + 1.5
 
     # wells and implant
-    rect(cell, "nwell", 0, y_c - 0.9, width, height - 0.2)
-    for placed, y_row, h in ((p_casp, y_c, fw(cascodes_p)), (p_src, y_b, fw(sources))):
+    rect(cell, "nwell", 0, y_w - 0.24, width, height - 0.2)
+    for placed, y_row, h in pmos_rows + [(p_src, y_b, fw(sources))]:
         rect(cell, "psd", placed[0][1] - 0.18, y_row - 0.6, placed[-1][2] + 0.18, y_row + h + 0.3)
 
     # rails across the whole width
-    for tap_y in (tap_k, tap_g, tap_a):
+    for tap_y in (tap_k, tap_g, tap_w, tap_a):
         rect(cell, "m1", 0, tap_y - 0.3, width, tap_y + 0.3)
 
     # local and shared buses
@@ -447,7 +467,7 @@ def unit():
         block.column(net, x)
     block.wire()
     block.width, block.height, block.bus_y = width, height, dict(bus_y, INP=input_high, INN=input_low)
-    block.rails = {"VSS": [tap_k, tap_g], "VDD": [tap_a]}
+    block.rails = {"VSS": [tap_k, tap_g], "VDD": [tap_a, tap_w]}
     return block
 
 
