@@ -402,8 +402,7 @@ def unit():
     xc = width / 2
     fw = lambda devices: max(d.w / d.ng for d in devices)
 
-    y = 0.0
-    tap_k = block.tap("ptap1", "VSS", 0.5, width - 0.5, y)
+    tap_k = block.tap("ptap1", "VSS", 0.5, width - 0.5, 0.0)
     y_j = 2.4
     p_sinks = centred(block, xc, y_j, -1, sinks, "sinks", ["na", "nb"], ("VSS", tap_k))
     y_i = y_j + fw(sinks) + 1.5
