@@ -353,6 +353,10 @@ class Block:
 COLUMN_REACH = 12.0
 EDGE = 10.8
 
+# The dummy tie stays one track away, so that both folding nodes see the same
+# neighbours under the input quad.
+QUAD_LANES = ["fa", "tail", "fb", None, "VSS"]
+
 # The outputs keep 1.6 um to their neighbours and 2.1 um to each other, because
 # every femtofarad between them loads each side twice in differential mode.
 UNIT_BUSES = {"vbp": 0.0, "vbpc": 0.7, "vbt": 1.4, "OUTN": 3.4, "OUTP": 5.9, "vbnc": 7.9, "vbn": 8.6, "vcmfb": 9.3}
@@ -411,11 +415,11 @@ def unit():
     tap_g = block.tap("ptap1", "VSS", 0.5, width - 0.5, y_g)
     y_f = y_g + 1.9
     p_tail = centred(block, xc, y_f, -1, tails, "tail", ["tail"], ("VSS", tap_g))
-    y_e = y_f + fw(tails) + 3.0
-    p_qlow = centred(block, xc, y_e, -1, quad_low, "qlow", ["fa", "tail", "fb", "VSS"])
+    y_e = y_f + fw(tails) + 0.45 + TRACK * (len(QUAD_LANES) - 1) + 1.05
+    p_qlow = centred(block, xc, y_e, -1, quad_low, "qlow", QUAD_LANES)
     y_d = y_e + fw(quad_low) + 1.6
-    p_qhigh = centred(block, xc, y_d, +1, quad_high, "qhigh", ["fa", "tail", "fb", "VSS"])
-    y_w = y_d + fw(quad_high) + 0.45 + 3 * TRACK + 0.35
+    p_qhigh = centred(block, xc, y_d, +1, quad_high, "qhigh", QUAD_LANES)
+    y_w = y_d + fw(quad_high) + 0.45 + TRACK * (len(QUAD_LANES) - 1) + 0.35
     tap_w = block.tap("ntap1", "VDD", 0.0, width, y_w)
     y_c = y_w + 1.7
     p_casp = centred(block, xc, y_c, +1, cascodes_p, "casp", ["fa", "VDD", "fb", "OUTN", "OUTP"])
