@@ -3,10 +3,12 @@
 # ------------------------------------------------------------------------------
 
 PYTHON  ?= python3
+PYTHON_EXE ?= $(PYTHON)
+PDK_ROOT ?= /opt/pdk
 SIGNOFF ?= signoff
 CONFIG  := signoff/karto.toml
 
-.PHONY: all setup main build check test signoff pdsw-ron ctrl-smoke sweeps crossings mismatch clean
+.PHONY: all setup main build check test signoff pdsw-ron ctrl-smoke sweeps crossings mismatch layout layout-plot clean
 
 all: main
 
@@ -22,6 +24,16 @@ build: setup build/karto_ctrl.vvp
 build/karto_ctrl.vvp: rtl/karto_ctrl.sv | setup
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# drawn core, never committed
+layout: build/karto_core.gds
+
+build/karto_core.gds: layout/karto_core.py | setup
+	mkdir -p build
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/karto_core.py
+
+layout-plot: build/karto_core.gds
+	$(PYTHON_EXE) layout/plot_layout.py
 
 # ------------------------------------------------------------------------------
 # Main job: the whole circuit at the typical corner
@@ -39,9 +51,10 @@ check: test signoff
 test: build
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: build
+signoff: build layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+	$(SIGNOFF) run signoff/karto_core.toml
 	$(SIGNOFF) run $(CONFIG)
 
 # ------------------------------------------------------------------------------

@@ -19,12 +19,7 @@ xu4  VDD VSS INP INN OUTP OUTN vbt4 vbn4 vbp4 vbpc4 vbnc4 vcmfb4 karto_unit
 * common-mode feedback
 xcm  VDD VSS OUTP OUTN VCM vbn vbnc vcmfb_out karto_cmfb
 
-* estimated wire loads
-cw_outp  OUTP      VSS 25f   $ output bus across four units and the CMFB
-cw_outn  OUTN      VSS 25f
-cw_inp   INP       VSS 15f
-cw_inn   INN       VSS 15f
-cw_cmfb  vcmfb     VSS 20f   $ line to four units
-cw_cmfbo vcmfb_out VSS 5f
+* Drawn by layout/karto_core.py; the benches simulate its extraction, so
+* this netlist carries no estimated wire loads.
 
 .ends karto_core
