@@ -13,7 +13,7 @@ ROOT    = Path(__file__).resolve().parent.parent
 LIMITS  = ROOT / "signoff" / "karto.limits.toml"
 VALUES  = ROOT / "build" / "signoff" / "karto" / "spec" / "values.csv"
 README  = ROOT / "README.md"
-CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold")
 BEGIN   = "<!-- results: begin -->"
 END     = "<!-- results: end -->"
 
@@ -49,8 +49,8 @@ def table(run_name, values):
         BEGIN,
         f"Written by scripts/results_table.py from {run_name}; edit the script, not this table.",
         "",
-        "| Row | Figure | Limit | Unit | tt | ss_cold | ff_hot | From | Status |",
-        "|-----|--------|-------|------|----|---------|--------|------|--------|",
+        "| Row | Figure | Limit | Unit | " + " | ".join(CORNERS) + " | From | Status |",
+        "|-----|--------|-------|------|" + "----|" * len(CORNERS) + "------|--------|",
     ]
     for row in rows:
         # mismatch rows run at the typical corner only
