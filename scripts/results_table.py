@@ -14,6 +14,7 @@ LIMITS  = ROOT / "signoff" / "karto.limits.toml"
 VALUES  = ROOT / "build" / "signoff" / "karto" / "spec" / "values.csv"
 README  = ROOT / "README.md"
 CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold")
+CONFIG  = ROOT / "signoff" / "karto.toml"
 BEGIN   = "<!-- results: begin -->"
 END     = "<!-- results: end -->"
 
@@ -37,8 +38,27 @@ def holds(row, number):
     return row.get("min", -float("inf")) <= number <= row.get("max", float("inf"))
 
 
+def core_drawn():
+    """Whether the benches simulate the core's extraction."""
+    cells = tomllib.loads(CONFIG.read_text()).get("cell", [])
+    return any(cell.get("name") == "karto_core" and cell.get("layout") for cell in cells)
+
+
+# benches whose decks hold the core; startup holds the bias alone
+CORE_BENCHES = {"ac", "settle", "supply", "swing", "whole", "offset"}
+
+
+def source_text(row, netlists, drawn):
+    if not netlists:
+        return "not built"
+    if drawn and row["figure"].split(".")[0] in CORE_BENCHES and netlists == {"schematic"}:
+        return "extracted core"
+    return ", ".join(sorted(netlists))
+
+
 def table(run_name, values):
     rows = tomllib.loads(LIMITS.read_text())["spec"]
+    drawn = core_drawn()
     found = {}
     with values.open(newline="") as handle:
         for record in csv.DictReader(handle):
@@ -66,7 +86,7 @@ def table(run_name, values):
                 cells.append("")
             else:
                 cells.append("not run")
-        source = ", ".join(sorted(sources)) or "not built"
+        source = source_text(row, sources, drawn)
         if "not run" in cells:
             status = "open"
         else:
