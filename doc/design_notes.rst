@@ -205,3 +205,65 @@ The whole bench first probed vcmfb inside karto_analog, where the net is a
 pair of ports (vcmfb_out and vcmfb) joined only in the top level, and ngspice
 stopped with "no such vector" (whole bench at tt). The probe now reads the
 joined net in karto.
+
+6. Drawn core
+=============
+
+6.1 Folding node shorted to VDD
+-------------------------------
+
+In the first unit cell the N-well tap above the source row was placed for two
+M2 tracks while its zone held three, so the fb strips touched the VDD rail
+(LVS of the unit test cell). The tap position is now computed from the number
+of tracks in its zone.
+
+6.2 Off-grid and undersized metal
+---------------------------------
+
+Metal3 columns centred on devices fell off the 5 nm grid, and one-via track
+stubs in the switch lane broke the Metal2 minimum area of 0.144 um2 (DRC of
+the unit test cell). Every rectangle is snapped to 5 nm, and tracks are drawn
+at least 0.6 um long.
+
+6.3 Buried layer spacing between units
+--------------------------------------
+
+The nBuLay of the N-well taps of two abutting units lay 0.52 um apart where
+1.5 um is required (NBL.b). The taps now run the full unit width, so the
+layers of neighbouring units merge.
+
+6.4 Coupling between the outputs
+--------------------------------
+
+Adjacent M4 buses put 41.5 fF between OUTP and OUTN and 110 fF on each output
+(first extraction of the whole core). Every femtofarad between the outputs
+loads each side twice in differential mode. The buses were spaced 2.1 um apart
+and 1.6 um from their neighbours, and the CMFB buses were cut to the length of
+their columns, which left 5.2 fF of coupling and 50 to 52 fF on each output.
+INP and INN were moved over their quad rows, and their coupling fell from
+22.8 fF to 4.2 fF.
+
+6.5 Folding node balance
+------------------------
+
+A VDD shield track between fa and fb added about 5 fF to each folding node,
+and fb was 2 fF heavier than fa because it ran beside the dummies' VSS track
+under the quad. The shield became an empty track (fa to fb coupling 1.1 fF),
+and the VSS track moved one lane away, which left the two nodes 0.6 fF apart
+at about 15 fF of wiring each.
+
+6.6 Switch columns and resistor landings
+----------------------------------------
+
+The PMOS transmission-gate slices of the switches were offset by the width of
+the parking devices, so their columns collided, and the rotated rppd
+terminals of the CMFB broke the Via1 enclosure and Via2 spacing against the
+tail tracks. The offset now counts only the inverters, and the resistors sit
+above the tracks with a longer stub on the second terminal.
+
+6.7 N-well tie out of reach
+---------------------------
+
+With the folding sources in two rows, the PMOS cascodes sat more than 20 um
+from an N-well tie (LU.a in DRC). An N-well tap strip now runs along the
+bottom of the well.
