@@ -244,3 +244,17 @@ def main():
     print(f"pm_min_deg = {measure.worst_min({m: found[m]['pm'] for m in bench.MODES})[1]:.6g}")
     print(f"pm_cm_min_deg = {measure.worst_min({m: found[m]['pm_cm'] for m in bench.MODES})[1]:.6g}")
     return 0
+
+
+def main_mode11():
+    """Trim, then GBW in mode 11 alone, for the mismatch run."""
+    from karto import trim
+    where = bench.corner()
+    code, _ = trim.run(where)
+    print(f"trim_code = {code}")
+    folder = where["dir"] / "ac11"
+    spice.run(deck(where, code, "11"), folder, "ac")
+    found = mode_figures(folder)
+    print(f"gbw11_mhz = {found['gbw']:.6g}")
+    print(f"pm11_deg = {found['pm']:.6g}")
+    return 0

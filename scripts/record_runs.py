@@ -117,16 +117,16 @@ def banner(title, target):
 
 def sweeps(out, cores):
     corners = list(dict.fromkeys(SUPPLY_CORNERS + TEMP_CORNERS))
-    simulate("sweeps/karto_sweeps.toml", ["itest", "ac"], corners, out, cores)
+    simulate("sweeps/karto_sweeps.toml", ["itest", "gbw11"], corners, out, cores)
     spec = out / "spec"
     found = {}
     for corner in corners:
         itest = figures(spec / "itest" / corner)
-        ac = figures(spec / "ac" / corner)
+        ac = figures(spec / "gbw11" / corner)
         found[corner] = {
             "code": int(figure(itest, "trim_code", spec / "itest" / corner)),
             "itest": figure(itest, "itest_ua", spec / "itest" / corner),
-            "gbw": figure(ac, "gbw11_mhz", spec / "ac" / corner),
+            "gbw": figure(ac, "gbw11_mhz", spec / "gbw11" / corner),
         }
     centre = found["tt"]
     settings = tomllib.loads((ROOT / "sweeps" / "corners.toml").read_text())["corner"]
@@ -239,15 +239,15 @@ The figures at each crossing are listed in the following table.
 # Mismatch
 # ------------------------------------------------------------------------------
 
-def mismatch(out, cores):
-    simulate("mismatch/karto_mismatch.toml", ["offset", "ac"], ["tt"], out, cores, samples=SAMPLES)
+def mismatch(out, cores, samples=SAMPLES):
+    simulate("mismatch/karto_mismatch.toml", ["offset", "gbw11"], ["tt"], out, cores, samples=samples)
     spec = out / "spec"
     offsets, gbws = [], []
-    for index in range(1, SAMPLES + 1):
+    for index in range(1, samples + 1):
         offsets.append(figure(figures(spec / "offset" / f"tt_sample_{index}"), "vos_mv",
                               spec / "offset" / f"tt_sample_{index}"))
-        gbws.append(figure(figures(spec / "ac" / f"tt_sample_{index}"), "gbw11_mhz",
-                           spec / "ac" / f"tt_sample_{index}"))
+        gbws.append(figure(figures(spec / "gbw11" / f"tt_sample_{index}"), "gbw11_mhz",
+                           spec / "gbw11" / f"tt_sample_{index}"))
 
     def row(name, unit, values):
         worst = max(values, key=lambda v: abs(v - statistics.fmean(values)))
@@ -258,7 +258,7 @@ def mismatch(out, cores):
     text = banner("Mismatch", "make mismatch")
     text += f"""
 The untrimmed input offset in mode 00 and GBW in mode 11 after trim were run
-with {SAMPLES} mismatch samples at the typical corner, with the sign-off tool's
+with {samples} mismatch samples at the typical corner, with the sign-off tool's
 fixed seeds. Each GBW sample runs its own trim search, as the tester would.
 The run was {run_name('mismatch')} ({netlist_note(out)}). The specification
 limits the offset sigma to 3 mV at 100 samples, and the design target is 2.4 mV.
@@ -266,7 +266,7 @@ limits the offset sigma to 3 mV at 100 samples, and the design target is 2.4 mV.
 1. Results
 ==========
 
-The statistics of the {SAMPLES} samples are listed in the following table.
+The statistics of the {samples} samples are listed in the following table.
 
 {table(header, [row('Input offset', 'mV', offsets), row('GBW mode 11', 'MHz', gbws)])}
 """
