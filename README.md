@@ -27,11 +27,11 @@ The signal path and the test path are shown below.
    │ pdsw ─ unit 3      (EN3)        karto_cmfb ◄── OUTP OUTN VCM │
    │ pdsw ─ unit 4      (EN4)            │ vcmfb_out              │
    └──────▲──────────────────────────────┼────────────────────────┘
-          │ vbn vbp vbpc vbnc            └──► vcmfb (to the sinks)
+          │ vbt vbn vbp vbpc vbnc        └──► vcmfb (to the sinks)
    ┌──────┴──────┐ ITEST  ┌───────────┐
    │ karto_bias  ├───────►│ karto_mux ├──► ATEST
    └──────▲──────┘        └─────▲─────┘
-     TRIM3..0                   │ SEL1..6
+     TRIM3..0                   │ SEL1..7
                           ┌─────┴──────┐
    RST_N SCLK SDI SLE ───►│ karto_ctrl ├──► EN2 EN3 EN4
    MODE0 MODE1 ──────────►└────────────┘
@@ -43,11 +43,12 @@ and rtl/.
 | Block      | File                   | Contents |
 |------------|------------------------|----------|
 | karto_unit | circuits/karto_unit.sp | NMOS-input folded cascode, sinks split into a fixed part on vbn and a part on vcmfb |
-| karto_pdsw | circuits/karto_pdsw.sp | transmission gates on the five bias lines, parking devices, enable inverters |
-| karto_cmfb | circuits/karto_cmfb.sp | degenerated differential-difference amplifier, cascoded output diode |
-| karto_core | circuits/karto_core.sp | unit 1, three switches with units 2 to 4, the CMFB, wire loads |
-| karto_bias | circuits/karto_bias.sp | beta multiplier with start-up, 4-bit rppd trim, wide-swing bias branches, decoupling, ITEST |
-| karto_mux  | circuits/karto_mux.sp  | one-hot transmission-gate mux from six nodes to ATEST |
+| karto_pdsw | circuits/karto_pdsw.sp | transmission gates on the six bias lines, parking devices, enable inverters |
+| karto_cmfb | circuits/karto_cmfb.sp | degenerated differential-difference amplifier in weak inversion, output diode held at the tails' drain voltage |
+| karto_core | circuits/karto_core.sp, layout/karto_core.py | unit 1, three switches with units 2 to 4, the CMFB; drawn by a klayout.db script |
+| karto_bias | circuits/karto_bias.sp | beta multiplier with start-up, 4-bit rppd trim, tail replica on VCM, wide-swing bias branches, decoupling, ITEST |
+| karto_sinkref | circuits/karto_sinkref.sp | copy of one unit half that sets the fixed sinks to source less input current |
+| karto_mux  | circuits/karto_mux.sp  | one-hot transmission-gate mux from seven nodes to ATEST, voltage channels through rppd isolation |
 | karto_ctrl | rtl/karto_ctrl.sv, circuits/karto_ctrl.sp | test register and mode decode, and its ngspice wrapper |
 | karto      | circuits/karto.sp      | top level |
 
@@ -80,7 +81,7 @@ clears both. The fields are listed in the following table.
 |-------|---------|----------|
 | [5]   | test_en | 0 gives normal operation from MODE0 and MODE1 |
 | [4:3] | unit    | with test_en, 0 leaves unit 1 alone, 1 to 3 turn on unit 2, 3 or 4 beside unit 1 |
-| [2:0] | channel | with test_en, 0 is off, 1 to 6 select vbn, vbp, vbpc, vbnc, vcmfb and ITEST |
+| [2:0] | channel | with test_en, 0 is off, 1 to 7 select vbn, vbp, vbpc, vbnc, vcmfb, ITEST and vbt |
 
 The trim is set at 27 °C and 1.2 V. The tester loads channel 6, holds ATEST
 at 0.6 V, reads the current at each of the 16 codes after 3 µs of settling,
@@ -155,7 +156,7 @@ The project needs these tools on the machine:
 The specification asks for a script of the project's own that measures two of
 the kit's layout rules (LU.b and the wide-metal spacing). It is not written,
 because the drc check of `signoff` runs the kit's own DRC decks, which hold
-both rules. No layout exists yet in any case.
+both rules, on the drawn core (`signoff run signoff/karto_core.toml`).
 
 ## 6. Open items
 
