@@ -6,23 +6,23 @@ import os
 import klayout.db as db
 
 # ------------------------------------------------------------------------------
-# Device sizes (w um, l um, ng; rppd: w um, l um, bends)
+# Device sizes (w um, l um, ng; rppd: w um, l um, bends; cmim: w um, l um)
 # ------------------------------------------------------------------------------
 
 SIZES = {
     "unit.xm0":  (16.0, 2.0, 4),
     "unit.xm1":  (6.4,  1.0, 2),
     "unit.xm2":  (6.4,  1.0, 2),
-    "unit.xm3":  (32.0, 2.0, 8),
-    "unit.xm4":  (32.0, 2.0, 8),
-    "unit.xm5":  (12.0, 0.5, 4),
-    "unit.xm6":  (12.0, 0.5, 4),
+    "unit.xm3":  (48.0, 3.0, 12),
+    "unit.xm4":  (48.0, 3.0, 12),
+    "unit.xm5":  (32.0, 0.5, 8),
+    "unit.xm6":  (32.0, 0.5, 8),
     "unit.xm7":  (16.0, 2.0, 4),
     "unit.xm8":  (16.0, 2.0, 4),
-    "unit.xm9":  (8.0,  2.0, 2),
-    "unit.xm10": (8.0,  2.0, 2),
-    "unit.xm11": (4.0,  2.0, 1),
-    "unit.xm12": (4.0,  2.0, 1),
+    "unit.xm9":  (24.0, 6.0, 6),
+    "unit.xm10": (24.0, 6.0, 6),
+    "unit.xm11": (2.0,  4.0, 2),
+    "unit.xm12": (2.0,  4.0, 2),
     "pdsw.xi1n": (0.5,  0.13, 1),
     "pdsw.xi1p": (1.0,  0.13, 1),
     "pdsw.xi2n": (0.5,  0.13, 1),
@@ -45,26 +45,31 @@ SIZES = {
     "pdsw.xpd5": (0.5,  0.5, 1),
     "pdsw.xpu2": (0.5,  0.5, 1),
     "pdsw.xpu3": (0.5,  0.5, 1),
-    "cmfb.xm1":  (4.0,  2.0, 1),
-    "cmfb.xm2":  (4.0,  2.0, 1),
-    "cmfb.xm3":  (4.0,  2.0, 1),
-    "cmfb.xm4":  (4.0,  2.0, 1),
-    "cmfb.xm5":  (4.0,  2.0, 1),
-    "cmfb.xm6":  (4.0,  2.0, 1),
-    "cmfb.xm7":  (4.0,  2.0, 1),
-    "cmfb.xm8":  (4.0,  2.0, 1),
-    "cmfb.xm9":  (10.0, 1.0, 5),
-    "cmfb.xm10": (10.0, 1.0, 5),
-    "cmfb.xm11": (7.8,  1.0, 4),
-    "cmfb.xm12": (8.0,  2.0, 2),
-    "cmfb.xm13": (8.0,  2.0, 2),
-    "cmfb.xr1":  (0.5,  24.0, 3),
-    "cmfb.xr2":  (0.5,  24.0, 3),
+    "cmfb.xm1":  (4.0,  1.0, 2),
+    "cmfb.xm2":  (4.0,  1.0, 2),
+    "cmfb.xm3":  (4.0,  1.0, 2),
+    "cmfb.xm4":  (4.0,  1.0, 2),
+    "cmfb.xm5":  (2.0,  4.0, 2),
+    "cmfb.xm6":  (2.0,  4.0, 2),
+    "cmfb.xm7":  (2.0,  4.0, 2),
+    "cmfb.xm8":  (2.0,  4.0, 2),
+    "cmfb.xm9":  (8.0,  2.0, 4),
+    "cmfb.xm10": (8.0,  2.0, 4),
+    "cmfb.xm11": (4.0,  2.0, 2),
+    "cmfb.xm12": (2.0,  4.0, 2),
+    "cmfb.xm13": (4.0,  1.0, 2),
+    "cmfb.xm14": (2.0,  1.0, 1),
+    "cmfb.xm15": (6.0,  4.0, 6),
+    "cmfb.xr1":  (0.5,  58.0, 3),
+    "cmfb.xr2":  (0.5,  58.0, 3),
+    "cmfb.xcc":  (10.0, 10.0),
 }
 
-# Two rows place the folding sources ABBA over BAAB, a common centroid in both
-# directions, and keep the unit narrow as the sources grow longer.
-SOURCE_ROWS = 2
+# The folding sources and the fixed sinks stand ABBA in three rows each, a
+# common centroid in both directions within the unit width. Rows that share a
+# track zone face each other with the same nets strip for strip.
+SOURCE_ROWS = 3
+SINK_ROWS   = 3
 
 GDS = "build/karto_core.gds"
 
@@ -77,7 +82,7 @@ LAYERS = {
     "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0),
     "v3": (49, 0), "m4": (50, 0), "m4pin": (50, 2), "m4text": (50, 25),
     "v4": (66, 0), "m5": (67, 0), "m5pin": (67, 2), "m5text": (67, 25),
-    "m3pin": (30, 2), "m3text": (30, 25),
+    "m3pin": (30, 2), "m3text": (30, 25), "tv1": (125, 0), "tm1": (126, 0),
     "m1pin": (8, 2), "m1text": (8, 25),
 }
 
@@ -203,8 +208,11 @@ class Block:
         track_y = {}
         for k, lane in enumerate(track_nets):
             for net in (lane if isinstance(lane, tuple) else (lane,) if lane else ()):
-                track_y[net] = edge + side * (0.45 + TRACK * k)
-                self.tracks[(zone, net)] = [track_y[net], None, None]
+                if (zone, net) in self.tracks:
+                    track_y[net] = self.tracks[(zone, net)][0]
+                else:
+                    track_y[net] = edge + side * (0.45 + TRACK * k)
+                    self.tracks[(zone, net)] = [track_y[net], None, None]
 
         # strips to tracks or to the tap
         merge = False
@@ -361,6 +369,7 @@ QUAD_LANES = ["fa", "tail", "fb", None, "VSS"]
 # every femtofarad between them loads each side twice in differential mode.
 UNIT_BUSES = {"vbp": 0.0, "vbpc": 0.7, "vbt": 1.4, "OUTN": 3.4, "OUTP": 5.9, "vbnc": 7.9, "vbn": 8.6, "vcmfb": 9.3}
 SHARED = {"OUTP", "OUTN", "INP", "INN"}
+VCMFB_X = 9.0
 
 
 def centred(block, centre, y, side, devices, zone, tracks, tap=None):
@@ -372,21 +381,35 @@ def span(placed, index):
     return (x1 + x2) / 2
 
 
+# Rows in `mirrored` stand BAAB. Rows that share a track zone must carry the
+# same nets strip for strip, so only a row outside a pair is mirrored, which
+# evens out the track lengths of the two nets.
+def interleaved(key_a, key_b, rows, nets_a, nets_b, rail, mirrored):
+    parts = 2 * rows
+    first = [part(key_a, parts, *nets_a) for _ in range(parts)]
+    second = [part(key_b, parts, *nets_b) for _ in range(parts)]
+    end = dummy_like(first[0], rail)
+    result = []
+    for k in range(rows):
+        a, b = (second, first) if k in mirrored else (first, second)
+        result.append([end, a[2 * k], b[2 * k], b[2 * k + 1], a[2 * k + 1], end])
+    return result
+
+
 def unit():
     block = Block("karto_unit")
     cell = block.cell
+    assert SINK_ROWS % 2 == 1 and SOURCE_ROWS % 2 == 1
 
-    # rows from the bottom up
-    m9a, m9b = part("unit.xm9", 2, "VSS", "na", "vbn"), part("unit.xm9", 2, "VSS", "na", "vbn")
-    m10a, m10b = part("unit.xm10", 2, "VSS", "nb", "vbn"), part("unit.xm10", 2, "VSS", "nb", "vbn")
-    m11 = part("unit.xm11", 1, "VSS", "na", "vcmfb")
-    m12 = part("unit.xm12", 1, "VSS", "nb", "vcmfb")
-    sinks = [dummy_like(m9a, "VSS"), m11, m9a, m10a, m10b, m9b, m12, dummy_like(m9a, "VSS")]
+    # devices
+    sink_rows = interleaved("unit.xm9", "unit.xm10", SINK_ROWS, ("VSS", "na", "vbn"), ("VSS", "nb", "vbn"), "VSS", {0})
     m7 = part("unit.xm7", 1, "na", "OUTN", "vbnc")
     m8 = part("unit.xm8", 1, "nb", "OUTP", "vbnc")
     cascodes_n = [dummy_like(m7, "VSS"), m7, m8, dummy_like(m8, "VSS")]
     m0 = part("unit.xm0", 1, "VSS", "tail", "vbt")
-    tails = [dummy_like(m0, "VSS"), m0, dummy_like(m0, "VSS")]
+    m11 = part("unit.xm11", 1, "VSS", "na", "vcmfb")
+    m12 = part("unit.xm12", 1, "VSS", "nb", "vcmfb")
+    tails = [dummy_like(m11, "VSS"), m11, m0, m12, dummy_like(m12, "VSS")]
     m1a, m1b = part("unit.xm1", 2, "tail", "fa", "INP"), part("unit.xm1", 2, "tail", "fa", "INP")
     m2a, m2b = part("unit.xm2", 2, "tail", "fb", "INN"), part("unit.xm2", 2, "tail", "fb", "INN")
     quad_low = [dummy_like(m1a, "VSS"), m2a, m1b, dummy_like(m1a, "VSS")]
@@ -394,50 +417,67 @@ def unit():
     m5 = part("unit.xm5", 1, "fa", "OUTN", "vbpc")
     m6 = part("unit.xm6", 1, "fb", "OUTP", "vbpc")
     cascodes_p = [dummy_like(m5, "VDD"), m5, m6, dummy_like(m6, "VDD")]
-    parts = 2 * SOURCE_ROWS
-    m3 = [part("unit.xm3", parts, "VDD", "fa", "vbp") for _ in range(parts)]
-    m4 = [part("unit.xm4", parts, "VDD", "fb", "vbp") for _ in range(parts)]
-    end = dummy_like(m3[0], "VDD")
-    sources = [end, m3[0], m4[0], m4[1], m3[1], end]
-    sources_low = [end, m4[2], m3[2], m3[3], m4[3], end] if SOURCE_ROWS == 2 else []
+    source_rows = interleaved("unit.xm3", "unit.xm4", SOURCE_ROWS, ("VDD", "fa", "vbp"), ("VDD", "fb", "vbp"), "VDD",
+                              {SOURCE_ROWS - 1})
 
-    rows = (sinks, cascodes_n, tails, quad_low, cascodes_p, sources)
+    rows = sink_rows + source_rows + [cascodes_n, tails, quad_low, cascodes_p]
     width = max(max(row_width(r) for r in rows) + 1.0, 2 * (COLUMN_REACH + EDGE))
     xc = width / 2
     fw = lambda devices: max(d.w / d.ng for d in devices)
 
+    # sink rows, the upper ones in pairs around one track zone
+    sink_lanes = ["na", "VSS", "nb"]
     tap_k = block.tap("ptap1", "VSS", 0.5, width - 0.5, 0.0)
-    y_j = 2.4
-    p_sinks = centred(block, xc, y_j, -1, sinks, "sinks", ["na", "nb"], ("VSS", tap_k))
-    y_i = y_j + fw(sinks) + 1.5
+    y = 1.0 + 0.45 + TRACK + 0.45
+    centred(block, xc, y, -1, sink_rows[0], "sinks", ["na", "nb"], ("VSS", tap_k))
+    y_top = y + fw(sink_rows[0])
+    for k in range(1, SINK_ROWS, 2):
+        y = y_top + 1.6
+        centred(block, xc, y, +1, sink_rows[k], "sinks%d" % k, sink_lanes)
+        y = y + fw(sink_rows[k]) + 0.9 + TRACK * (len(sink_lanes) - 1)
+        centred(block, xc, y, -1, sink_rows[k + 1], "sinks%d" % k, sink_lanes)
+        y_top = y + fw(sink_rows[k + 1])
+
+    # cascodes, tails and the input quad
+    y_i = y_top + 1.5
     y_g = y_i + fw(cascodes_n) + 0.45 + 3 * TRACK + 0.5
-    p_casn = centred(block, xc, y_i, +1, cascodes_n, "casn", ["na", "nb", "OUTN", "OUTP"], ("VSS", y_g + 0.5))
+    centred(block, xc, y_i, +1, cascodes_n, "casn", ["na", "nb", "OUTN", "OUTP"], ("VSS", y_g + 0.5))
     tap_g = block.tap("ptap1", "VSS", 0.5, width - 0.5, y_g)
-    y_f = y_g + 1.9
-    p_tail = centred(block, xc, y_f, -1, tails, "tail", ["tail"], ("VSS", tap_g))
+    tail_lanes = ["tail", "na", "nb"]
+    y_f = y_g + 1.0 + 0.45 + TRACK * (len(tail_lanes) - 1) + 0.45
+    p_tail = centred(block, xc, y_f, -1, tails, "tail", tail_lanes, ("VSS", tap_g))
     y_e = y_f + fw(tails) + 0.45 + TRACK * (len(QUAD_LANES) - 1) + 1.05
-    p_qlow = centred(block, xc, y_e, -1, quad_low, "qlow", QUAD_LANES)
+    centred(block, xc, y_e, -1, quad_low, "qlow", QUAD_LANES)
     y_d = y_e + fw(quad_low) + 1.6
     p_qhigh = centred(block, xc, y_d, +1, quad_high, "qhigh", QUAD_LANES)
     y_w = y_d + fw(quad_high) + 0.45 + TRACK * (len(QUAD_LANES) - 1) + 0.35
     tap_w = block.tap("ntap1", "VDD", 0.0, width, y_w)
+
+    # PMOS cascodes and folding sources
     y_c = y_w + 1.7
     p_casp = centred(block, xc, y_c, +1, cascodes_p, "casp", ["fa", "VDD", "fb", "OUTN", "OUTP"])
-    y_b = y_c + fw(cascodes_p) + 0.45 + 4 * TRACK + 1.05
     pmos_rows = [(p_casp, y_c, fw(cascodes_p))]
-    if sources_low:
-        p_low = centred(block, xc, y_b, +1, sources_low, "srclow", ["fa", None, "VDD", None, "fb"])
-        pmos_rows.append((p_low, y_b, fw(sources_low)))
-        y_b += fw(sources_low) + 0.45 + 4 * TRACK + 1.05
+    y_b = y_c + fw(cascodes_p) + 0.45 + 4 * TRACK + 1.05
+    # empty lanes keep the folding nodes off the VDD track
+    source_lanes = ["fa", None, "VDD", None, "fb"]
+    for k in range(0, SOURCE_ROWS - 1, 2):
+        placed = centred(block, xc, y_b, +1, source_rows[k], "src%d" % k, source_lanes)
+        pmos_rows.append((placed, y_b, fw(source_rows[k])))
+        y_b += fw(source_rows[k]) + 0.9 + TRACK * (len(source_lanes) - 1)
+        placed = centred(block, xc, y_b, -1, source_rows[k + 1], "src%d" % k, source_lanes)
+        pmos_rows.append((placed, y_b + 0.3, fw(source_rows[k + 1])))
+        y_b += fw(source_rows[k + 1]) + 1.6
+    sources = source_rows[-1]
     y_a = y_b + fw(sources) + 0.45 + 2 * TRACK + 0.6
-    # an empty track between the folding nodes along the source row
+    # an empty track between the folding nodes along the top source row
     p_src = centred(block, xc, y_b, +1, sources, "src", ["fa", None, "fb"], ("VDD", y_a + 0.5))
+    pmos_rows.append((p_src, y_b, fw(sources)))
     tap_a = block.tap("ntap1", "VDD", 0.0, width, y_a)
     height = y_a + 1.5
 
     # wells and implant
     rect(cell, "nwell", 0, y_w - 0.24, width, height - 0.2)
-    for placed, y_row, h in pmos_rows + [(p_src, y_b, fw(sources))]:
+    for placed, y_row, h in pmos_rows:
         rect(cell, "psd", placed[0][1] - 0.18, y_row - 0.6, placed[-1][2] + 0.18, y_row + h + 0.3)
 
     # rails across the whole width
@@ -445,7 +485,7 @@ def unit():
         rect(cell, "m1", 0, tap_y - 0.3, width, tap_y + 0.3)
 
     # local and shared buses
-    bus_top = y_f + fw(tails) - 0.4
+    bus_top = y_g + 5.5
     bus_y = {net: bus_top - depth for net, depth in UNIT_BUSES.items()}
     for net, by in bus_y.items():
         inset = 0.0 if net in SHARED else 0.4
@@ -463,7 +503,7 @@ def unit():
         ("INP", x_qa - 0.3), ("INN", x_qa + 0.3), ("INP", x_qb - 0.3), ("INN", x_qb + 0.3),
         ("vbp", xc - 8.5), ("vbpc", xc - 3.5), ("OUTN", xc - 10.0), ("OUTP", xc + 10.0),
         ("VDD", xc + 12.0), ("vbt", xc + 2.0), ("vbnc", xc - 2.0), ("vbn", xc + 1.0),
-        ("vcmfb", span(p_sinks, 1)), ("vcmfb", span(p_sinks, 6)), ("na", xc - 7.0), ("nb", xc + 7.0),
+        ("vcmfb", xc - VCMFB_X), ("vcmfb", xc + VCMFB_X), ("na", xc - 7.0), ("nb", xc + 7.0),
         ("VSS", xc + 12.0),
     ]
     for net, x in columns:
@@ -548,50 +588,71 @@ def jumper(unit_bus_y, band_rails, unit_rails):
 # Common-mode feedback amplifier, centred on x = 0
 # ------------------------------------------------------------------------------
 
-CMFB_BUSES = ["OUTP", "VCM", "OUTN", "vbn", "vbnc"]
-CMFB_X = {"OUTP": -1.5, "VCM": -2.7, "OUTN": -3.9, "vbn": -6.1, "vbnc": -7.9, "VDD": -9.3, "VSS": -10.1}
+CMFB_BUSES = ["OUTP", "VCM", "OUTN"]
+
+# Columns toward the units climb in the right edge strip of unit 1. OUTP, VCM
+# and OUTN continue gate columns of the left half of the sensing row, vbn
+# passes between two of them, and VDD and VSS start at their taps clear of
+# the sensing row.
+CMFB_UP = {"OUTP": 2, "VCM": 3, "OUTN": 4}
 
 
 def cmfb():
     block = Block("karto_cmfb")
     cell = block.cell
 
+    # devices
     m1a, m1b = part("cmfb.xm1", 2, "sa", "sense", "OUTP"), part("cmfb.xm1", 2, "sa", "sense", "OUTP")
     m2a, m2b = part("cmfb.xm2", 2, "sb", "ref", "VCM"), part("cmfb.xm2", 2, "sb", "ref", "VCM")
     m3a, m3b = part("cmfb.xm3", 2, "sc", "sense", "OUTN"), part("cmfb.xm3", 2, "sc", "sense", "OUTN")
     m4a, m4b = part("cmfb.xm4", 2, "sd", "ref", "VCM"), part("cmfb.xm4", 2, "sd", "ref", "VCM")
-    sensing = [dummy_like(m1a, "VSS"), m1a, m2a, m3a, m4a, m4b, m3b, m2b, m1b, dummy_like(m1a, "VSS")]
+    m13a, m13b = part("cmfb.xm13", 2, "nd", "nx", "VCM"), part("cmfb.xm13", 2, "nd", "nx", "VCM")
+    sensing = [dummy_like(m1a, "VSS"), m13a, m1a, m2a, m3a, m4a, m4b, m3b, m2b, m1b, m13b, dummy_like(m1a, "VSS")]
     sinks = [part("cmfb.xm%d" % k, 1, "VSS", net, "vbn") for k, net in zip((5, 6, 7, 8), ("sa", "sb", "sc", "sd"))]
-    m13 = part("cmfb.xm13", 1, "nd", "vcmfb_out", "vbnc")
+    tails = [dummy_like(sinks[0], "VSS")] + sinks + [dummy_like(sinks[-1], "VSS")]
     m12 = part("cmfb.xm12", 1, "VSS", "nd", "vcmfb_out")
-    tails = [dummy_like(sinks[0], "VSS")] + sinks + [m13, m12, dummy_like(m12, "VSS")]
+    m15 = part("cmfb.xm15", 1, "VSS", "vcmfb_out", "vbn")
+    # The follower drain climbs to the VDD tap on a column of its own, so that
+    # the VDD column toward the units starts at the tap.
+    m14 = part("cmfb.xm14", 1, "vcmfb_out", "follower_drain", "nx")
+    output = [dummy_like(m12, "VSS"), m12, m15, m14, dummy_like(m12, "VSS")]
     m9 = part("cmfb.xm9", 1, "VDD", "sense", "sense")
-    m11 = part("cmfb.xm11", 1, "VDD", "vcmfb_out", "sense")
+    m11 = part("cmfb.xm11", 1, "VDD", "nx", "sense")
     m10 = part("cmfb.xm10", 1, "VDD", "ref", "ref")
     loads = [dummy_like(m9, "VDD"), m9, m11, m10, dummy_like(m10, "VDD")]
     fw = lambda devices: max(d.w / d.ng for d in devices)
 
     rw, rl, bends = SIZES["cmfb.xr1"]
     resistor = pcell("rppd", {"w": um(rw), "l": um(rl), "b": bends})
-    half = max(row_width(r) for r in (sensing, tails, loads)) / 2
+    cw, cl = SIZES["cmfb.xcc"]
+    capacitor = pcell("cmim", {"w": um(cw), "l": um(cl)})
+    half = max(row_width(r) for r in (sensing, tails, loads, output)) / 2
     x1, x2 = -half - 1.0, half + 1.0
 
-    tail_lanes = ["sa", "sb", "sc", "sd", "nd", "vcmfb_out"]
-    y_tap = block.tap("ptap1", "VSS", x1 + 0.5, x2 - 0.5, 0.0)
-    y_t = 0.45 + TRACK * (len(tail_lanes) - 1) + 0.15 + 1.2 + 0.35
-    p_tail = centred(block, 0.0, y_t, -1, tails, "tail", tail_lanes, ("VSS", y_tap))
+    # output row, the tap, tails and sensing pairs from the bottom up
+    out_lanes = ["nd", "vcmfb_out", "follower_drain"]
+    y_o = BAR_IN + BAR_H + 0.3
+    y_tap = y_o + fw(output) + 0.45 + TRACK * (len(out_lanes) - 1) + 0.6
+    p_out = centred(block, 0.0, y_o, +1, output, "out", out_lanes, ("VSS", y_tap + 0.5))
+    tap_right = x2 + cw + 4.0
+    y_vss = block.tap("ptap1", "VSS", x1 + 0.5, tap_right, y_tap)
+    tail_lanes = ["sa", "sb", "sc", "sd"]
+    y_t = y_tap + 1.0 + 0.45 + TRACK * (len(tail_lanes) - 1) + 0.45
+    centred(block, 0.0, y_t, -1, tails, "tail", tail_lanes, ("VSS", y_vss))
     y_s = y_t + fw(tails) + 1.6
-    sense_lanes = ["sa", "sb", "sc", "sd", "sense", "ref", "VSS"]
+    sense_lanes = ["sa", "sb", "sc", "sd", "sense", "ref", "nx", "nd", "VSS"]
     p_sense = centred(block, 0.0, y_s, +1, sensing, "sense", sense_lanes)
     y_l = y_s + fw(sensing) + 0.45 + TRACK * (len(sense_lanes) - 1) + 1.05
-    load_lanes = ["sense", "ref", "vcmfb_out"]
+    load_lanes = ["sense", "ref", "nx"]
     y_n = y_l + fw(loads) + 0.45 + TRACK * (len(load_lanes) - 1) + 0.6
     p_load = centred(block, 0.0, y_l, +1, loads, "load", load_lanes, ("VDD", y_n + 0.5))
-    well = row_width(loads) / 2 + 1.5
+    x_drain = span(p_out, 3) + 2.0
+    well = max(row_width(loads) / 2, x_drain) + 1.5
     y_vdd = block.tap("ntap1", "VDD", -well + 0.3, well - 0.3, y_n)
 
     rect(cell, "nwell", -well, y_l - 0.9, well, y_n + 1.3)
     rect(cell, "psd", p_load[0][1] - 0.18, y_l - 0.6, p_load[-1][2] + 0.18, y_l + fw(loads) + 0.3)
+    rect(cell, "m1", x1 + 0.5, y_vss - 0.3, tap_right, y_vss + 0.3)
 
     # degeneration resistors lying beside the tails, terminals toward the rows
     pins = sorted(s.dbbox().center() for s in resistor.shapes(layer["m1"]).each())
@@ -608,28 +669,55 @@ def cmfb():
                 rect(cell, "m1", x, y - 0.15, x - side * 1.0, y + 0.15)
                 x -= side * 0.8
             terminals[net] = (x, y)
+    resistor_top = max(y for x, y in terminals.values()) + 2.0
+
+    # MIM capacitor above the right resistor, bottom plate (Metal5) to VSS and
+    # top plate through TopMetal1 to a Metal5 island beside it
+    cap_x, cap_y = x2 + 3.0, resistor_top + 1.0
+    cell.insert(db.DCellInstArray(capacitor.cell_index(), db.DTrans(cap_x, cap_y)))
+    top_y = cap_y + cl / 2
+    island = cap_x - 0.6 - 0.3 - 0.31
+    rect(cell, "tm1", island - 0.63, top_y - 0.82, cap_x + 1.0, top_y + 0.82)
+    square(cell, "tv1", island, top_y, 0.42)
+    square(cell, "m5", island, top_y, 0.62)
+    square(cell, "v4", island, top_y, VIA)
+    square(cell, "m4", island, top_y, PAD)
+    x_plate = cap_x + cw + 0.3
+    for y in (cap_y + 1.0, cap_y + cl - 1.0):
+        square(cell, "v4", x_plate, y, VIA)
+        square(cell, "m4", x_plate, y, PAD)
+    block.column("VSS", x_plate, (cap_y + 1.0, "m4"), (cap_y + cl - 1.0, "m4"))
 
     # columns inside
     for net in ("sa", "sb", "sc", "sd"):
         block.column(net, terminals[net][0], (terminals[net][1], "m1"))
-    for index in (1, 8):
-        block.column("OUTP", span(p_sense, index) + (0.3 if index == 1 else -0.3))
-    for index in (3, 6):
-        block.column("OUTN", span(p_sense, index))
-    for index in (2, 7):
-        block.column("VCM", span(p_sense, index))
-    block.column("VCM", (span(p_sense, 4) + span(p_sense, 5)) / 2)
-    block.column("vbnc", span(p_tail, 5))
-    block.column("vcmfb_out", span(p_tail, 6))
-    block.column("sense", span(p_load, 1))
-    block.column("ref", span(p_load, 3))
+    gates = [span(p_sense, k) for k in range(len(sensing))]
+    for index in (-3, -4, -5):
+        block.column(sensing[index].nets[2], gates[index])
+    block.column("VCM", 0.0)
+    block.column("VCM", gates[1])
+    block.column("VCM", gates[-2])
+    block.column("sense", span(p_load, 1) - 2.0)
+    block.column("ref", span(p_load, 3) + 2.0)
+    block.column("nd", span(p_out, 1) + 2.0)
+    block.column("follower_drain", x_drain, (y_vdd, "m1"))
+    block.column("vcmfb_out", span(p_out, 1))
+    x_nx = span(p_out, 3)
+    block.column("nx", x_nx, (top_y, "m4"))
+    rect(cell, "m4", x_nx, top_y - WIRE / 2, island, top_y + WIRE / 2)
+    square(cell, "m4", x_nx, top_y, PAD)
 
-    # short buses from the gate columns to the columns toward the units
+    # columns toward the units
+    block.up = {net: gates[k] for net, k in CMFB_UP.items()}
+    block.up["vbn"] = (gates[2] + gates[3]) / 2
+    block.up["VDD"] = -0.6
+    block.up["VSS"] = gates[0] - 2.5
+
+    # short buses joining the gate columns of each net
     for k, net in enumerate(CMFB_BUSES):
-        xs = [x for n, x in block.columns if n == net] + [CMFB_X[net]]
-        if len(xs) > 1:
-            block.bus(net, y_s + 0.6 + 0.8 * k, min(xs) - 0.3, max(xs) + 0.3)
-    block.rails = {"VSS": y_tap, "VDD": y_vdd}
+        xs = [x for n, x in block.columns if n == net] + [block.up[net]]
+        block.bus(net, y_s + 0.6 + 0.8 * k, min(xs) - 0.3, max(xs) + 0.3)
+    block.rails = {"VSS": y_vss, "VDD": y_vdd}
     block.height = y_n + 1.5
     return block
 
@@ -670,20 +758,20 @@ def core():
 
     # CMFB under units 1 and 2
     # Unit 1 carries the global lines on its own buses, so the CMFB takes vbn
-    # and vbnc there and only VCM climbs to the M5 lines.
+    # there and only VCM climbs to the M5 lines.
     cm = cmfb()
     y_cm = -cm.height - 0.6
-    for net in CMFB_BUSES:
+    for net in ("OUTP", "VCM", "OUTN", "vbn"):
         target = (u.bus_y[net] - y_cm, "m4") if net in u.bus_y else (y_band + GLOBAL_Y[net] - y_cm, "m5")
-        cm.column(net, CMFB_X[net], target)
-    cm.column("VDD", CMFB_X["VDD"], (cm.rails["VDD"], "m1"), (u.rails["VDD"][0] - y_cm, "m1"))
-    cm.column("VSS", CMFB_X["VSS"], (cm.rails["VSS"], "m1"), (u.rails["VSS"][0] - y_cm, "m1"))
+        cm.column(net, cm.up[net], target)
+    cm.column("VDD", cm.up["VDD"], (cm.rails["VDD"], "m1"), (u.rails["VDD"][0] - y_cm, "m1"))
+    cm.column("VSS", cm.up["VSS"], (cm.rails["VSS"], "m1"), (u.rails["VSS"][0] - y_cm, "m1"))
     cm.wire()
     top.insert(db.DCellInstArray(cm.cell.cell_index(), db.DTrans(2 * width, y_cm)))
 
     # ports
     x_out = 2 * width + next(x for net, x in cm.columns if net == "vcmfb_out")
-    y_out = y_cm + cm.tracks[("load", "vcmfb_out")][0]
+    y_out = y_cm + cm.tracks[("out", "vcmfb_out")][0]
     rect(top, "m3", x_out - WIRE / 2, y_out - 0.3, x_out + WIRE / 2, y_out + 0.3)
     label(top, "vcmfb_out", x_out, y_out, "m3")
     for net in ("INP", "INN", "OUTP", "OUTN"):
