@@ -455,7 +455,10 @@ def unit():
 
     # PMOS cascodes and folding sources
     y_c = y_w + 1.7
-    p_casp = centred(block, xc, y_c, +1, cascodes_p, "casp", ["fa", "VDD", "fb", "OUTN", "OUTP"])
+    # Each lane holds a mirrored pair of nets that never overlap, so the drain
+    # strips of both cascodes run equally far past their sources.
+    casp_lanes = [("fa", "fb"), None, ("OUTN", "OUTP"), None, "VDD"]
+    p_casp = centred(block, xc, y_c, +1, cascodes_p, "casp", casp_lanes)
     pmos_rows = [(p_casp, y_c, fw(cascodes_p))]
     y_b = y_c + fw(cascodes_p) + 0.45 + 4 * TRACK + 1.05
     # empty lanes keep the folding nodes off the VDD track
@@ -504,7 +507,7 @@ def unit():
         ("vbp", xc - 8.5), ("vbpc", xc - 3.5), ("OUTN", xc - 10.0), ("OUTP", xc + 10.0),
         ("VDD", xc + 12.0), ("vbt", xc + 2.0), ("vbnc", xc - 2.0), ("vbn", xc + 1.0),
         ("vcmfb", xc - VCMFB_X), ("vcmfb", xc + VCMFB_X), ("na", xc - 7.0), ("nb", xc + 7.0),
-        ("VSS", xc + 12.0),
+        ("VSS", xc - 12.0),
     ]
     for net, x in columns:
         block.column(net, x)
