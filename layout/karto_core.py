@@ -369,6 +369,8 @@ QUAD_LANES = ["fa", "tail", "fb", None, "VSS"]
 # every femtofarad between them loads each side twice in differential mode.
 UNIT_BUSES = {"vbp": 0.0, "vbpc": 0.7, "vbt": 1.4, "OUTN": 3.4, "OUTP": 5.9, "vbnc": 7.9, "vbn": 8.6, "vcmfb": 9.3}
 SHARED = {"OUTP", "OUTN", "INP", "INN"}
+
+# vcmfb gate columns over the sink parts in the tail row
 VCMFB_X = 9.0
 
 
