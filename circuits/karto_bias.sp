@@ -11,10 +11,31 @@
 
 * The diode device has the current density and length of the input pair, so
 * the input gm follows 1/R over process and temperature.
-xn1  ng   ng   VSS  VSS sg13_lv_nmos w=3.2u  l=1u ng=1   $ Iref at the input-pair density
-xn2  pg   ng   nr   VSS sg13_lv_nmos w=12.8u l=1u ng=4   $ K = 4
-xp1  ng   pg   VDD  VDD sg13_lv_pmos w=4u    l=2u ng=1   $ 1:1 mirror, long for matching
-xp2  pg   pg   VDD  VDD sg13_lv_pmos w=4u    l=2u ng=1
+xn1  ng   ng   VSS  VSS sg13_lv_nmos w=3.2u  l=1u   ng=1  $ Iref at the input-pair density
+xn2  n2   ng   nr   VSS sg13_lv_nmos w=12.8u l=1u   ng=4  $ K = 4
+
+* The K device sits under a regulated cascode, so its drain stays at the
+* diode voltage of xn1 whatever pg does. Under a plain cascode n2 moved 9 mV
+* over the supply range, which moved Iref by 0.8%.
+xn11 pg   g11  n2   VSS sg13_lv_nmos w=12.8u l=1u   ng=4  $ cascode at the K device density
+xn15 g11  n2   VSS  VSS sg13_lv_nmos w=1.6u  l=1u   ng=1  $ xn1 density, so n2 sits at VGS of xn1
+xp14 p14  pg   VDD  VDD sg13_lv_pmos w=8u    l=2u   ng=2  $ Iref/2
+xp24 g11  vcp  p14  VDD sg13_lv_pmos w=2u    l=0.5u ng=1  $ cascode, keeps n2 off the supply
+
+* PMOS mirror
+xp1  p1   pg   VDD  VDD sg13_lv_pmos w=16u   l=2u   ng=4  $ weak inversion leaves room for the cascode at 1.08 V
+xp11 ng   vcp  p1   VDD sg13_lv_pmos w=4u    l=0.5u ng=1  $ cascode, 4 um per Iref like every copy
+xp2  pg   pg   VDD  VDD sg13_lv_pmos w=16u   l=2u   ng=4  $ diode, its drain sits at VSG at any supply
+
+* cascode gate
+* A triode copy of the mirror device under a copy of the cascode sets vcp, so
+* every mirror device above a cascode on vcp sees 0.15 V to 0.33 V across the
+* corners. A single weak diode gave 0.23 V to 0.50 V.
+xp16 q13  vcp  VDD  VDD sg13_lv_pmos w=0.6u  l=2u   ng=1  $ mirror replica, narrow for its triode drop
+xp13 vcp  vcp  q13  VDD sg13_lv_pmos w=2u    l=0.5u ng=1  $ cascode replica at Iref/2
+xn16 vcp  g11  c12  VSS sg13_lv_nmos w=1.6u  l=1u   ng=1  $ cascode, narrow so c12 stays low
+xn12 c12  ng   VSS  VSS sg13_lv_nmos w=1.6u  l=1u   ng=1  $ Iref/2
+xs4  vcp  sx   VSS  VSS sg13_lv_nmos w=1u    l=1u   ng=1  $ start-up opens the cascodes with pg
 
 * ------------------------------------------------------------------------------
 * Trim resistor
@@ -22,13 +43,17 @@ xp2  pg   pg   VDD  VDD sg13_lv_pmos w=4u    l=2u ng=1
 
 * A set bit shorts its segment, so a higher code lowers R and raises the
 * current. The segments sit at the VSS end, where the switches see full drive.
-xrb  nr   t8   VSS  rppd w=2u l=88.4u  b=0              $ fixed part, 0.79 of R at code 8
-xrs1 t8   t4   VSS  rppd w=2u l=3.04u  b=0              $ 430 Ohm with heads, 2.9% of R at code 8
-xrs2 t4   t2   VSS  rppd w=2u l=6.35u  b=0
-xrs3 t2   t1   VSS  rppd w=2u l=12.96u b=0
-xrs4 t1   VSS  VSS  rppd w=2u l=26.19u b=0
+* The rhigh part takes 8% of R at code 8, and its negative temperature
+* coefficient flattens gm over temperature. With rppd alone the input gm
+* moved +2.3% at -40 C and -2.2% at 85 C.
+xrh  nr   nh   VSS  rhigh w=1u l=0.6u  b=0              $ 1.0 kOhm with heads
+xrb  nh   t8   VSS  rppd  w=2u l=66.36u b=0             $ fixed part, 0.79 of R at code 8 with xrh
+xrs1 t8   t4   VSS  rppd  w=2u l=2.44u  b=0             $ 353 Ohm with heads, 2.9% of R at code 8
+xrs2 t4   t2   VSS  rppd  w=2u l=5.16u  b=0
+xrs3 t2   t1   VSS  rppd  w=2u l=10.58u b=0
+xrs4 t1   VSS  VSS  rppd  w=2u l=21.43u b=0
 
-xsw0 t8   tr0  t4   VSS sg13_lv_nmos w=16u  l=0.13u ng=4  $ 35 Ohm on against 430 Ohm, scaled with the segment
+xsw0 t8   tr0  t4   VSS sg13_lv_nmos w=16u  l=0.13u ng=4  $ 35 Ohm on against 353 Ohm, scaled with the segment
 xsw1 t4   tr1  t2   VSS sg13_lv_nmos w=32u  l=0.13u ng=8
 xsw2 t2   tr2  t1   VSS sg13_lv_nmos w=64u  l=0.13u ng=16
 xsw3 t1   tr3  VSS  VSS sg13_lv_nmos w=128u l=0.13u ng=32
@@ -65,53 +90,66 @@ xs2  pg   sx   VSS  VSS sg13_lv_nmos w=1u   l=1u  ng=1   $ kick
 * Bias lines
 * ------------------------------------------------------------------------------
 
+* Every copy of Iref sits under a cascode on vcp, so its drain voltage and its
+* current stay put over the supply range.
+
 * vbr: sink gate for the replicas inside this block
-xp3  vbr  pg   VDD  VDD sg13_lv_pmos w=8u    l=2u ng=2   $ 2 Iref
-xn3  vbr  vbr  VSS  VSS sg13_lv_nmos w=8u    l=2u ng=2   $ tail density and finger
+xp3  p3   pg   VDD  VDD sg13_lv_pmos w=16u   l=2u   ng=4  $ Iref
+xp15 vbr  vcp  p3   VDD sg13_lv_pmos w=4u    l=0.5u ng=1  $ cascode
+xn3  vbr  vbr  VSS  VSS sg13_lv_nmos w=4u    l=2u   ng=1  $ tail density and finger
 
 * vbn: fixed sinks, from a replica of source less input current
 xsr  VDD  VSS  VCM  vbt  vbp  vbpc vbnc vbn  karto_sinkref
 
 * vbt: input device on VCM over a tail copy, so the tail sees the unit's
 * drain voltage at every supply
-xp9  vbt  pg   VDD  VDD sg13_lv_pmos w=8u    l=2u ng=2   $ 2 Iref, one input device's share
-xn9  vbt  VCM  tr   VSS sg13_lv_nmos w=6.4u  l=1u ng=2   $ input device replica
-xn10 tr   vbt  VSS  VSS sg13_lv_nmos w=8u    l=2u ng=2   $ half a tail
+* The replica's drain is lifted above vbt by a resistor that carries a fixed
+* sink current. The tail copy then takes exactly what xp9 gives less that
+* current, and the replica stays saturated at 1.32 V, where its drain on vbt
+* alone left it 50 mV across and let the tail run 0.9% high.
+xp9  p9   pg   VDD  VDD sg13_lv_pmos w=40u   l=2u   ng=10 $ 2.5 Iref, one input device's share and the shift
+xp19 d9   vcp  p9   VDD sg13_lv_pmos w=10u   l=0.5u ng=2  $ cascode
+xn9  d9   VCM  tr   VSS sg13_lv_nmos w=6.4u  l=1u   ng=2  $ input device replica
+xn10 tr   vbt  VSS  VSS sg13_lv_nmos w=8u    l=2u   ng=2  $ half a tail
+xrl  d9   vbt  VSS  rhigh w=0.5u l=13u b=1                $ 80 kOhm, falls with temperature against the PTAT current
+xn17 vbt  vbr  VSS  VSS sg13_lv_nmos w=2u    l=2u   ng=1  $ Iref/2 through the shift
 
 * vbp: folding-source replica under its cascode, so its drain sits where the
 * unit's does
-xn7  vbp  vbnc nx4  VSS sg13_lv_nmos w=4u    l=2u ng=1   $ cascode, so the sink sees the unit's VDS
-xn4  nx4  vbr  VSS  VSS sg13_lv_nmos w=4u    l=2u ng=1   $ Iref
-xp4  vbp  vbpc px   VDD sg13_lv_pmos w=4u    l=0.5u ng=1 $ cascode replica, unit density
-xp5  px   vbp  VDD  VDD sg13_lv_pmos w=6.4u  l=2u ng=2   $ one fifth of a folding source
+xn7  vbp  vbnc nx4  VSS sg13_lv_nmos w=4u    l=2u   ng=1  $ cascode, so the sink sees the unit's VDS
+xn4  nx4  vbr  VSS  VSS sg13_lv_nmos w=4u    l=2u   ng=1  $ Iref
+xp4  vbp  vbpc px   VDD sg13_lv_pmos w=4u    l=0.5u ng=1  $ cascode replica, unit density
+xp5  px   vbp  VDD  VDD sg13_lv_pmos w=6.4u  l=2u   ng=2  $ one fifth of a folding source
 
 * vbpc: long diode gives the extra drop that keeps the sources saturated
-xn8  vbpc vbnc nx5  VSS sg13_lv_nmos w=4u    l=2u ng=1   $ cascode
-xn5  nx5  vbr  VSS  VSS sg13_lv_nmos w=4u    l=2u ng=1   $ Iref
-xp6  vbpc vbpc VDD  VDD sg13_lv_pmos w=1.1u  l=1.5u ng=1   $ wide-swing diode, sources at 0.15 V at ss_cold
+xn8  vbpc vbnc nx5  VSS sg13_lv_nmos w=4u    l=2u   ng=1  $ cascode
+xn5  nx5  vbr  VSS  VSS sg13_lv_nmos w=4u    l=2u   ng=1  $ Iref
+xp6  vbpc vbpc VDD  VDD sg13_lv_pmos w=1.1u  l=1.5u ng=1  $ wide-swing diode, sources at 0.15 V at ss_cold
 
 * vbnc: long diode, sets the sink drains near 0.2 V
-xp7  vbnc pg   VDD  VDD sg13_lv_pmos w=4u    l=2u ng=1   $ Iref
-xn6  vbnc vbnc VSS  VSS sg13_lv_nmos w=1u    l=3u ng=1   $ wide-swing diode
+xp7  p7   pg   VDD  VDD sg13_lv_pmos w=16u   l=2u   ng=4  $ Iref
+xp17 vbnc vcp  p7   VDD sg13_lv_pmos w=4u    l=0.5u ng=1  $ cascode
+xn6  vbnc vbnc VSS  VSS sg13_lv_nmos w=1u    l=3u   ng=1  $ wide-swing diode
 
 * test copy of the reference current
-xp8  ITEST pg  VDD  VDD sg13_lv_pmos w=4u    l=2u ng=1   $ 1:1 with xp1 and xp2
+xp8  p8   pg   VDD  VDD sg13_lv_pmos w=16u   l=2u   ng=4  $ 1:1 with xp1 and xp2
+xp18 ITEST vcp p8   VDD sg13_lv_pmos w=4u    l=0.5u ng=1  $ cascode, so the copy holds at the 0.6 V pin
 
 * ------------------------------------------------------------------------------
 * Decoupling
 * ------------------------------------------------------------------------------
 
 * The lines must take the charge of three units turning on at once.
-xcd1 vbn  VSS  cap_cmim w=40u l=40u                      $ 2.4 pF
+xcd1 vbn  VSS  cap_cmim w=40u l=40u                       $ 2.4 pF
 xcd6 vbt  VSS  cap_cmim w=40u l=40u
-xcd2 vbnc VSS  cap_cmim w=30u l=30u                      $ 1.4 pF
+xcd2 vbnc VSS  cap_cmim w=30u l=30u                       $ 1.4 pF
 xcd3 VDD  vbp  cap_cmim w=40u l=40u
 xcd4 VDD  vbpc cap_cmim w=30u l=30u
-xcd5 VDD  pg   cap_cmim w=10u l=10u                      $ steadies the mirror gate
+xcd5 VDD  pg   cap_cmim w=10u l=10u                       $ steadies the mirror gate
 
 * estimated wire loads
-cw_pg  pg   VSS 15f                                      $ mirror gate across the block
+cw_pg  pg   VSS 15f                                       $ mirror gate across the block
 cw_ng  ng   VSS 5f
-cw_nr  nr   VSS 10f                                      $ trim resistor run
+cw_nr  nr   VSS 10f                                       $ trim resistor run
 
 .ends karto_bias
