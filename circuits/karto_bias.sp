@@ -47,15 +47,18 @@ xs4  vcp  sx   VSS  VSS sg13_lv_nmos w=1u    l=1u   ng=1  $ start-up opens the c
 * coefficient flattens gm over temperature. With rppd alone the input gm
 * moved +2.3% at -40 C and -2.2% at 85 C.
 xrh  nr   nh   VSS  rhigh w=1u l=0.6u  b=0              $ 1.0 kOhm with heads
-xrb  nh   t8   VSS  rppd  w=2u l=66.36u b=0             $ fixed part, 0.79 of R at code 8 with xrh
-xrs1 t8   t4   VSS  rppd  w=2u l=2.44u  b=0             $ 353 Ohm with heads, 2.9% of R at code 8
-xrs2 t4   t2   VSS  rppd  w=2u l=5.16u  b=0
-xrs3 t2   t1   VSS  rppd  w=2u l=10.58u b=0
-xrs4 t1   VSS  VSS  rppd  w=2u l=21.43u b=0
+xrb  nh   t8   VSS  rppd  w=2u l=69.58u b=0             $ fixed part, 0.83 of R at code 8 with xrh
+xrs1 t8   t4   VSS  rppd  w=2u l=1.98u  b=0             $ 293 Ohm with heads, 2.4% of R at code 8
+xrs2 t4   t2   VSS  rppd  w=2u l=4.24u  b=0
+xrs3 t2   t1   VSS  rppd  w=2u l=8.74u  b=0
+xrs4 t1   VSS  VSS  rppd  w=2u l=17.75u b=0
 
-xsw0 t8   tr0  t4   VSS sg13_lv_nmos w=16u  l=0.13u ng=4  $ 35 Ohm on against 353 Ohm, scaled with the segment
-xsw1 t4   tr1  t2   VSS sg13_lv_nmos w=32u  l=0.13u ng=8
-xsw2 t2   tr2  t1   VSS sg13_lv_nmos w=64u  l=0.13u ng=16
+* Every switch has the width of the MSB one. Switches sized in step with their
+* segments left 35 Ohm on the LSB, which broke the binary weights, and the
+* ITEST steps alternated between 2.5% and 4.5%.
+xsw0 t8   tr0  t4   VSS sg13_lv_nmos w=128u l=0.13u ng=32 $ 4 Ohm on, small against the 293 Ohm LSB
+xsw1 t4   tr1  t2   VSS sg13_lv_nmos w=128u l=0.13u ng=32
+xsw2 t2   tr2  t1   VSS sg13_lv_nmos w=128u l=0.13u ng=32
 xsw3 t1   tr3  VSS  VSS sg13_lv_nmos w=128u l=0.13u ng=32
 
 * trim inputs
