@@ -138,10 +138,11 @@ and the steps now lie between 2.4% and 4.1%.
 --------------------------------------
 
 With the start-up kick removed, the beta multiplier still left the parked
-state after 30.6 us at tt, carried by leakage, and both ramps started it
-through coupling. The planted fault is therefore caught by the 20 us limit of
-the parked-state run and by the comparison with the separately solved
-conducting point, and not by a bias that never starts.
+state after 30.6 us at tt (92 us with the bias of 4.6 to 4.10), carried by
+leakage, and both ramps started it through coupling. The planted fault is
+therefore caught by the 20 us limit of the parked-state run and by the
+comparison with the separately solved conducting point, and not by a bias
+that never starts.
 
 4.4 Swing lost at the top at ss_cold
 ------------------------------------
@@ -167,6 +168,67 @@ unevenly. The fixed part of the trim resistor was shortened from 98.2 um to
 88.4 um, so that code 8 gives about 5 uA at tt, and the trim target was
 raised from 4.78 uA to 4.98 uA. The ac bench then chose codes 12, 8 and 3 and
 read 74.0, 80.6 and 83.4 MHz at ss_cold, tt and ff_hot.
+
+4.6 Reference current over supply
+---------------------------------
+
+With the code held at tt, GBW in mode 11 moved by -5.1% at 1.08 V and +4.5%
+at 1.32 V in the first stage's bias (itest and ac benches on the sweep
+corners, commit dbba8cc). Three causes were found in turn. With a 4 um by
+2 um mirror, pg sat at 0.49 V at 1.08 V and a plain NMOS cascode over the K
+device was in triode, so the K device's drain moved 9 mV over the supply and
+Iref about 0.8%. The K device now sits under a regulated cascode that holds
+its drain at the diode's gate-source voltage, and the wider mirror (16 um by
+2 um, weak inversion) raises pg. A single weak diode for the PMOS cascode
+gate vcp then gave mirror drains from 0.23 V to 0.50 V over the corners, and
+turning the mirror diode into a wide-swing one pushed its cascode into triode
+at ss_hot, ff_cold and ff_hot. vcp is now set by a triode copy of the mirror
+device under a copy of the cascode (0.15 V to 0.33 V across the mirrors).
+Once only xp1 sat under a cascode its ratio followed vcp, so every copy and
+the vcp sink were cascoded too. ITEST then held within -0.11% and +0.07%
+over supply at tt.
+
+4.7 Tail replica in triode at high VCM
+--------------------------------------
+
+vbt (about 0.32 V) lies below the replica's source plus its saturation
+voltage once VCM reaches about 0.6 V, so at tt and 1.32 V the replica input
+device had 50 mV across it and the tail ran 0.9% high. The replica's drain is
+now lifted above vbt by an 80 kOhm rhigh resistor that carries a fixed Iref/2
+sink, which keeps it saturated (0.13 V to 0.42 V over the corners). A
+narrower replica was tried first and put the tail 5% high at 1.08 V.
+
+4.8 GBW over temperature
+------------------------
+
+After the cascodes, the rppd alone left the input gm 2.3% high at -40 C and
+2.2% low at 85 C. An rhigh share of 8% of R at code 8 (-2300 ppm/K) brings gm
+to +0.9% and -1.1% and GBW in mode 11 to -0.56% and -0.53% at the two ends
+(sweep corners, commit 8755ac8). ITEST itself moves -27.9% and +28.2% over the
+same range. A constant-gm reference must deliver a current that rises
+roughly with absolute temperature for the input gm to stay flat, so a 1:1
+copy of it cannot also be flat. The tester reads ITEST only at 27 C, and the
+flat figure that the specification needs is GBW. The ITEST temperature target
+stands unmet in signoff/pending with this analysis.
+
+4.9 Trim steps with scaled switches
+-----------------------------------
+
+Switches sized in step with their segments left 35 Ohm on the LSB switch, so
+the ITEST steps alternated between 2.5% and 4.5%. Equal 128 um switches give
+monotonic steps of 2.8% to 4.2%. Smaller switches sized for exact binary
+weights were tried, but their on-resistance follows VDD and doubled the
+supply drift of ITEST.
+
+4.10 Bias current above its budget
+----------------------------------
+
+The bias draws 52.3 uA at tt (operating point, commit c30e129) against the
+plan's 20 uA. The reference core takes 9.9 uA, the sink reference 6.2 uA,
+and the six line branches run at about Iref each. The specification's power
+row (0.8 mW in mode 11) and current ratio (0.55) still hold with it. Cutting
+the two new Iref/2 branches to Iref/4 saved 2.4 uA but left 16 mV of mirror
+saturation margin at ss_cold, so it was not kept.
 
 5. Benches
 ==========
