@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -32,11 +33,12 @@ CM_BAND       = 5e-3        # recovery band on the output common mode
 GAIN_TOLERANCE = 0.03       # the loop gain of 2, relative
 CM_TOLERANCE  = 25e-3       # output common mode against VCM
 TAIL_MARGIN   = 0.15        # the always-on tail sits this far below VCM
-# A forced unit's tail follows the always-on unit's tail. An off unit's tail
-# floats up at low leakage and is pulled to VSS at high leakage, so it is
-# judged by its distance from unit 1's tail, never by its level.
+# A forced unit's tail follows the always-on unit's tail, and its switched
+# tail gate line follows vbt. An off unit is judged by its tail gate line,
+# which its switch holds at VSS: its tail floats, and on the extracted core at
+# ff_hot it sat 52 mV from unit 1's tail, so a tail level cannot tell it.
 ON_WINDOW     = 0.03
-OFF_GAP       = 0.08
+OFF_GATE      = 0.05
 ATEST_TOLERANCE = 10e-3
 
 CHANNELS = {1: "vbn", 2: "vbp", 3: "vbpc", 4: "vbnc", 5: "vcmfb", 7: "vbt"}
@@ -78,15 +80,35 @@ def stop_time():
 PROBES = {
     "outp": "v(OUTP)", "outn": "v(OUTN)", "vcm": "v(VCM)",
     "srcp": "v(srcp_dm)", "srcn": "v(srcn_dm)", "atest": "v(ATEST)",
-    "tail2": "v(xchip.xana.xcore.xu2.tail)", "tail3": "v(xchip.xana.xcore.xu3.tail)",
-    "tail4": "v(xchip.xana.xcore.xu4.tail)", "tail1": "v(xchip.xana.xcore.xu1.tail)",
+    **{f"tail{unit}": f"v(xchip.xana.xcore.xu{unit}.tail)" for unit in (2, 3, 4, 1)},
+    **{f"gate{unit}": f"v(xchip.xana.xcore.vbt{unit})" for unit in (2, 3, 4)},
     **{node: f"v(xchip.xana.{node})" for node in CHANNELS.values() if node != "vcmfb"},
     "vcmfb": "v(xchip.vcmfb)",    # joined to vcmfb_out in the top level
 }
 
 
-def deck():
-    """The whole bench as a plain deck."""
+def probes_for(netlist):
+    """The probes, with each unit's tail named as the given core netlist names it.
+
+    A schematic core keeps the unit instances, so the tail is xuN.tail; the
+    extracted core is flat and names it xuN_tail.
+    """
+    core = re.search(r"(?ims)^\.subckt\s+karto_core\b(.*?)^\.ends", netlist)
+    if not core:
+        raise measure.MeasurementError("the netlist has no karto_core")
+    found = dict(PROBES)
+    for unit in (1, 2, 3, 4):
+        if re.search(rf"(?im)^xu{unit}\s.*\bkarto_unit\s*$", core.group(1)):
+            continue
+        if re.search(rf"(?i)(?<![\w.])xu{unit}_tail(?![\w.])", core.group(1)):
+            found[f"tail{unit}"] = f"v(xchip.xana.xcore.xu{unit}_tail)"
+            continue
+        raise measure.MeasurementError(f"the core netlist has no tail net of unit {unit}")
+    return found
+
+
+def deck(where):
+    """The whole bench at the sign-off tool's corner, on the netlist that it gives."""
     slots = mode_times()
     loads = test_loads()
     waves, _ = register.shift_sequence([(start, word) for start, word, _, _ in loads],
@@ -108,14 +130,11 @@ def deck():
         step_times += [step, read + 0.8 * US]
         step_levels += [STEP_VOLTS, 0.0]
 
-    probes = " ".join(PROBES.values())
-    return f"""* whole.sp
-* ------------------------------------------------------------------------------
-* whole.sp    KARTO powered up, every mode, test mode
-* ------------------------------------------------------------------------------
-* Written by python3 -m karto.whole --deck; edit the generator, not this file.
-
-.include ../circuits/karto.sp
+    chosen = probes_for(where["netlist"].read_text())
+    probes = " ".join(chosen.values())
+    return f"""* KARTO powered up, every mode, test mode
+{bench.header(where)}
+{bench.circuit(where)}
 
 * ------------------------------------------------------------------------------
 * Supply, pins and tester
@@ -218,11 +237,13 @@ def analyse(time, waves):
             reference = at("tail1", check)
             wrong = [] if reference < vcm - TAIL_MARGIN else [1]
             for unit in (2, 3, 4):
-                distance = abs(at(f"tail{unit}", check) - reference)
+                gate = at(f"gate{unit}", check)
                 if unit == what + 1:
-                    wrong += [unit] if distance > ON_WINDOW else []
+                    follows = (abs(at(f"tail{unit}", check) - reference) <= ON_WINDOW
+                               and abs(gate - at("vbt", check)) <= ON_WINDOW)
+                    wrong += [] if follows else [unit]
                 else:
-                    wrong += [unit] if distance < OFF_GAP else []
+                    wrong += [unit] if gate > OFF_GATE else []
             figures[f"unit{what + 1}_forced_ok"] = float(not wrong)
             failed += bool(wrong)
         elif kind == "channel":
@@ -238,25 +259,27 @@ def analyse(time, waves):
     return figures
 
 
+def figures(folder):
+    """Figures of a finished run in folder."""
+    time, waves = spice.read_wrdata(Path(folder) / "whole.txt", list(PROBES))
+    return analyse(time, waves)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="whole-circuit bench")
-    parser.add_argument("--deck", action="store_true", help="print the deck")
-    parser.add_argument("--analyse", metavar="FOLDER", help="read whole.txt in FOLDER and print the figures")
+    parser = argparse.ArgumentParser(description="whole-circuit bench at the sign-off tool's corner")
+    parser.add_argument("--analyse", metavar="FOLDER", help="read whole.txt of a finished run in FOLDER")
     options = parser.parse_args(argv)
-    if options.deck:
-        sys.stdout.write(deck())
-        return 0
     if options.analyse:
+        found = figures(options.analyse)
+    else:
         # the deck starts from a stated power-up, never from a fallback
-        log = Path(options.analyse) / "run.log"
-        if not log.is_file():
-            raise spice.SimulationError(f"{log} is missing")
-        spice.check_log(log.read_text(errors="replace"))
-        time, waves = spice.read_wrdata(f"{options.analyse}/whole.txt", list(PROBES))
-        for name, value in analyse(time, waves).items():
-            print(f"{name} = {value:.6g}")
-        return 0
-    parser.error("say --deck or --analyse")
+        where = bench.corner()
+        folder = where["dir"] / "whole"
+        spice.run(deck(where), folder, "whole")
+        found = figures(folder)
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
 
 
 if __name__ == "__main__":

@@ -21,7 +21,8 @@ VCM = 0.6
 LINES = {"vbn": 0.42, "vbp": 0.69, "vbpc": 0.45, "vbnc": 0.62, "vcmfb": 0.44, "vbt": 0.47}
 
 
-def healthy(gains=None, recover=None, forced=None, atest_error=None, off_tail=VCM - 0.02):
+def healthy(gains=None, recover=None, forced=None, atest_error=None, off_tail=VCM - 0.02,
+            off_gate=0.0):
     """Waveforms of a circuit that does what the whole bench expects."""
     gains = gains or {}
     recover = recover or {}
@@ -43,10 +44,13 @@ def healthy(gains=None, recover=None, forced=None, atest_error=None, off_tail=VC
     waves["srcp"], waves["srcn"] = VCM + diff_in / 2, VCM - diff_in / 2
     waves["outp"], waves["outn"] = cm + diff_out / 2, cm - diff_out / 2
 
-    # test mode: tails of the units that conduct sit together, the others float
+    # test mode: tails of the units that conduct sit together, the others
+    # float with their tail gate lines at VSS
     for unit in (1, 2, 3, 4):
         waves[f"tail{unit}"][:] = off_tail
     waves["tail1"][:] = VCM - 0.33
+    for unit in (2, 3, 4):
+        waves[f"gate{unit}"][:] = off_gate
     waves["atest"][:] = 0.0
     for start, word, check, (kind, what) in whole.test_loads():
         dwell = whole.UNIT_DWELL if kind == "unit" else whole.CHANNEL_DWELL
@@ -54,6 +58,8 @@ def healthy(gains=None, recover=None, forced=None, atest_error=None, off_tail=VC
         if kind == "unit":
             lit = (forced or {}).get(what, what + 1)
             waves[f"tail{lit}"][span] = VCM - 0.33
+            if lit != 1:
+                waves[f"gate{lit}"][span] = LINES["vbt"]
         elif kind == "channel":
             waves["atest"][span] = LINES[what] + (atest_error or {}).get(what, 0.0)
     return time, waves
@@ -85,9 +91,10 @@ def test_whole_recovery_limit(slow, expected):
     assert figures["recover_us"] == pytest.approx(slow / US, abs=0.02)
 
 
-@pytest.mark.parametrize("off_tail", [VCM - 0.02, 0.003])
-def test_whole_off_tails_high_or_low_pass(off_tail):
-    # off tails float near VCM at low leakage and sit at VSS at high leakage
+@pytest.mark.parametrize("off_tail", [VCM - 0.02, 0.003, VCM - 0.33 + 0.05])
+def test_whole_off_tails_at_any_level_pass(off_tail):
+    # off tails float near VCM at low leakage, sit at VSS at high leakage, and
+    # came within 52 mV of the always-on tail on the extracted core at ff_hot
     figures = whole.analyse(*healthy(off_tail=off_tail))
     assert figures["test_checks_failed"] == 0
     assert figures["modes_ok"] == 4
@@ -101,10 +108,22 @@ def test_whole_wrong_forced_unit_lowers_modes(forced, off_tail):
     assert figures["modes_ok"] < 4
 
 
-def test_whole_off_tail_between_bands_fails():
-    # a tail 50 mV from unit 1's conducts in part: neither on nor off
-    figures = whole.analyse(*healthy(off_tail=VCM - 0.33 + 0.05))
-    assert figures["test_checks_failed"] >= 1
+@pytest.mark.parametrize("off_gate", [LINES["vbt"], 0.08])
+def test_whole_off_unit_with_a_live_tail_gate_fails(off_gate):
+    # a switch that leaves an off unit's tail gate on vbt, or part way up
+    figures = whole.analyse(*healthy(off_gate=off_gate))
+    assert figures["test_checks_failed"] == 3
+    assert figures["modes_ok"] < 4
+
+
+def test_whole_forced_unit_without_its_tail_gate_fails():
+    # the forced unit's tail follows, but its tail gate line stays at VSS
+    time, waves = healthy()
+    start, _, check, _ = next(load for load in whole.test_loads() if load[3] == ("unit", 2))
+    span = (time >= start) & (time <= check)
+    waves["gate3"][span] = 0.0
+    figures = whole.analyse(time, waves)
+    assert figures["unit3_forced_ok"] == 0
     assert figures["modes_ok"] < 4
 
 
@@ -141,8 +160,46 @@ def test_whole_short_record_fails():
         whole.analyse(time[keep][::200], {name: wave[keep][::200] for name, wave in waves.items()})
 
 
-def test_whole_deck_is_generated():
-    assert (ROOT / "benches" / "whole.sp").read_text() == whole.deck()
+WHOLE_SCHEMATIC = """.subckt karto_unit VDD VSS INP INN OUTP OUTN vbt vbn vbp vbpc vbnc vcmfb
+xm0 tail vbt VSS VSS sg13_lv_nmos w=16u l=2u ng=4
+.ends karto_unit
+.subckt karto_core VDD VSS INP INN OUTP OUTN VCM EN2 EN3 EN4 vbt vbn vbp vbpc vbnc vcmfb_out vcmfb
+xu1  VDD VSS INP INN OUTP OUTN vbt  vbn  vbp  vbpc  vbnc  vcmfb  karto_unit
+xu2  VDD VSS INP INN OUTP OUTN vbt2 vbn2 vbp2 vbpc2 vbnc2 vcmfb2 karto_unit
+xu3  VDD VSS INP INN OUTP OUTN vbt3 vbn3 vbp3 vbpc3 vbnc3 vcmfb3 karto_unit
+xu4  VDD VSS INP INN OUTP OUTN vbt4 vbn4 vbp4 vbpc4 vbnc4 vcmfb4 karto_unit
+.ends karto_core
+"""
+
+WHOLE_EXTRACTED = """.subckt karto_core VDD VSS INP INN OUTP OUTN VCM EN2 EN3 EN4 vbt vbn vbp vbpc vbnc vcmfb_out vcmfb
+X26 VSS vbt2 xu2_tail VSS sg13_lv_nmos w=4u l=2u
+X40 xu1_tail vbt VSS VSS sg13_lv_nmos w=4u l=2u
+X41 xu3_tail vbt3 VSS VSS sg13_lv_nmos w=4u l=2u
+X42 VSS vbt4 xu4_tail VSS sg13_lv_nmos w=4u l=2u
+.ends karto_core
+"""
+
+
+def test_whole_tail_probes_follow_the_schematic_core():
+    probes = whole.probes_for(WHOLE_SCHEMATIC)
+    assert probes["tail2"] == "v(xchip.xana.xcore.xu2.tail)"
+    assert probes["tail1"] == "v(xchip.xana.xcore.xu1.tail)"
+
+
+def test_whole_tail_probes_follow_the_extracted_core():
+    probes = whole.probes_for(WHOLE_EXTRACTED)
+    assert [probes[f"tail{unit}"] for unit in (1, 2, 3, 4)] == \
+        [f"v(xchip.xana.xcore.xu{unit}_tail)" for unit in (1, 2, 3, 4)]
+
+
+def test_whole_tail_probe_of_a_missing_unit_fails():
+    with pytest.raises(MeasurementError, match="unit 3"):
+        whole.probes_for(WHOLE_EXTRACTED.replace("xu3_tail", "xu3_fa"))
+
+
+def test_whole_tail_probe_without_a_core_fails():
+    with pytest.raises(MeasurementError, match="no karto_core"):
+        whole.probes_for(WHOLE_EXTRACTED.replace("karto_core", "karto_other"))
 
 
 # ------------------------------------------------------------------------------

@@ -1,8 +1,7 @@
 # ------------------------------------------------------------------------------
-# whole_post.py    Figures of the whole-circuit bench
+# whole.py    KARTO powered up, every mode, test mode
 # ------------------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
@@ -10,7 +9,4 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from karto import whole  # noqa: E402
 
-folder = os.environ.get("SIGNOFF_DIR")
-if not folder:
-    sys.exit("SIGNOFF_DIR is unset, so there is no run to read")
-sys.exit(whole.main(["--analyse", folder]))
+sys.exit(whole.main())
