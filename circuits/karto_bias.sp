@@ -125,14 +125,14 @@ xp4  vbp  vbpc px   VDD sg13_lv_pmos w=4u    l=0.5u ng=1  $ cascode replica, uni
 xp5  px   vbp  VDD  VDD sg13_lv_pmos w=6.4u  l=2u   ng=2  $ one fifth of a folding source
 
 * vbpc: long diode gives the extra drop that keeps the sources saturated
-xn8  vbpc vbnc nx5  VSS sg13_lv_nmos w=4u    l=2u   ng=1  $ cascode
-xn5  nx5  vbr  VSS  VSS sg13_lv_nmos w=4u    l=2u   ng=1  $ Iref
-xp6  vbpc vbpc VDD  VDD sg13_lv_pmos w=1.1u  l=1.5u ng=1  $ wide-swing diode, sources at 0.15 V at ss_cold
+xn8  vbpc vbnc nx5  VSS sg13_lv_nmos w=16u   l=2u   ng=4  $ cascode
+xn5  nx5  vbr  VSS  VSS sg13_lv_nmos w=16u   l=2u   ng=4  $ 4 Iref
+xp6  vbpc vbpc VDD  VDD sg13_lv_pmos w=4.4u  l=1.5u ng=4  $ wide-swing diode, sources at 0.15 V at ss_cold
 
 * vbnc: long diode, sets the sink drains near 0.2 V
-xp7  p7   pg   VDD  VDD sg13_lv_pmos w=16u   l=2u   ng=4  $ Iref
-xp17 vbnc vcp  p7   VDD sg13_lv_pmos w=4u    l=0.5u ng=1  $ cascode
-xn6  vbnc vbnc VSS  VSS sg13_lv_nmos w=1u    l=3u   ng=1  $ wide-swing diode
+xp7  p7   pg   VDD  VDD sg13_lv_pmos w=64u   l=2u   ng=16 $ 4 Iref
+xp17 vbnc vcp  p7   VDD sg13_lv_pmos w=16u   l=0.5u ng=4  $ cascode
+xn6  vbnc vbnc VSS  VSS sg13_lv_nmos w=4u    l=3u   ng=4  $ wide-swing diode
 
 * test copy of the reference current
 xp8  p8   pg   VDD  VDD sg13_lv_pmos w=16u   l=2u   ng=4  $ 1:1 with xp1 and xp2
