@@ -40,6 +40,55 @@ The tail, the sinks, the vbn diode and the CMFB tails now share L = 2 um and
 next ac run.
 
 
+1.4 Output stacks short of headroom at ss_hot
+---------------------------------------------
+
+With the outputs held at VCM +- 0.2 V at ss_hot (VDD 1.08 V, VCM 0.54 V) the
+high output leaves 0.34 V across the PMOS source and cascode, and the low
+output 0.34 V across the NMOS cascode and sink. The kit's PSP model puts
+VDS,sat of an sg13_lv device at 85 C no lower than about 0.13 V even in deep
+weak inversion (scratch operating points at 12 uA and 30 uA, widths up to
+400 um), so two devices with 50 mV each above VDS,sat need at least 0.36 V.
+The margin of 50 mV at ss_hot is therefore out of reach at this supply and
+common mode, and it stands in the pending list with the best figure. Three
+sizings were run with the ac bench's headroom deck at ss_hot (schematic):
+
+.. list-table:: Output stack headroom at ss_hot
+   :header-rows: 1
+
+   * - Sizing
+     - Smallest VDS - VDS,sat
+     - Device
+   * - Sources 48u/3u, PMOS cascodes 32u/0.5u, sinks 24u/6u (commit 0cb0f03)
+     - -126 mV
+     - PMOS cascode at the high output
+   * - PMOS cascodes 24u/0.5u, wider CMFB (uncommitted variant)
+     - -124 mV
+     - PMOS cascode at the high output
+   * - Every stack device twice as wide, replicas in step (scratch)
+     - -134 mV, with +127 mV on the source below it
+     - PMOS cascode at the high output
+
+The third sizing shows the limit: the source and cascode margins of one stack
+add up to -7 mV, so re-centring vbpc could bring both only near zero, for
+about 2,700 um2 more device area in a core already over its area bound. The
+present sizing stays, and the ss_cold figure (27 mV) is listed with it.
+
+1.5 Slow settling tail at ss_hot
+--------------------------------
+
+The settle bench at ss_hot read 122 ns on the extracted core (commit
+5226997). The step reached 0.1% at 58 ns, overshot by 0.13% and came back
+with a time constant near 100 ns. A scratch run of the same deck showed vbpc
+and vbnc kicked by 5 mV at the step and recovering over 150 ns, because each
+line was held by a diode at Iref against about 1.5 pF of decoupling and
+cascode gates. At ss_hot the cascodes at the high and low outputs sit in
+triode (section 1.4), so their current follows their gate line instead of
+rejecting it. The vbpc and vbnc branches now run at 4 Iref with diodes four
+times as wide, which keeps their voltages and cuts their impedance by four;
+the settle bench at ss_hot then read 63 ns (schematic bias, extracted core,
+commit d29ec42).
+
 2. Common-mode loop
 ===================
 
@@ -83,6 +132,19 @@ CMFB tails of 0.5 um and then 2 um fingers carried 0.38 to 0.48 Iref over the
 corners where 0.5 Iref was drawn, because the weak-inversion current of this
 process depends on finger width (see 1.2). They are now 4 um fingers at Iref.
 
+
+2.4 Sink reference with narrow fingers
+--------------------------------------
+
+The first sink reference drew its replica with 2 um tail and 3 um diode
+fingers at the unit's current density, and the whole bench at tt read the
+output CM 79 mV from VCM (commit dbba8cc). Narrow fingers carry a different
+threshold and output conductance from the unit's wide ones, so the replica's
+current ratio was off by several percent, which the CM loop could not take
+up. The sink reference now copies the unit's own fingers (half a unit half)
+and an amplifier holds the copy's output on VCM, so every copy device sits
+at the unit's drain voltages (whole bench at tt on the schematic, cm_err 6.2 mV,
+commit 5226997).
 
 3. Register inside ngspice
 ==========================
@@ -268,6 +330,19 @@ pair of ports (vcmfb_out and vcmfb) joined only in the top level, and ngspice
 stopped with "no such vector" (whole bench at tt). The probe now reads the
 joined net in karto.
 
+5.5 Tail probes on the extracted core
+-------------------------------------
+
+The whole bench was a plain deck that probed each unit's tail as xuN.tail,
+a name that exists only in the schematic. On the extracted core, which is
+flat and names the net xuN_tail, the run finished and the probe failed at
+every corner but tt. The bench is now a command bench that reads the tail
+names from the netlist it is given. On the extracted core at ff_hot the tail
+of an off unit then sat 52 mV from the always-on unit's tail, inside the
+80 mV gap of section 5.2, and every forced-unit check failed. An off unit is
+now judged by its tail gate line, which its switch holds at VSS, and a forced
+unit by its tail and by its gate line following vbt.
+
 6. Drawn core
 =============
 
@@ -329,3 +404,14 @@ above the tracks with a longer stub on the second terminal.
 With the folding sources in two rows, the PMOS cascodes sat more than 20 um
 from an N-well tie (LU.a in DRC). An N-well tap strip now runs along the
 bottom of the well.
+
+6.8 Unequal output and folding node loads
+-----------------------------------------
+
+After the unit was resized, the redrawn core first ran OUTN beside the
+CMFB's VDD column and put the PMOS cascode tracks of the two sides in
+unequal lanes, so the two outputs and the two folding nodes carried unequal
+wiring. The cascode tracks now sit in mirrored lanes and the OUTN side has
+the lower VSS column. The extraction reads 19.1 and 17.7 fF on the folding
+nodes, 61.2 and 59.8 fF on OUTP and OUTN, and 5.1 fF between the outputs.
+
