@@ -28,7 +28,7 @@ def deck(where, code):
 
 .control
 save v(OUTP) v(OUTN) v(srcp_dm) v(srcn_dm)
-tran 0.1n {STEP_AT + RECORD:.9g} {STEP_AT - 0.5 * US:.9g} 0.1n
+tran 0.1n {STEP_AT + RECORD:.9g} {STEP_AT - 0.5 * US:.9g} 0.1n uic
 wrdata settle.txt v(OUTP)-v(OUTN) v(srcp_dm)-v(srcn_dm)
 .endc
 .end

@@ -43,7 +43,7 @@ def deck(where, code):
 
 .control
 save i(vdd)
-tran 10n {max(ends.values()):.9g}
+tran 10n {max(ends.values()):.9g} uic
 wrdata supply.txt i(vdd)
 .endc
 .end

@@ -71,7 +71,7 @@ xchip VDD 0 INP INN OUTP OUTN VCM MODE0 MODE1 TRIM0 TRIM1 TRIM2 TRIM3
 
 .control
 save i(vatest)
-tran 5n {stop:.9g}
+tran 5n {stop:.9g} uic
 wrdata trim.txt i(vatest)
 .endc
 .end
