@@ -343,6 +343,16 @@ of an off unit then sat 52 mV from the always-on unit's tail, inside the
 now judged by its tail gate line, which its switch holds at VSS, and a forced
 unit by its tail and by its gate line following vbt.
 
+5.6 Transient operating point in the settle bench
+-------------------------------------------------
+
+With the cascode gate lines at 4 Iref, the settle bench at ss_cold stopped
+with "Transient op started", which the project's log check takes as a void
+run: the operating point at time zero had failed and ngspice had replaced it
+with a transient one. The settle, trim and supply decks ramp VDD from 0 V,
+so they now start from that stated state with uic, as the whole bench does.
+The settle bench at ss_cold then read 58.6 ns (commit 01aff7f).
+
 6. Drawn core
 =============
 

@@ -259,3 +259,78 @@ findings V1 to V5 are listed in the following table.
      - fa and fb are routed apart, and the extracted margin is budgeted at
        68 degrees.
      - phase_margin row on the extracted core at five corners.
+
+5. Review of the changed bias, sink reference and CMFB
+======================================================
+
+The changed netlists of the bias (vbt line, regulated K-device cascode, rhigh
+share, cascode gate lines at 4 Iref), the sink reference and the CMFB were
+read against the specification and the plan by a reviewer with no part in
+them, at commit d29ec42. Each case was worked through with runs of the
+project's benches and scratch decks at ss_hot and ff_cold. The findings N1 to
+N4 are listed in the following table. N4 is a hand estimate, and the others
+were run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - At ss_hot with the outputs at VCM +- 0.2 V the PMOS cascode on the
+       high output is 126 mV below VDS,sat and the NMOS cascode on the low
+       output 83 mV (ac bench, schematic and extracted). The swing bench at
+       ss_hot reads a gain drop of 20.2 dB at +- 0.4 V differential, and the
+       whole bench a closed-loop gain of 1.949 in mode 00.
+     - high
+     - Open. The kit's VDS,sat floor of about 0.13 V at 85 C leaves the
+       50 mV margin out of reach in 0.34 V (design notes, section 1.4); the
+       figure stands in the pending list.
+     - ac headroom_min_mv at five corners. swing bench (its row is judged
+       at ss_cold only). whole gain per mode.
+   * - N2
+     - The sink-reference loop has 37 to 54 degrees of phase margin (loop
+       opened at the amplifier input in a scratch AC run, ff_cold mode 11
+       37.2 degrees, mode 00 40.2 degrees, ss_hot 47.6 and 54.3 degrees),
+       because its zero lies only 1.4 to 2.5 times below crossover. A 200 nA
+       kick into vbn overshoots by 46% at ff_cold.
+     - medium
+     - Open. Putting the zero four times below crossover (xcz 4 pF) is the
+       proposed fix; it would also slow vbn at mode changes, where the
+       recovery already takes 1.63 us of the 2 us budget, so it waits for a
+       bench that shows this loop.
+     - No CI bench measures this loop yet; it stands in the pending list.
+   * - N3
+     - Under mismatch the output CM moves far beyond 10 mV: 100 samples at
+       tt, mode 00, code 8 gave a CM error sigma of 25.9 mV (range -52 to
+       +55 mV, 36 samples beyond the whole bench's 25 mV check). A 1 mV
+       gate shift of the half-scale copy's source moves the CM by 11.4 mV,
+       of its sink 8.0 mV and of its tail 6.1 mV.
+     - high
+     - Open. The copy needs devices of unit area matched to the units, or
+       the slow second CM path that the plan allows, in which the sink
+       reference integrates the core's sensed output CM. Either is a new
+       stage of the CM loop.
+     - No bench prints the CM error under mismatch yet; it stands in the
+       pending list.
+   * - N4
+     - The vbt shift sink xn17 has 2 um fingers against the 4 um of its
+       reference xn3. Narrow fingers carried about 4% less than drawn in
+       the first CMFB, which would put the tail copy about 1% high and GBW
+       about 0.5% high.
+     - low
+     - Open. The supply and temperature sweeps hold GBW in mode 11 within
+       0.52% and 1.43% with it.
+     - ``make sweeps``. gbw_mode11 row at five corners.
+
+The reviewer also ran cases that held: the sink-reference loop has negative
+feedback, holds its copy output within 2 mV of VCM and cannot latch at a
+wrong point, vcmfb rests within 1.4 mV of vbn, the CMFB's local loop settles
+a kick in about 40 ns, and the output CM is back within 10 mV 1.63 us after
+three units switch on at once at ff_cold. The regulated cascode of the K
+device, the start-up bench, the ITEST steps, the mux and the drawn core were
+not part of this review.
