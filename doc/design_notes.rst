@@ -146,6 +146,20 @@ and an amplifier holds the copy's output on VCM, so every copy device sits
 at the unit's drain voltages (whole bench at tt on the schematic, cm_err 6.2 mV,
 commit 5226997).
 
+2.5 Output CM off at ff_hot with units parked
+---------------------------------------------
+
+The whole bench at ff_hot reads the output CM 18.7 mV from VCM in mode 00 and
+8.4 mV in mode 11 (extracted core, code 8, commit 5226997), and the error is
+already there at rest. Scratch operating points showed that every off unit,
+with its sink and cascode gates parked at VSS, still leaks about 46 nA out of
+each output at 85 C on the fast corner. In mode 00 the CM loop of the one
+unit that is on must take about 138 nA from the three parked units, and the
+error follows that current divided by the loop gain of the units that are
+on. Parking the off units' NMOS cascode gates differently in the power-down
+switches, or a higher CM loop gain, would mend it. Neither is done yet, and
+the figure stands in the pending list.
+
 3. Register inside ngspice
 ==========================
 

@@ -45,8 +45,9 @@ and stands in the pending list of the sign-off configuration.
      - high
      - Each sink is split into a fixed part on vbn (two 4 um fingers, about
        70% of the current) and one finger on vcmfb. The CMFB degenerates its
-       sensing pairs, and its output diode sits under a cascode on vbnc, so
-       the copy onto vcmfb holds over the corners.
+       sensing pairs, and its output diode sat under a cascode on vbnc, so
+       the copy onto vcmfb holds over the corners. The diode now sits under
+       a copy of a sensing device on VCM, driven through a follower.
      - phase_margin_cm row at every corner. The ac bench prints the CM loop
        gain and crossover of each mode.
    * - R3
@@ -57,7 +58,7 @@ and stands in the pending list of the sign-off configuration.
      - karto_core brings out vcmfb_out and vcmfb, joined in the top level.
        The mux reads vcmfb through about 100 kOhm of rppd.
      - ac bench (loop broken at that junction). whole bench reads channel 5.
-       LVS of the core is pending with the layout.
+       LVS of the drawn core (signoff run of the core configuration).
    * - R4
      - A model that divides N gm0 by 1 pF predicts 89 MHz in mode 11, because
        the outputs carry about 0.11 pF of their own.

@@ -32,17 +32,34 @@ class RecordError(RuntimeError):
 # Running and reading
 # ------------------------------------------------------------------------------
 
+REUSE = False
+
+
 def simulate(config, benches, corners, out, cores, samples=None):
     command = ["signoff", "sim", config, *benches, "--corner", ",".join(corners), "-j", str(cores),
                "--out", str(out)]
     if samples is not None:
         command += ["--samples", str(samples)]
-    print(" ".join(command), flush=True)
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (out / "sim.log").parent.mkdir(parents=True, exist_ok=True)
-    (out / "sim.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise RecordError(f"signoff sim ended with {done.returncode}; see {out / 'sim.log'}")
+    if REUSE:
+        print(f"reading the earlier run in {out}", flush=True)
+        log = (out / "sim.log").read_text() if (out / "sim.log").exists() else ""
+        if not log.startswith(" ".join(command) + "\n"):
+            raise RecordError(f"{out / 'sim.log'} is not a run of: {' '.join(command)}")
+        code = int(re.search(r"(?m)^exit code (\d+)$", log).group(1)) if re.search(r"(?m)^exit code \d+$", log) else -1
+    else:
+        print(" ".join(command), flush=True)
+        started = checkout()
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        (out / "sim.log").parent.mkdir(parents=True, exist_ok=True)
+        log = f"{' '.join(command)}\non {started}\n{done.stdout}{done.stderr}exit code {done.returncode}\n"
+        (out / "sim.log").write_text(log)
+        code = done.returncode
+
+    # a missed row is a result to record; a row without a value is not
+    if code == 1 and re.search(r"(?m)^row \S+, missed", log) and not re.search(r"(?m)^row \S+, not measured", log):
+        return
+    if code != 0:
+        raise RecordError(f"signoff sim ended with {code}; see {out / 'sim.log'}")
 
 
 def figures(folder):
@@ -82,13 +99,21 @@ def judge(rows, name, value):
     return verdict[0] if verdict else ""
 
 
-def run_name(target):
+def checkout():
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
     commit = head.stdout.strip() or "no commit"
+    return f"commit {commit}{' with uncommitted changes' if dirty else ''}"
+
+
+def run_name(target, out):
+    """The make target, the checkout that the simulation ran on, and the day."""
+    found = re.search(r"(?m)^on (commit .*)$", (out / "sim.log").read_text())
+    if not found:
+        raise RecordError(f"{out / 'sim.log'} does not name its checkout")
     today = datetime.date.today().isoformat()
-    return f"`make {target}` on commit {commit}{' with uncommitted changes' if dirty else ''}, {today}"
+    return f"`make {target}` on {found.group(1)}, {today}"
 
 
 def netlist_note(out):
@@ -151,7 +176,7 @@ def sweeps(out, cores):
 The trim code is chosen by the tester's procedure at 27 C and 1.2 V and then
 held, while ITEST (channel 6, ATEST at 0.6 V) and GBW in mode 11 are read at
 each point of the typical corner. The design budget is +-1% over supply and
-+-2% over temperature for both figures. The run was {run_name('sweeps')}
++-2% over temperature for both figures. The run was {run_name('sweeps', out)}
 ({netlist_note(out)}).
 
 1. Supply
@@ -216,7 +241,7 @@ def crossings(out, cores):
 The ac, settle and whole benches were run once at each crossing of process,
 supply, temperature and passives below, with the trim code chosen by the
 tester's procedure at 27 C and 1.2 V on each process. The run was
-{run_name('crossings')} ({netlist_note(out)}). A figure marked as a miss is
+{run_name('crossings', out)} ({netlist_note(out)}). A figure marked as a miss is
 outside a limit of the specification.
 
 1. Results
@@ -260,7 +285,7 @@ def mismatch(out, cores, samples=SAMPLES):
 The untrimmed input offset in mode 00 and GBW in mode 11 after trim were run
 with {samples} mismatch samples at the typical corner, with the sign-off tool's
 fixed seeds. Each GBW sample runs its own trim search, as the tester would.
-The run was {run_name('mismatch')} ({netlist_note(out)}). The specification
+The run was {run_name('mismatch', out)} ({netlist_note(out)}). The specification
 limits the offset sigma to 3 mV at 100 samples, and the design target is 2.4 mV.
 
 1. Results
@@ -283,7 +308,11 @@ def main():
     parser = argparse.ArgumentParser(description="Run a set of corners and record it in doc/")
     parser.add_argument("job", choices=sorted(JOBS))
     parser.add_argument("-j", "--cores", type=int, default=4)
+    parser.add_argument("--reuse", action="store_true",
+                        help="record the run already in build/runs/JOB instead of simulating again")
     args = parser.parse_args()
+    global REUSE
+    REUSE = args.reuse
     job, name = JOBS[args.job]
     out = ROOT / "build" / "runs" / args.job
     try:

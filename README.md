@@ -93,12 +93,13 @@ through the register pins before they measure.
 
 ## 4. Results
 
-Every row of the specification is listed below with its figure at each
-corner. All figures so far come from the schematic (hand-written SPICE with
-junction areas and estimated wire loads), with the trim procedure run at each
-corner. The offset row is the sigma of 100 mismatch samples at tt. A blank
-cell is a corner that the row does not name, and "not run" marks a row whose
-bench is not built.
+Every row of the specification is listed below with its figure at each of
+the five corners. The rows that simulate the core (ac, settle, supply, swing,
+whole, offset) run on its extraction from the drawn layout, with the bias and
+the mux as schematics (hand-written SPICE with junction areas and estimated
+wire loads), and the trim procedure runs at each corner. The offset row is
+the sigma of 100 mismatch samples at tt. A blank cell is a corner that the
+row does not name, and "not run" marks a row whose bench is not built.
 
 <!-- results: begin -->
 Written by scripts/results_table.py from the CI run (.ci/run, signoff run signoff/karto.toml) of commit aff6096 on 2026-12-24, schematic netlists; edit the script, not this table.
@@ -141,8 +142,18 @@ Both start with scripts/setup, which installs the Debian packages patch,
 iverilog and ngspice where they are missing and the Python packages numpy and
 pytest. CI runs `.ci/run`, which installs make where it is missing and calls
 `make check`. The last CI run, on a clean clone of commit aff6096 with an
-empty HOME, took 4 min 41 s on a 2-core machine and ended in SIGNOFF OPEN,
-against the 30 minutes allowed on 8 cores.
+empty HOME, took 4 min 41 s on a 2-core machine and ended in SIGNOFF OPEN.
+
+Longer runs are make targets whose results are recorded in doc/, misses
+included. They are listed in the following table.
+
+| Command          | What it does |
+|------------------|--------------|
+| `make layout`    | draws the core into build/karto_core.gds (never committed) |
+| `make layout-plot` | writes doc/karto_core_layout.png from the drawn core |
+| `make sweeps`    | ITEST and GBW in mode 11 over supply and temperature at tt, code held, into doc/sweeps.rst |
+| `make crossings` | ac, settle and whole at the crossings of the specification's ranges, into doc/crossings.rst |
+| `make mismatch`  | 200 mismatch samples of offset and GBW in mode 11 at tt, into doc/mismatch.rst |
 
 The project needs these tools on the machine:
 
@@ -150,6 +161,9 @@ The project needs these tools on the machine:
   SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
   stands in signoff/pending with its reason.
 - ngspice 45 with the OSDI models of the IHP SG13G2 kit under PDK_ROOT.
+- KLayout 0.30 with the kit's SG13_dev PCells, which draws the core and runs
+  the kit's DRC deck, and Magic and Netgen, which extract the drawn core and
+  match it against its schematic for `signoff`.
 - Icarus Verilog 13 (iverilog, vvp) with its ngspice code model for d_cosim.
 - Python 3.11.
 
