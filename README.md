@@ -102,31 +102,31 @@ the sigma of 100 mismatch samples at tt. A blank cell is a corner that the
 row does not name, and "not run" marks a row whose bench is not built.
 
 <!-- results: begin -->
-Written by scripts/results_table.py from the CI run (.ci/run, signoff run signoff/karto.toml) of commit aff6096 on 2026-12-24, schematic netlists; edit the script, not this table.
+Written by scripts/results_table.py from the CI run (.ci/run, signoff run signoff/karto.toml) of commit 6b4bc86 on 2026-12-24, extracted core with schematic bias and mux; edit the script, not this table.
 
-| Row | Figure | Limit | Unit | tt | ss_cold | ff_hot | From | Status |
-|-----|--------|-------|------|----|---------|--------|------|--------|
-| gbw_mode00 | ac.gbw00_mhz | ≥ 17 | MHz | 20.63 | 18.91 | 21.35 | schematic | met |
-| gbw_mode11 | ac.gbw11_mhz | ≥ 72, ≤ 88 | MHz | 80.37 | 73.78 | 83.24 | schematic | met |
-| gbw_ratio | ac.gbw_ratio | ≥ 3.6 (stretch) |  | 3.896 | 3.902 | 3.898 | schematic | met |
-| dc_gain | ac.gain_min_db | ≥ 50 | dB | 52.4 | 53.03 | 51.68 | schematic | met |
-| dc_gain_spread | ac.gain_spread_db | ≤ 3 | dB | 0.0236 | 0.00155 | 0.5071 | schematic | met |
-| phase_margin | ac.pm_min_deg | ≥ 60 | deg | 78.11 | 78.06 | 78.36 | schematic | met |
-| phase_margin_cm | ac.pm_cm_min_deg | ≥ 60 | deg | 78.98 | 80.22 | 76.86 | schematic | met |
-| settling | settle.settle_ns | ≤ 90 | ns | 58.82 | 62.44 | 59 | schematic | met |
-| power_mode11 | supply.p11_mw | ≤ 0.8 | mW | 0.2952 |  |  | schematic | met |
-| current_ratio | supply.i00_ratio | ≤ 0.55 |  | 0.4393 | 0.4448 | 0.4352 | schematic | met |
-| offset | offset.vos_mv | ≤ 3 | mV | 2.606 |  |  | schematic | met |
-| swing | swing.gain_drop_db | ≤ 3 (stretch) | dB |  | 2.864 |  | schematic | met |
-| main_typical | whole.modes_ok | ≥ 4 |  | 4 |  |  | schematic | met |
-| main | whole.modes_ok | ≥ 4 |  | 4 | 4 | 4 | schematic | met |
-| startup | startup.t_start_us | ≤ 20 | us | 1.956 | 3.67 | 0.3204 | schematic | met |
-| model_gbw | model.gbw_err_pct | ≤ 10 | % | not run | not run | not run | not built | open |
-| logic_bench | logic.failures | ≤ 0 |  | not run |  |  | not built | open |
-| logic_reset | logic.x_outputs | ≤ 0 |  | not run |  |  | not built | open |
-| flow_setup | flow.setup_slack_ns | ≥ 0 | ns | not run |  |  | not built | open |
-| flow_hold | flow.hold_slack_ns | ≥ 0 | ns | not run |  |  | not built | open |
-| flow_drc | flow.drc_errors | ≤ 0 |  | not run |  |  | not built | open |
+| Row | Figure | Limit | Unit | tt | ss_cold | ff_hot | ss_hot | ff_cold | From | Status |
+|-----|--------|-------|------|----|----|----|----|----|------|--------|
+| gbw_mode00 | ac.gbw00_mhz | ≥ 17 | MHz | 20.74 | 20.52 | 21.08 | 20.24 | 21.69 | extracted core | met |
+| gbw_mode11 | ac.gbw11_mhz | ≥ 72, ≤ 88 | MHz | 80.55 | 79.53 | 82.08 | 78.03 | 84.33 | extracted core | met |
+| gbw_ratio | ac.gbw_ratio | ≥ 3.6 (stretch) |  | 3.884 | 3.877 | 3.895 | 3.854 | 3.889 | extracted core | met |
+| dc_gain | ac.gain_min_db | ≥ 50 | dB | 56.72 | 59.03 | 54.61 | 52.14 | 60.2 | extracted core | met |
+| dc_gain_spread | ac.gain_spread_db | ≤ 3 | dB | 0.06047 | 0.002904 | 0.8556 | 0.1196 | 0.02187 | extracted core | met |
+| phase_margin | ac.pm_min_deg | ≥ 60 | deg | 74.48 | 73.16 | 75.34 | 75.46 | 73.29 | extracted core | met |
+| phase_margin_cm | ac.pm_cm_min_deg | ≥ 60 | deg | 74.55 | 72.65 | 75.12 | 76.17 | 73.94 | extracted core | met |
+| settling | settle.settle_ns | ≤ 90 | ns | 58.66 | 58.63 | 59.67 | 63.02 | 56.79 | extracted core | met |
+| power_mode11 | supply.p11_mw | ≤ 0.8 | mW | 0.3478 |  |  |  |  | extracted core | met |
+| current_ratio | supply.i00_ratio | ≤ 0.55 |  | 0.5171 | 0.5185 | 0.5166 | 0.5138 | 0.5217 | extracted core | met |
+| offset | offset.vos_mv | ≤ 3 | mV | 2.437 |  |  |  |  | extracted core | met |
+| swing | swing.gain_drop_db | ≤ 3 (stretch) | dB |  | 1.186 |  |  |  | extracted core | met |
+| main_typical | whole.modes_ok | ≥ 4 |  | 4 |  |  |  |  | extracted core | met |
+| main | whole.modes_ok | ≥ 4 |  | 4 | 4 | 4 | 4 | 4 | extracted core | met |
+| startup | startup.t_start_us | ≤ 20 | us | 0.2351 | 0.3631 | 0.2592 | 0.1912 | 0.2684 | schematic | met |
+| model_gbw | model.gbw_err_pct | ≤ 10 | % | not run | not run | not run | not run | not run | not built | open |
+| logic_bench | logic.failures | ≤ 0 |  | not run |  |  |  |  | not built | open |
+| logic_reset | logic.x_outputs | ≤ 0 |  | not run |  |  |  |  | not built | open |
+| flow_setup | flow.setup_slack_ns | ≥ 0 | ns | not run |  |  |  |  | not built | open |
+| flow_hold | flow.hold_slack_ns | ≥ 0 | ns | not run |  |  |  |  | not built | open |
+| flow_drc | flow.drc_errors | ≤ 0 |  | not run |  |  |  |  | not built | open |
 <!-- results: end -->
 
 ## 5. Building and checking
@@ -141,8 +141,9 @@ Two commands do all the set-up on a fresh machine, from the project's root.
 Both start with scripts/setup, which installs the Debian packages patch,
 iverilog and ngspice where they are missing and the Python packages numpy and
 pytest. CI runs `.ci/run`, which installs make where it is missing and calls
-`make check`. The last CI run, on a clean clone of commit aff6096 with an
-empty HOME, took 4 min 41 s on a 2-core machine and ended in SIGNOFF OPEN.
+`make check`. The last CI run, on a clean clone of commit 6b4bc86 with an
+empty HOME, took 15 min 19 s on an 8-core machine and ended in SIGNOFF OPEN
+for both configurations, against the 30 minutes allowed.
 
 Longer runs are make targets whose results are recorded in doc/, misses
 included. They are listed in the following table.
@@ -153,7 +154,7 @@ included. They are listed in the following table.
 | `make layout-plot` | writes doc/karto_core_layout.png from the drawn core |
 | `make sweeps`    | ITEST and GBW in mode 11 over supply and temperature at tt, code held, into doc/sweeps.rst |
 | `make crossings` | ac, settle and whole at the crossings of the specification's ranges, into doc/crossings.rst |
-| `make mismatch`  | 200 mismatch samples of offset and GBW in mode 11 at tt, into doc/mismatch.rst |
+| `make mismatch`  | 200 mismatch samples of offset and GBW in mode 11 at tt, into doc/mismatch.rst (not run yet, see signoff/pending) |
 
 The project needs these tools on the machine:
 
