@@ -21,7 +21,7 @@ xm11 nr   vbn   VSS  VSS sg13_lv_nmos w=1u   l=4u   ng=1   $ vcmfb sink at rest,
 * amplifier's output is mirrored down, because its input pair has no
 * headroom above vbn.
 xr1  out  nz    VSS  rppd w=0.5u l=24u b=3                 $ about 50 kOhm, output pole near 50 MHz
-xcz  nz   VSS   cap_cmim w=26u l=26u                       $ 1 pF, zero near 3 MHz, no DC current from the output
+xcz  nz   VSS   cap_cmim w=52u l=52u                       $ 4 pF, zero near 0.8 MHz, no DC current from the output
 xa1  da   out   ta   VSS sg13_lv_nmos w=2u   l=1u   ng=1   $ weak inversion
 xa2  db   VCM   ta   VSS sg13_lv_nmos w=2u   l=1u   ng=1
 xa0  ta   vbt   VSS  VSS sg13_lv_nmos w=2u   l=4u   ng=2   $ about 1.3 uA

@@ -300,10 +300,11 @@ were run.
        because its zero lies only 1.4 to 2.5 times below crossover. A 200 nA
        kick into vbn overshoots by 46% at ff_cold.
      - medium
-     - Open. Putting the zero four times below crossover (xcz 4 pF) is the
-       proposed fix; it would also slow vbn at mode changes, where the
-       recovery already takes 1.63 us of the 2 us budget, so it waits for a
-       bench that shows this loop.
+     - xcz raised from 1 pF to 4 pF, which puts the zero near 0.8 MHz. The
+       same scratch run at ff_cold then gave 60.4 degrees in mode 00 and
+       65.1 degrees in mode 11, and the whole bench recovered from mode
+       changes within 1.34 us at ff_cold and 1.60 us at ss_hot (schematic
+       sink reference, extracted core). ss_hot was not rerun in the loop.
      - No CI bench measures this loop yet; it stands in the pending list.
    * - N3
      - Under mismatch the output CM moves far beyond 10 mV: 100 samples at
