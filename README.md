@@ -102,7 +102,7 @@ the sigma of 100 mismatch samples at tt. A blank cell is a corner that the
 row does not name, and "not run" marks a row whose bench is not built.
 
 <!-- results: begin -->
-Written by scripts/results_table.py from the CI run (.ci/run, signoff run signoff/karto.toml) of commit 6b4bc86 on 2026-12-24, extracted core with schematic bias and mux; edit the script, not this table.
+Written by scripts/results_table.py from the CI run (.ci/run, signoff run signoff/karto.toml) of commit 91dabdb on 2026-12-24, extracted core with schematic bias and mux; edit the script, not this table.
 
 | Row | Figure | Limit | Unit | tt | ss_cold | ff_hot | ss_hot | ff_cold | From | Status |
 |-----|--------|-------|------|----|----|----|----|----|------|--------|
@@ -112,15 +112,15 @@ Written by scripts/results_table.py from the CI run (.ci/run, signoff run signof
 | dc_gain | ac.gain_min_db | ≥ 50 | dB | 56.72 | 59.03 | 54.61 | 52.14 | 60.2 | extracted core | met |
 | dc_gain_spread | ac.gain_spread_db | ≤ 3 | dB | 0.06047 | 0.002904 | 0.8556 | 0.1196 | 0.02187 | extracted core | met |
 | phase_margin | ac.pm_min_deg | ≥ 60 | deg | 74.48 | 73.16 | 75.34 | 75.46 | 73.29 | extracted core | met |
-| phase_margin_cm | ac.pm_cm_min_deg | ≥ 60 | deg | 74.55 | 72.65 | 75.12 | 76.17 | 73.94 | extracted core | met |
-| settling | settle.settle_ns | ≤ 90 | ns | 58.66 | 58.63 | 59.67 | 63.02 | 56.79 | extracted core | met |
+| phase_margin_cm | ac.pm_cm_min_deg | ≥ 60 | deg | 76.84 | 74.49 | 78.03 | 78.14 | 76.57 | extracted core | met |
+| settling | settle.settle_ns | ≤ 90 | ns | 58.68 | 58.63 | 59.74 | 63.11 | 56.78 | extracted core | met |
 | power_mode11 | supply.p11_mw | ≤ 0.8 | mW | 0.3478 |  |  |  |  | extracted core | met |
 | current_ratio | supply.i00_ratio | ≤ 0.55 |  | 0.5171 | 0.5185 | 0.5166 | 0.5138 | 0.5217 | extracted core | met |
 | offset | offset.vos_mv | ≤ 3 | mV | 2.437 |  |  |  |  | extracted core | met |
 | swing | swing.gain_drop_db | ≤ 3 (stretch) | dB |  | 1.186 |  |  |  | extracted core | met |
 | main_typical | whole.modes_ok | ≥ 4 |  | 4 |  |  |  |  | extracted core | met |
 | main | whole.modes_ok | ≥ 4 |  | 4 | 4 | 4 | 4 | 4 | extracted core | met |
-| startup | startup.t_start_us | ≤ 20 | us | 0.2351 | 0.3631 | 0.2592 | 0.1912 | 0.2684 | schematic | met |
+| startup | startup.t_start_us | ≤ 20 | us | 0.2354 | 0.3631 | 0.2592 | 0.1912 | 0.2684 | schematic | met |
 | model_gbw | model.gbw_err_pct | ≤ 10 | % | not run | not run | not run | not run | not run | not built | open |
 | logic_bench | logic.failures | ≤ 0 |  | not run |  |  |  |  | not built | open |
 | logic_reset | logic.x_outputs | ≤ 0 |  | not run |  |  |  |  | not built | open |
@@ -141,8 +141,8 @@ Two commands do all the set-up on a fresh machine, from the project's root.
 Both start with scripts/setup, which installs the Debian packages patch,
 iverilog and ngspice where they are missing and the Python packages numpy and
 pytest. CI runs `.ci/run`, which installs make where it is missing and calls
-`make check`. The last CI run, on a clean clone of commit 6b4bc86 with an
-empty HOME, took 15 min 19 s on an 8-core machine and ended in SIGNOFF OPEN
+`make check`. The last CI run, on a clean clone of commit 91dabdb with an
+empty HOME, took 15 min 16 s on an 8-core machine and ended in SIGNOFF OPEN
 for both configurations, against the 30 minutes allowed.
 
 Longer runs are make targets whose results are recorded in doc/, misses
