@@ -32,20 +32,18 @@ class RecordError(RuntimeError):
 # Running and reading
 # ------------------------------------------------------------------------------
 
-REUSE = False
-
-
-def simulate(config, benches, corners, out, cores, samples=None):
+def simulate(config, benches, corners, out, cores, samples=None, reuse=False):
     command = ["signoff", "sim", config, *benches, "--corner", ",".join(corners), "-j", str(cores),
                "--out", str(out)]
     if samples is not None:
         command += ["--samples", str(samples)]
-    if REUSE:
+    if reuse:
         print(f"reading the earlier run in {out}", flush=True)
         log = (out / "sim.log").read_text() if (out / "sim.log").exists() else ""
         if not log.startswith(" ".join(command) + "\n"):
             raise RecordError(f"{out / 'sim.log'} is not a run of: {' '.join(command)}")
-        code = int(re.search(r"(?m)^exit code (\d+)$", log).group(1)) if re.search(r"(?m)^exit code \d+$", log) else -1
+        ended = re.search(r"(?m)^exit code (\d+)$", log)
+        code = int(ended.group(1)) if ended else -1
     else:
         print(" ".join(command), flush=True)
         started = checkout()
@@ -140,9 +138,9 @@ def banner(title, target):
 # Supply and temperature sweeps at tt
 # ------------------------------------------------------------------------------
 
-def sweeps(out, cores):
+def sweeps(out, cores, reuse=False):
     corners = list(dict.fromkeys(SUPPLY_CORNERS + TEMP_CORNERS))
-    simulate("sweeps/karto_sweeps.toml", ["itest", "gbw11"], corners, out, cores)
+    simulate("sweeps/karto_sweeps.toml", ["itest", "gbw11"], corners, out, cores, reuse=reuse)
     spec = out / "spec"
     found = {}
     for corner in corners:
@@ -214,8 +212,8 @@ CROSSING_FIGURES = [
 ]
 
 
-def crossings(out, cores):
-    simulate("crossings/karto_crossings.toml", ["ac", "settle", "whole"], CROSSINGS, out, cores)
+def crossings(out, cores, reuse=False):
+    simulate("crossings/karto_crossings.toml", ["ac", "settle", "whole"], CROSSINGS, out, cores, reuse=reuse)
     spec = out / "spec"
     rows_limits = limits()
     settings = {c["name"]: c for c in tomllib.loads((ROOT / "crossings" / "corners.toml").read_text())["corner"]}
@@ -264,8 +262,8 @@ The figures at each crossing are listed in the following table.
 # Mismatch
 # ------------------------------------------------------------------------------
 
-def mismatch(out, cores, samples=SAMPLES):
-    simulate("mismatch/karto_mismatch.toml", ["offset", "gbw11"], ["tt"], out, cores, samples=samples)
+def mismatch(out, cores, reuse=False, samples=SAMPLES):
+    simulate("mismatch/karto_mismatch.toml", ["offset", "gbw11"], ["tt"], out, cores, samples=samples, reuse=reuse)
     spec = out / "spec"
     offsets, gbws = [], []
     for index in range(1, samples + 1):
@@ -311,12 +309,10 @@ def main():
     parser.add_argument("--reuse", action="store_true",
                         help="record the run already in build/runs/JOB instead of simulating again")
     args = parser.parse_args()
-    global REUSE
-    REUSE = args.reuse
     job, name = JOBS[args.job]
     out = ROOT / "build" / "runs" / args.job
     try:
-        text = job(out, args.cores)
+        text = job(out, args.cores, reuse=args.reuse)
     except RecordError as error:
         print(f"{args.job}: {error}", file=sys.stderr)
         return 1
