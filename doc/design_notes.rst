@@ -157,7 +157,7 @@ each output at 85 C on the fast corner. In mode 00 the CM loop of the one
 unit that is on must take about 138 nA from the three parked units, and the
 error follows that current divided by the loop gain of the units that are
 on. Parking the off units' NMOS cascode gates differently in the power-down
-switches, or a higher CM loop gain, would mend it. Neither is done yet, and
+switches, or a higher CM loop gain, could mend it. Neither was tried, and
 the figure stands in the pending list.
 
 3. Register inside ngspice
