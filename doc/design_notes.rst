@@ -89,6 +89,16 @@ times as wide, which keeps their voltages and cuts their impedance by four;
 the settle bench at ss_hot then read 63 ns (schematic bias, extracted core,
 commit d29ec42).
 
+1.6 Closed-loop gain low at ff, 1.08 V, 85 C
+--------------------------------------------
+
+At the crossing of the fast process with 1.08 V and 85 C, the whole bench
+read a closed-loop gain of 1.935 to 1.937 in every mode, outside its 3% check,
+so modes_ok was 0 (``make crossings`` on commit 946f5fe). The ac bench there
+read 51.8 dB of DC gain at the centre and a stack headroom of -120 mV at
+VCM +- 0.2 V, the same shortfall as at ss_hot (section 1.4). No fix is made
+yet, and the crossing stands in the pending list.
+
 2. Common-mode loop
 ===================
 
