@@ -73,13 +73,17 @@ def header(where, temp=None, vdd=None):
     return text
 
 
-def circuit(where):
-    """Block netlists from the sign-off tool, then the top level with the register."""
+def circuit(where, blocks=None):
+    """Block netlists from the sign-off tool, then the top level with the register.
+
+    Block text given in blocks is placed in the deck instead of the tool's file.
+    """
     top = []
     for name in ("karto_ctrl.sp", "karto.sp"):
         text = (ROOT / "circuits" / name).read_text().replace("$ROOT", str(ROOT))
         top.append(re.sub(r"(?m)^\.include .*$", "", text))
-    return f".include {where['netlist']}\n" + "\n".join(top)
+    first = f".include {where['netlist']}" if blocks is None else blocks
+    return first + "\n" + "\n".join(top)
 
 
 # ------------------------------------------------------------------------------
