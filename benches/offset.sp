@@ -1,6 +1,6 @@
 * offset.sp
 * ------------------------------------------------------------------------------
-* offset.sp    untrimmed input offset in mode 00, one mismatch sample
+* offset.sp    untrimmed offset and output CM in mode 00, one mismatch sample
 * ------------------------------------------------------------------------------
 
 * Marks the deck as a mismatch bench; the sign-off tool loads the models itself.
@@ -28,5 +28,7 @@ cloadn OUTN 0 1p
 .control
 op
 let vos = 1000 * (v(OUTP) - v(OUTN))
+let cm_err = 1000 * ((v(OUTP) + v(OUTN)) / 2 - v(VCM))
 echo vos_mv = $&vos
+echo cm_err_mv = $&cm_err
 .endc

@@ -170,6 +170,51 @@ on. Parking the off units' NMOS cascode gates differently in the power-down
 switches, or a higher CM loop gain, could mend it. Neither was tried, and
 the figure stands in the pending list.
 
+2.6 Output CM under mismatch and a slow CM path
+-----------------------------------------------
+
+The offset bench, which now prints the output CM of each sample, reads a
+sigma of 24.2 mV (-59.0 mV to +61.0 mV) over its 100 samples at tt in mode 00
+(commit 0f8b8b7 with the print added, schematic mismatch). The sink reference
+sets the fixed sinks from a half-scale copy, and the CM loop takes up the
+copy's mismatch to the units at only about 3 mV of output CM for each percent
+of the copy's sink current, because its DC gain is 28.7 dB with the
+dominant pole at the outputs (about 20 kHz in mode 00).
+
+A slow second path was tried in three variants on the extracted core
+(uncommitted, scratch runs). An integrator compared vcmfb with vbn, which the
+CMFB's diode equals when the CMFB is balanced, and drove the gate of one
+fixed finger and the vcmfb finger of the copy (37% of its sink), with its
+capacitor from the trim line to vbn.
+
+.. list-table:: Slow CM path variants
+   :header-rows: 1
+
+   * - Variant
+     - Result
+   * - Five-transistor integrator, 140 nA tail, 2 pF
+     - ac at ss_cold: the CM loop crossed at 0.73 MHz to 1.35 MHz with 24.3
+       to 30.5 degrees, because the integrator's zero lay near the CM
+       crossover.
+   * - Five-transistor integrator, 30 nA tail, 8 um by 8 um pair, 5 pF
+     - Offset bench at tt: CM sigma 7.0 mV (-27.2 mV to +11.2 mV). whole at
+       ss_cold: cm_err 24.7 mV to 37.8 mV and modes_ok 1, at ff_hot 19.1 mV
+       to 24.7 mV. Every mode change and the power-up leave a charge on the
+       integrator that decays over several microseconds, and with the
+       outputs 0.4 V apart the CMFB's gain falls from 0.3 to 0.11, so the
+       integrator's own offset of 1.4 mV moves the CM by about 13 mV.
+   * - Integrator whose pair currents reach the capacitor at one tenth
+     - Operating point at ss_cold: the mirrors' unequal drain voltages left
+       vcmfb 3.5 mV above vbn and the CM 12.8 mV high, and the zero fell
+       near 2 kHz.
+
+An integrator slow enough to leave the CM phase margin and the mode changes
+alone corrects mismatch only tens of microseconds after power-up, and it
+must sense the outputs with an offset well under 1 mV, because a millivolt
+on its trim line moves the CM by about 12 mV. None of the variants was kept.
+The CM error under mismatch stands in the pending list with the figure of
+the offset bench.
+
 3. Register inside ngspice
 ==========================
 

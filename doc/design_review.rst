@@ -305,7 +305,12 @@ were run.
        65.1 degrees in mode 11, and the whole bench recovered from mode
        changes within 1.34 us at ff_cold and 1.60 us at ss_hot (schematic
        sink reference, extracted core). ss_hot was not rerun in the loop.
-     - No CI bench measures this loop yet; it stands in the pending list.
+     - loops bench (sink-reference loop broken at the amplifier input,
+       double injection, modes 00 and 11) at five corners, held to 60
+       degrees by the phase_margin_sinkref row. On commit d0c11e6 it read
+       60.2 to 63.0 degrees in mode 00 and 66.1 to 78.1 degrees in mode 11.
+       A 6 pF xcz gave 62.7 degrees at ff_hot in mode 00 but slowed the mode
+       recovery at ss_hot from 1.60 us to 1.84 us, so it was not taken.
    * - N3
      - Under mismatch the output CM moves far beyond 10 mV: 100 samples at
        tt, mode 00, code 8 gave a CM error sigma of 25.9 mV (range -52 to
@@ -313,12 +318,13 @@ were run.
        gate shift of the half-scale copy's source moves the CM by 11.4 mV,
        of its sink 8.0 mV and of its tail 6.1 mV.
      - high
-     - Open. The copy needs devices of unit area matched to the units, or
-       the slow second CM path that the plan allows, in which the sink
-       reference integrates the core's sensed output CM. Either is a new
-       stage of the CM loop.
-     - No bench prints the CM error under mismatch yet; it stands in the
-       pending list.
+     - Open. Three variants of a slow second CM path, an integrator from
+       vcmfb against vbn onto part of the copy's sink, were run and none
+       kept (design notes, section 2.6). The best cut the sigma to 7.0 mV
+       but failed the whole bench at ss_cold.
+     - offset bench prints cm_err_mv for each of its 100 samples, held to
+       10 mV in every sample by the cm_error_mismatch row, which stands in
+       the pending list.
    * - N4
      - The vbt shift sink xn17 has 2 um fingers against the 4 um of its
        reference xn3. Narrow fingers carried about 4% less than drawn in

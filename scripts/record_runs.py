@@ -265,10 +265,11 @@ The figures at each crossing are listed in the following table.
 def mismatch(out, cores, reuse=False, samples=SAMPLES):
     simulate("mismatch/karto_mismatch.toml", ["offset", "gbw11"], ["tt"], out, cores, samples=samples, reuse=reuse)
     spec = out / "spec"
-    offsets, gbws = [], []
+    offsets, cm_errors, gbws = [], [], []
     for index in range(1, samples + 1):
-        offsets.append(figure(figures(spec / "offset" / f"tt_sample_{index}"), "vos_mv",
-                              spec / "offset" / f"tt_sample_{index}"))
+        folder = spec / "offset" / f"tt_sample_{index}"
+        offsets.append(figure(figures(folder), "vos_mv", folder))
+        cm_errors.append(figure(figures(folder), "cm_err_mv", folder))
         gbws.append(figure(figures(spec / "gbw11" / f"tt_sample_{index}"), "gbw11_mhz",
                            spec / "gbw11" / f"tt_sample_{index}"))
 
@@ -280,18 +281,20 @@ def mismatch(out, cores, reuse=False, samples=SAMPLES):
     header = ["Figure", "Unit", "Mean", "Sigma", "Least", "Greatest", "Worst sample"]
     text = banner("Mismatch", "make mismatch")
     text += f"""
-The untrimmed input offset in mode 00 and GBW in mode 11 after trim were run
-with {samples} mismatch samples at the typical corner, with the sign-off tool's
-fixed seeds. Each GBW sample runs its own trim search, as the tester would.
+The untrimmed input offset and the output CM error in mode 00 and GBW in
+mode 11 after trim were run with {samples} mismatch samples at the typical
+corner, with the sign-off tool's fixed seeds. Each GBW sample runs its own trim search, as the tester would.
 The run was {run_name('mismatch', out)} ({netlist_note(out)}). The specification
 limits the offset sigma to 3 mV at 100 samples, and the design target is 2.4 mV.
+The output CM error is held to 10 mV in every sample.
 
 1. Results
 ==========
 
 The statistics of the {samples} samples are listed in the following table.
 
-{table(header, [row('Input offset', 'mV', offsets), row('GBW mode 11', 'MHz', gbws)])}
+{table(header, [row('Input offset', 'mV', offsets), row('Output CM error', 'mV', cm_errors),
+               row('GBW mode 11', 'MHz', gbws)])}
 """
     return text
 

@@ -45,7 +45,7 @@ def core_drawn():
 
 
 # benches whose decks hold the core; startup holds the bias alone
-CORE_BENCHES = {"ac", "settle", "supply", "swing", "whole", "offset"}
+CORE_BENCHES = {"ac", "settle", "supply", "swing", "whole", "offset", "loops"}
 
 
 def source_text(row, netlists, drawn):
@@ -57,7 +57,8 @@ def source_text(row, netlists, drawn):
 
 
 def table(run_name, values):
-    rows = tomllib.loads(LIMITS.read_text())["spec"]
+    # the specification's rows, then the project's own
+    rows = tomllib.loads(LIMITS.read_text())["spec"] + tomllib.loads(CONFIG.read_text()).get("spec", [])
     drawn = core_drawn()
     found = {}
     with values.open(newline="") as handle:
