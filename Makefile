@@ -71,13 +71,13 @@ ctrl-smoke: build
 # recorded in doc/ by scripts/record_runs.py
 JOBS ?= 4
 
-sweeps: build
+sweeps: build layout
 	$(PYTHON) scripts/record_runs.py sweeps -j $(JOBS)
 
-crossings: build
+crossings: build layout
 	$(PYTHON) scripts/record_runs.py crossings -j $(JOBS)
 
-mismatch: build
+mismatch: build layout
 	$(PYTHON) scripts/record_runs.py mismatch -j $(JOBS)
 
 clean:
