@@ -215,6 +215,28 @@ on its trim line moves the CM by about 12 mV. None of the variants was kept.
 The CM error under mismatch stands in the pending list with the figure of
 the offset bench.
 
+2.7 CMFB gain lost with the outputs apart
+-----------------------------------------
+
+At ss_cold the whole bench reads its CM errors of 11.7 mV to 15.7 mV only
+after the step, with the outputs 0.4 V apart. With the outputs forced at
+VCM + c +- d (scratch operating points, schematic core, ss_cold, commit
+c3c66c4), the CMFB balances at c = +2.4 mV with the outputs together and at
+about -36 mV with d = 0.2 V, and the gain from c to vcmfb falls from 0.34 to
+0.055. Each degenerated pair steers its whole current at about I R, 0.18 V,
+so at 0.2 V per output both pairs are past their range and the sum no longer
+follows the CM.
+
+Twice the tail current (tails and output diode at 4 um by 4 um, four
+fingers) widens the range to about 0.36 V, and the same operating points
+then gave a balance of +4.3 mV together and -3.9 mV apart, with a gain of
+0.22 and 0.145. The CM loop gain is set by the CMFB's transconductance over
+its tail current, which falls as the range widens, so this costs about
+4.7 dB of CM loop gain and would raise the ff_hot error of section 2.5 by
+about 1.7 times, past the whole bench's 25 mV. The change was not made. A
+wider range at the same loop gain needs a larger vcmfb share of the unit
+sinks, which changes the units and the drawn core.
+
 3. Register inside ngspice
 ==========================
 
