@@ -359,7 +359,7 @@ class Block:
 # Unit columns stay within COLUMN_REACH of the centre. The EDGE strip on each
 # side is left to the switch lines and supplies (left) and the CMFB (right).
 COLUMN_REACH = 12.0
-EDGE = 10.8
+EDGE = 10.0
 
 # The dummy tie stays one track away, so that both folding nodes see the same
 # neighbours under the input quad.
@@ -602,7 +602,7 @@ CMFB_BUSES = ["OUTP", "VCM", "OUTN"]
 CMFB_UP = {"OUTP": 2, "VCM": 3, "OUTN": 4}
 
 
-def cmfb():
+def cmfb(half_width):
     block = Block("karto_cmfb")
     cell = block.cell
 
@@ -631,42 +631,46 @@ def cmfb():
     resistor = pcell("rppd", {"w": um(rw), "l": um(rl), "b": bends})
     cw, cl = SIZES["cmfb.xcc"]
     capacitor = pcell("cmim", {"w": um(cw), "l": um(cl)})
-    half = max(row_width(r) for r in (sensing, tails, loads, output)) / 2
-    x1, x2 = -half - 1.0, half + 1.0
+    half = row_width(tails) / 2
+    half_sense = row_width(sensing) / 2
 
-    # output row, the tap, tails and sensing pairs from the bottom up
-    out_lanes = ["nd", "vcmfb_out", "follower_drain"]
-    y_o = BAR_IN + BAR_H + 0.3
-    y_tap = y_o + fw(output) + 0.45 + TRACK * (len(out_lanes) - 1) + 0.6
-    p_out = centred(block, 0.0, y_o, +1, output, "out", out_lanes, ("VSS", y_tap + 0.5))
-    tap_right = x2 + cw + 4.0
-    y_vss = block.tap("ptap1", "VSS", x1 + 0.5, tap_right, y_tap)
+    # tails and output row face one tap along the bottom
+    y_vss = block.tap("ptap1", "VSS", -half - 0.5, half_width - 0.5, 0.0)
     tail_lanes = ["sa", "sb", "sc", "sd"]
-    y_t = y_tap + 1.0 + 0.45 + TRACK * (len(tail_lanes) - 1) + 0.45
+    y_t = 1.0 + 0.45 + TRACK * (len(tail_lanes) - 1) + 0.45
     centred(block, 0.0, y_t, -1, tails, "tail", tail_lanes, ("VSS", y_vss))
+    out_lanes = ["nd", "vcmfb_out", "follower_drain"]
+    p_out = block.row(half + 1.0, y_t, -1, output, "out", out_lanes, ("VSS", y_vss))
+    rect(cell, "m1", -half, y_vss - 0.3, half_width - 0.5, y_vss + 0.3)
+
+    # sensing row in the middle, loads to its left on the same tracks
     y_s = y_t + fw(tails) + 1.6
     sense_lanes = ["sa", "sb", "sc", "sd", "sense", "ref", "nx", "nd", "VSS"]
     p_sense = centred(block, 0.0, y_s, +1, sensing, "sense", sense_lanes)
-    y_l = y_s + fw(sensing) + 0.45 + TRACK * (len(sense_lanes) - 1) + 1.05
-    load_lanes = ["sense", "ref", "nx"]
-    y_n = y_l + fw(loads) + 0.45 + TRACK * (len(load_lanes) - 1) + 0.6
-    p_load = centred(block, 0.0, y_l, +1, loads, "load", load_lanes, ("VDD", y_n + 0.5))
+    y_n = y_s + fw(sensing) + 0.45 + TRACK * (len(sense_lanes) - 1) + 0.6
+    # The terminal columns of the left resistor pass between the sensing row
+    # and the loads.
+    load_right = -half - 3.7
+    p_load = block.row(load_right - row_width(loads), y_s, +1, loads, "sense", sense_lanes, ("VDD", y_n + 0.5))
     x_drain = span(p_out, 3) + 2.0
-    well = max(row_width(loads) / 2, x_drain) + 1.5
-    y_vdd = block.tap("ntap1", "VDD", -well + 0.3, well - 0.3, y_n)
+    load_left = p_load[0][1] - 1.5
+    y_vdd = block.tap("ntap1", "VDD", load_left + 0.3, x_drain + 1.5, y_n)
 
-    rect(cell, "nwell", -well, y_l - 0.9, well, y_n + 1.3)
-    rect(cell, "psd", p_load[0][1] - 0.18, y_l - 0.6, p_load[-1][2] + 0.18, y_l + fw(loads) + 0.3)
-    rect(cell, "m1", x1 + 0.5, y_vss - 0.3, tap_right, y_vss + 0.3)
+    rect(cell, "nwell", load_left, y_s - 0.9, load_right + 1.5, y_n + 1.3)
+    rect(cell, "psd", p_load[0][1] - 0.18, y_s - 0.6, p_load[-1][2] + 0.18, y_s + fw(loads) + 0.3)
 
-    # degeneration resistors lying beside the tails, terminals toward the rows
+    # Degeneration resistors, terminals toward the rows. The left one lies
+    # below the load well, the right one beside the sensing row and above the
+    # output row. Their heights keep each terminal pad clear of the tracks of
+    # the other nets.
     pins = sorted(s.dbbox().center() for s in resistor.shapes(layer["m1"]).each())
     terminals = {}
-    for nets, side, rotation in ((("sa", "sb"), -1, db.DTrans.R90), (("sc", "sd"), +1, db.DTrans.R270)):
+    for nets, side, rotation, inner, base in ((("sa", "sb"), -1, db.DTrans.R90, half + 2.0, 1.6),
+                                              (("sc", "sd"), +1, db.DTrans.R270, half_sense + 2.0, y_s + 0.7)):
         turned = db.DTrans(rotation)
         end = (turned * pins[0]).x
-        lift = y_t + 0.5 - min((turned * pin).y for pin in pins)
-        place = db.DTrans(rotation, db.DVector(side * (half + 2.0) - end, lift))
+        lift = base - min((turned * pin).y for pin in pins)
+        place = db.DTrans(rotation, db.DVector(side * inner - end, lift))
         cell.insert(db.DCellInstArray(resistor.cell_index(), place))
         for k, (net, pin) in enumerate(zip(nets, pins)):
             x, y = (place * pin).x, (place * pin).y
@@ -674,11 +678,10 @@ def cmfb():
                 rect(cell, "m1", x, y - 0.15, x - side * 1.0, y + 0.15)
                 x -= side * 0.8
             terminals[net] = (x, y)
-    resistor_top = max(y for x, y in terminals.values()) + 2.0
 
-    # MIM capacitor above the right resistor, bottom plate (Metal5) to VSS and
-    # top plate through TopMetal1 to a Metal5 island beside it
-    cap_x, cap_y = x2 + 3.0, resistor_top + 1.0
+    # MIM capacitor at the right end, bottom plate (Metal5) to VSS and top
+    # plate through TopMetal1 to a Metal5 island beside it
+    cap_x, cap_y = half_width - cw - 2.0, y_n + 0.7 - cl
     cell.insert(db.DCellInstArray(capacitor.cell_index(), db.DTrans(cap_x, cap_y)))
     top_y = cap_y + cl / 2
     island = cap_x - 0.6 - 0.3 - 0.31
@@ -707,6 +710,7 @@ def cmfb():
     block.column("nd", span(p_out, 1) + 2.0)
     block.column("follower_drain", x_drain, (y_vdd, "m1"))
     block.column("vcmfb_out", span(p_out, 1))
+    block.column("vbn", span(p_out, 2))
     x_nx = span(p_out, 3)
     block.column("nx", x_nx, (top_y, "m4"))
     rect(cell, "m4", x_nx, top_y - WIRE / 2, island, top_y + WIRE / 2)
@@ -718,8 +722,9 @@ def cmfb():
     block.up["VDD"] = -0.6
     block.up["VSS"] = gates[0] - 2.5
 
-    # short buses joining the gate columns of each net
-    for k, net in enumerate(CMFB_BUSES):
+    # short buses joining the gate columns of each net, and vbn out to the
+    # follower bias at the right
+    for k, net in enumerate(CMFB_BUSES + ["vbn"]):
         xs = [x for n, x in block.columns if n == net] + [block.up[net]]
         block.bus(net, y_s + 0.6 + 0.8 * k, min(xs) - 0.3, max(xs) + 0.3)
     block.rails = {"VSS": y_vss, "VDD": y_vdd}
@@ -764,7 +769,7 @@ def core():
     # CMFB under units 1 and 2
     # Unit 1 carries the global lines on its own buses, so the CMFB takes vbn
     # there and only VCM climbs to the M5 lines.
-    cm = cmfb()
+    cm = cmfb(2 * width)
     y_cm = -cm.height - 0.6
     for net in ("OUTP", "VCM", "OUTN", "vbn"):
         target = (u.bus_y[net] - y_cm, "m4") if net in u.bus_y else (y_band + GLOBAL_Y[net] - y_cm, "m5")
