@@ -516,3 +516,17 @@ wiring. The cascode tracks now sit in mirrored lanes and the OUTN side has
 the lower VSS column. The extraction reads 19.1 and 17.7 fF on the folding
 nodes, 61.2 and 59.8 fF on OUTP and OUTN, and 5.1 fF between the outputs.
 
+
+6.9 Core over its area bound
+----------------------------
+
+After the folding sources, fixed sinks and CMFB grew to 6,490 um2 of devices
+for gain at ss_hot and for offset, the redrawn core read 21,627 um2 against
+its bound of 20,000 um2. The CMFB stood in four rows across the full width of
+the core, with its two rppd and the MIM capacitor beside them, and much of
+that band was empty. The CMFB now stands in two tiers (tails and output row
+on one shared tap, sensing row and loads above), and the units' edge strips
+were cut from 10.8 um to 10.0 um. The core reads 19,303 um2, and the ac and
+whole benches at tt read as before (GBW in mode 11 80.59 MHz, CM error 6.0 to
+6.3 mV, commit a5c34da). The CMFB's inner nodes carry 8 fF to 13 fF more
+wire than before.
