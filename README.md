@@ -94,12 +94,15 @@ through the register pins before they measure.
 ## 4. Results
 
 Every row of the specification is listed below with its figure at each of
-the five corners. The rows that simulate the core (ac, settle, supply, swing,
-whole, offset) run on its extraction from the drawn layout, with the bias and
-the mux as schematics (hand-written SPICE with junction areas and estimated
-wire loads), and the trim procedure runs at each corner. The offset row is
-the sigma of 100 mismatch samples at tt. A blank cell is a corner that the
-row does not name, and "not run" marks a row whose bench is not built.
+the five corners, followed by the project's own rows (the sink-reference
+loop's phase margin and the output CM under mismatch). The rows that
+simulate the core (ac, settle, supply, swing, whole, offset, loops) run on
+its extraction from the drawn layout, with the bias and the mux as schematics
+(hand-written SPICE with junction areas and estimated wire loads), and the
+trim procedure runs at each corner. The offset row is the sigma of 100
+mismatch samples at tt, and the cm_error_mismatch row gives the sample
+furthest from VCM. A blank cell is a corner that the row does not name, and
+"not run" marks a row whose bench is not built.
 
 <!-- results: begin -->
 Written by scripts/results_table.py from the CI run (.ci/run, signoff run signoff/karto.toml) of commit 91dabdb on 2026-12-24, extracted core with schematic bias and mux; edit the script, not this table.
@@ -154,7 +157,7 @@ included. They are listed in the following table.
 | `make layout-plot` | writes doc/karto_core_layout.png from the drawn core |
 | `make sweeps`    | ITEST and GBW in mode 11 over supply and temperature at tt, code held, into doc/sweeps.rst |
 | `make crossings` | ac, settle and whole at the crossings of the specification's ranges, into doc/crossings.rst |
-| `make mismatch`  | 200 mismatch samples of offset and GBW in mode 11 at tt, into doc/mismatch.rst (not run yet, see signoff/pending) |
+| `make mismatch`  | 200 mismatch samples of offset, output CM and GBW in mode 11 at tt, into doc/mismatch.rst |
 
 The project needs these tools on the machine:
 
