@@ -64,6 +64,13 @@ def table(run_name, values):
     with values.open(newline="") as handle:
         for record in csv.DictReader(handle):
             where = record["where"].split(",")[0].strip()
+
+            # a row held in every sample shows its sample furthest from zero
+            if " sample " in where:
+                where = where.split(" sample ")[0]
+                kept = found.get((record["row"], where))
+                if kept and abs(float(kept[0])) >= abs(float(record["value"])):
+                    continue
             found[(record["row"], where)] = (record["value"], record["netlist"])
 
     lines = [

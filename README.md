@@ -105,21 +105,21 @@ furthest from VCM. A blank cell is a corner that the row does not name, and
 "not run" marks a row whose bench is not built.
 
 <!-- results: begin -->
-Written by scripts/results_table.py from the CI run (.ci/run, signoff run signoff/karto.toml) of commit 91dabdb on 2026-12-24, extracted core with schematic bias and mux; edit the script, not this table.
+Written by scripts/results_table.py from the CI run (.ci/run, signoff run signoff/karto.toml) of commit d608211 on 2026-12-24, extracted core with schematic bias and mux; edit the script, not this table.
 
 | Row | Figure | Limit | Unit | tt | ss_cold | ff_hot | ss_hot | ff_cold | From | Status |
 |-----|--------|-------|------|----|----|----|----|----|------|--------|
-| gbw_mode00 | ac.gbw00_mhz | ≥ 17 | MHz | 20.74 | 20.52 | 21.08 | 20.24 | 21.69 | extracted core | met |
-| gbw_mode11 | ac.gbw11_mhz | ≥ 72, ≤ 88 | MHz | 80.55 | 79.53 | 82.08 | 78.03 | 84.33 | extracted core | met |
+| gbw_mode00 | ac.gbw00_mhz | ≥ 17 | MHz | 20.75 | 20.53 | 21.09 | 20.25 | 21.7 | extracted core | met |
+| gbw_mode11 | ac.gbw11_mhz | ≥ 72, ≤ 88 | MHz | 80.59 | 79.58 | 82.13 | 78.07 | 84.38 | extracted core | met |
 | gbw_ratio | ac.gbw_ratio | ≥ 3.6 (stretch) |  | 3.884 | 3.877 | 3.895 | 3.854 | 3.889 | extracted core | met |
 | dc_gain | ac.gain_min_db | ≥ 50 | dB | 56.72 | 59.03 | 54.61 | 52.14 | 60.2 | extracted core | met |
-| dc_gain_spread | ac.gain_spread_db | ≤ 3 | dB | 0.06047 | 0.002904 | 0.8556 | 0.1196 | 0.02187 | extracted core | met |
-| phase_margin | ac.pm_min_deg | ≥ 60 | deg | 74.48 | 73.16 | 75.34 | 75.46 | 73.29 | extracted core | met |
-| phase_margin_cm | ac.pm_cm_min_deg | ≥ 60 | deg | 76.84 | 74.49 | 78.03 | 78.14 | 76.57 | extracted core | met |
-| settling | settle.settle_ns | ≤ 90 | ns | 58.68 | 58.63 | 59.74 | 63.11 | 56.78 | extracted core | met |
+| dc_gain_spread | ac.gain_spread_db | ≤ 3 | dB | 0.06047 | 0.002905 | 0.8556 | 0.1196 | 0.02187 | extracted core | met |
+| phase_margin | ac.pm_min_deg | ≥ 60 | deg | 74.48 | 73.15 | 75.34 | 75.46 | 73.28 | extracted core | met |
+| phase_margin_cm | ac.pm_cm_min_deg | ≥ 60 | deg | 76.2 | 73.84 | 77.37 | 77.51 | 75.94 | extracted core | met |
+| settling | settle.settle_ns | ≤ 90 | ns | 58.61 | 58.59 | 59.61 | 62.85 | 56.73 | extracted core | met |
 | power_mode11 | supply.p11_mw | ≤ 0.8 | mW | 0.3478 |  |  |  |  | extracted core | met |
 | current_ratio | supply.i00_ratio | ≤ 0.55 |  | 0.5171 | 0.5185 | 0.5166 | 0.5138 | 0.5217 | extracted core | met |
-| offset | offset.vos_mv | ≤ 3 | mV | 2.437 |  |  |  |  | extracted core | met |
+| offset | offset.vos_mv | ≤ 3 | mV | 2.071 |  |  |  |  | extracted core | met |
 | swing | swing.gain_drop_db | ≤ 3 (stretch) | dB |  | 1.186 |  |  |  | extracted core | met |
 | main_typical | whole.modes_ok | ≥ 4 |  | 4 |  |  |  |  | extracted core | met |
 | main | whole.modes_ok | ≥ 4 |  | 4 | 4 | 4 | 4 | 4 | extracted core | met |
@@ -130,6 +130,8 @@ Written by scripts/results_table.py from the CI run (.ci/run, signoff run signof
 | flow_setup | flow.setup_slack_ns | ≥ 0 | ns | not run |  |  |  |  | not built | open |
 | flow_hold | flow.hold_slack_ns | ≥ 0 | ns | not run |  |  |  |  | not built | open |
 | flow_drc | flow.drc_errors | ≤ 0 |  | not run |  |  |  |  | not built | open |
+| phase_margin_sinkref | loops.pm_min_deg | ≥ 60 | deg | 61.49 | 63.02 | 60.21 | 61.21 | 60.4 | extracted core | met |
+| cm_error_mismatch | offset.cm_err_mv | ≥ -10, ≤ 10 | mV | 69.67 |  |  |  |  | extracted core | missed |
 <!-- results: end -->
 
 ## 5. Building and checking
@@ -144,9 +146,10 @@ Two commands do all the set-up on a fresh machine, from the project's root.
 Both start with scripts/setup, which installs the Debian packages patch,
 iverilog and ngspice where they are missing and the Python packages numpy and
 pytest. CI runs `.ci/run`, which installs make where it is missing and calls
-`make check`. The last CI run, on a clean clone of commit 91dabdb with an
-empty HOME, took 15 min 16 s on an 8-core machine and ended in SIGNOFF OPEN
-for both configurations, against the 30 minutes allowed.
+`make check`. The last CI run, on a clean clone of commit d608211 with an
+empty HOME, took 19 min 14 s on an 8-core machine and ended in SIGNOFF OPEN
+for both configurations, against the 30 minutes allowed. The commits after
+it change only the README, its results-table script and signoff/pending.
 
 Longer runs are make targets whose results are recorded in doc/, misses
 included. They are listed in the following table.
