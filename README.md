@@ -91,6 +91,13 @@ step between two codes. The code is then held over supply and temperature.
 The ac, settle, supply and swing benches run this procedure at every corner
 through the register pins before they measure.
 
+The register's RTL is checked on its own in Icarus by two testbenches in
+logic/, which the logic bench runs. The first compares every output with a
+behavioural model of the register after each of about 700 loads (every word
+in every mode, SLE and RST_N in mid-word, and a fixed-seed random sequence).
+The second holds RST_N low with every other input unknown or toggling and
+counts any unknown output after reset.
+
 ## 4. Results
 
 Every row of the specification is listed below with its figure at each of
