@@ -5,10 +5,13 @@
 PYTHON  ?= python3
 PYTHON_EXE ?= $(PYTHON)
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
 SIGNOFF ?= signoff
 CONFIG  := signoff/karto.toml
 
-.PHONY: all setup main build check test signoff pdsw-ron ctrl-smoke sweeps crossings mismatch layout layout-plot clean
+export FLOW_HOME
+
+.PHONY: all setup main build check test signoff flow pdsw-ron ctrl-smoke sweeps crossings mismatch layout layout-plot clean
 
 all: main
 
@@ -67,6 +70,10 @@ pdsw-ron: build
 
 ctrl-smoke: build
 	$(SIGNOFF) sim $(CONFIG) ctrl_smoke --corner tt
+
+# routed test register, in build/flow
+flow: setup
+	$(PYTHON) benches/flow.py
 
 # recorded in doc/ by scripts/record_runs.py
 JOBS ?= 4
