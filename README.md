@@ -163,6 +163,7 @@ included. They are listed in the following table.
 
 | Command          | What it does |
 |------------------|--------------|
+| `make flow`      | runs the register through the kit's OpenROAD flow into build/flow and prints its slack and DRC figures (the flow bench of `make check` does the same) |
 | `make layout`    | draws the core into build/karto_core.gds (never committed) |
 | `make layout-plot` | writes doc/karto_core_layout.png from the drawn core |
 | `make sweeps`    | ITEST and GBW in mode 11 over supply and temperature at tt, code held, into doc/sweeps.rst |
@@ -179,6 +180,11 @@ The project needs these tools on the machine:
   the kit's DRC deck, and Magic and Netgen, which extract the drawn core and
   match it against its schematic for `signoff`.
 - Icarus Verilog 13 (iverilog, vvp) with its ngspice code model for d_cosim.
+- Yosys with read_slang built in, OpenROAD and the OpenROAD flow scripts
+  with their ihp-sg13g2 platform under FLOW_HOME (default /opt/orfs/flow),
+  which place and route the register at the slow and fast corners with a 5%
+  derate (flow/). The flow's own `make lvs` fails as installed and is not
+  run; the register's rows are its slack and the router's DRC count.
 - Python 3.11.
 
 The specification asks for a script of the project's own that measures two of
