@@ -48,9 +48,16 @@ def core_drawn():
 CORE_BENCHES = {"ac", "settle", "supply", "swing", "whole", "offset", "loops"}
 
 
+# benches that simulate no netlist of the amplifier
+OWN_SOURCES = {"logic": "RTL in Icarus", "flow": "routed register"}
+
+
 def source_text(row, netlists, drawn):
     if not netlists:
         return "not built"
+    bench = row["figure"].split(".")[0]
+    if bench in OWN_SOURCES and netlists == {"configured"}:
+        return OWN_SOURCES[bench]
     if drawn and row["figure"].split(".")[0] in CORE_BENCHES and netlists == {"schematic"}:
         return "extracted core"
     return ", ".join(sorted(netlists))

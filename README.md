@@ -112,7 +112,7 @@ furthest from VCM. A blank cell is a corner that the row does not name, and
 "not run" marks a row whose bench is not built.
 
 <!-- results: begin -->
-Written by scripts/results_table.py from the CI run (.ci/run, signoff run signoff/karto.toml) of commit d608211 on 2026-12-24, extracted core with schematic bias and mux; edit the script, not this table.
+Written by scripts/results_table.py from the CI run (.ci/run, signoff run signoff/karto.toml) of commit 356d4fe on 2026-12-24, extracted core with schematic bias and mux; edit the script, not this table.
 
 | Row | Figure | Limit | Unit | tt | ss_cold | ff_hot | ss_hot | ff_cold | From | Status |
 |-----|--------|-------|------|----|----|----|----|----|------|--------|
@@ -132,11 +132,11 @@ Written by scripts/results_table.py from the CI run (.ci/run, signoff run signof
 | main | whole.modes_ok | ≥ 4 |  | 4 | 4 | 4 | 4 | 4 | extracted core | met |
 | startup | startup.t_start_us | ≤ 20 | us | 0.2354 | 0.3631 | 0.2592 | 0.1912 | 0.2684 | schematic | met |
 | model_gbw | model.gbw_err_pct | ≤ 10 | % | not run | not run | not run | not run | not run | not built | open |
-| logic_bench | logic.failures | ≤ 0 |  | not run |  |  |  |  | not built | open |
-| logic_reset | logic.x_outputs | ≤ 0 |  | not run |  |  |  |  | not built | open |
-| flow_setup | flow.setup_slack_ns | ≥ 0 | ns | not run |  |  |  |  | not built | open |
-| flow_hold | flow.hold_slack_ns | ≥ 0 | ns | not run |  |  |  |  | not built | open |
-| flow_drc | flow.drc_errors | ≤ 0 |  | not run |  |  |  |  | not built | open |
+| logic_bench | logic.failures | ≤ 0 |  | 0 |  |  |  |  | RTL in Icarus | met |
+| logic_reset | logic.x_outputs | ≤ 0 |  | 0 |  |  |  |  | RTL in Icarus | met |
+| flow_setup | flow.setup_slack_ns | ≥ 0 | ns | 9.972 |  |  |  |  | routed register | met |
+| flow_hold | flow.hold_slack_ns | ≥ 0 | ns | 0.1236 |  |  |  |  | routed register | met |
+| flow_drc | flow.drc_errors | ≤ 0 |  | 0 |  |  |  |  | routed register | met |
 | phase_margin_sinkref | loops.pm_min_deg | ≥ 60 | deg | 61.49 | 63.02 | 60.21 | 61.21 | 60.4 | extracted core | met |
 | cm_error_mismatch | offset.cm_err_mv | ≥ -10, ≤ 10 | mV | 69.67 |  |  |  |  | extracted core | missed |
 <!-- results: end -->
@@ -153,10 +153,10 @@ Two commands do all the set-up on a fresh machine, from the project's root.
 Both start with scripts/setup, which installs the Debian packages patch,
 iverilog and ngspice where they are missing and the Python packages numpy and
 pytest. CI runs `.ci/run`, which installs make where it is missing and calls
-`make check`. The last CI run, on a clean clone of commit d608211 with an
-empty HOME, took 19 min 14 s on an 8-core machine and ended in SIGNOFF OPEN
-for both configurations, against the 30 minutes allowed. The commits after
-it change only the README, its results-table script and signoff/pending.
+`make check`. The last CI run, on a clean clone of commit 356d4fe with an
+empty HOME, took 18 min 34 s on an 8-core machine and ended in SIGNOFF OPEN
+for both configurations, against the 30 minutes allowed. The commit after it
+changes only the README and its results-table script.
 
 Longer runs are make targets whose results are recorded in doc/, misses
 included. They are listed in the following table.
