@@ -197,15 +197,9 @@ def mode_figures(folder):
     ugf, pm = measure.unity_gain(freq, h)
     gain = measure.dc_gain_db(freq, h)
 
-    freq_v, cmv = spice.read_wrdata(folder / "cmv.txt", ["v(cm_driver)", "v(cm_load)"])
-    freq_i, cmi = spice.read_wrdata(folder / "cmi.txt", ["i(vcmm)"])
-    if not (np.array_equal(freq, freq_v) and np.array_equal(freq, freq_i)):
+    freq_cm, loop = bench.injected_loop(folder / "cmv.txt", folder / "cmi.txt", "cm_driver", "cm_load", "vcmm")
+    if not np.array_equal(freq, freq_cm):
         raise measure.MeasurementError("the three AC runs have different frequency points")
-
-    # current into the driver side is the reverse of the ammeter's reading
-    i_driver = -cmi["i(vcmm)"]
-    i_load = 1 - i_driver
-    loop = measure.double_injection(cmv["v(cm_driver)"], cmv["v(cm_load)"], i_driver, i_load)
     cm_ugf, cm_pm = measure.unity_gain(freq, loop)
     return {"gbw": ugf / 1e6, "gain": gain, "pm": pm, "pm_cm": cm_pm, "cm_ugf": cm_ugf / 1e6,
             "cm_gain": 20 * np.log10(abs(loop[0]))}

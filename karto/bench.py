@@ -204,3 +204,24 @@ def reset_sources(times, levels, edge=EDGE):
         f"rrst rst_src rst {PIN_OHMS}",
         f"rrstb rstb_src rstb {PIN_OHMS}",
     ])
+
+
+# ------------------------------------------------------------------------------
+# Broken loops
+# ------------------------------------------------------------------------------
+
+def injected_loop(voltage_file, current_file, driver, load, meter):
+    """Frequencies and loop gain from the voltage and current runs of one break.
+
+    The voltage run wrote v(driver) and v(load), the current run the reading
+    of the ammeter meter between the driver and the injection node.
+    """
+    freq, voltages = spice.read_wrdata(voltage_file, [f"v({driver})", f"v({load})"])
+    freq_i, currents = spice.read_wrdata(current_file, [f"i({meter})"])
+    if not np.array_equal(freq, freq_i):
+        raise measure.MeasurementError("the voltage and current runs have different frequency points")
+
+    # current into the driver side is the reverse of the ammeter's reading
+    i_driver = -currents[f"i({meter})"]
+    i_load = 1 - i_driver
+    return freq, measure.double_injection(voltages[f"v({driver})"], voltages[f"v({load})"], i_driver, i_load)

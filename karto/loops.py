@@ -4,8 +4,6 @@
 
 import re
 
-import numpy as np
-
 from karto import bench, measure, spice
 
 # ------------------------------------------------------------------------------
@@ -237,16 +235,8 @@ def deck(where, code, mode, name):
 
 def figures(folder, name):
     """Phase margin, crossover and low-frequency gain of one broken loop."""
-    freq, voltages = spice.read_wrdata(folder / "v.txt", [f"v({name}_driver)", f"v({name}_load)"])
-    freq_i, currents = spice.read_wrdata(folder / "i.txt", [f"i(v{name}m)"])
-    if not np.array_equal(freq, freq_i):
-        raise measure.MeasurementError("the two AC runs have different frequency points")
-
-    # current into the driver side is the reverse of the ammeter's reading
-    i_driver = -currents[f"i(v{name}m)"]
-    i_load = 1 - i_driver
-    loop = measure.double_injection(voltages[f"v({name}_driver)"], voltages[f"v({name}_load)"],
-                                    i_driver, i_load)
+    freq, loop = bench.injected_loop(folder / "v.txt", folder / "i.txt", f"{name}_driver", f"{name}_load",
+                                     f"v{name}m")
     ugf, pm = measure.unity_gain(freq, loop)
     return {"pm": pm, "ugf": ugf / 1e6, "gain": measure.dc_gain_db(freq, loop)}
 
