@@ -112,7 +112,7 @@ furthest from VCM. A blank cell is a corner that the row does not name, and
 "not run" marks a row whose bench is not built.
 
 <!-- results: begin -->
-Written by scripts/results_table.py from the CI run (.ci/run, signoff run signoff/karto.toml) of commit 356d4fe on 2026-12-24, extracted core with schematic bias and mux; edit the script, not this table.
+Written by scripts/results_table.py from the CI run (.ci/run, signoff run signoff/karto.toml) of commit 4160fe6 on 2026-12-24, extracted core with schematic bias and mux; edit the script, not this table.
 
 | Row | Figure | Limit | Unit | tt | ss_cold | ff_hot | ss_hot | ff_cold | From | Status |
 |-----|--------|-------|------|----|----|----|----|----|------|--------|
@@ -153,10 +153,10 @@ Two commands do all the set-up on a fresh machine, from the project's root.
 Both start with scripts/setup, which installs the Debian packages patch,
 iverilog and ngspice where they are missing and the Python packages numpy and
 pytest. CI runs `.ci/run`, which installs make where it is missing and calls
-`make check`. The last CI run, on a clean clone of commit 356d4fe with an
-empty HOME, took 18 min 34 s on an 8-core machine and ended in SIGNOFF OPEN
+`make check`. The last CI run, on a clean clone of commit 4160fe6 with an
+empty HOME, took 17 min 20 s on an 8-core machine and ended in SIGNOFF OPEN
 for both configurations, against the 30 minutes allowed. The commit after it
-changes only the README and its results-table script.
+changes only the README.
 
 Longer runs are make targets whose results are recorded in doc/, misses
 included. They are listed in the following table.
