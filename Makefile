@@ -11,7 +11,7 @@ CONFIG  := signoff/karto.toml
 
 export FLOW_HOME
 
-.PHONY: all setup main build check test signoff flow pdsw-ron ctrl-smoke sweeps crossings mismatch layout layout-plot clean
+.PHONY: all setup main build check test signoff flow pdsw-ron ctrl-smoke sweeps crossings mismatch trim_sweep layout layout-plot clean
 
 all: main
 
@@ -22,11 +22,15 @@ all: main
 setup:
 	scripts/setup
 
-build: setup build/karto_ctrl.vvp
+build: setup build/karto_ctrl.vvp build/karto_ota.osdi
 
 build/karto_ctrl.vvp: rtl/karto_ctrl.sv | setup
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+build/karto_ota.osdi: models/karto_ota.va | setup
+	mkdir -p build
+	openvaf $< -o $@
 
 # drawn core, never committed
 layout: build/karto_core.gds
@@ -86,6 +90,10 @@ crossings: build layout
 
 mismatch: build layout
 	$(PYTHON) scripts/record_runs.py mismatch -j $(JOBS)
+
+# the tester's procedure on the model over rppd sheet resistance and corners
+trim_sweep: build layout
+	$(PYTHON) scripts/record_runs.py trim_sweep -j $(JOBS)
 
 clean:
 	rm -rf build spec

@@ -300,9 +300,94 @@ The statistics of the {samples} samples are listed in the following table.
 
 
 # ------------------------------------------------------------------------------
+# Trim procedure on the model
+# ------------------------------------------------------------------------------
+
+LOCKED_CORNERS = ["tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold"]
+
+
+def trim_sweep_runs(out, cores, reuse=False):
+    """The model bench at the five corners, then the procedure on each corner's model.
+
+    Returns {corner: rows of karto.trim_sweep.sweep} and the corners' settings.
+    """
+    from karto import trim_sweep
+    simulate("signoff/karto.toml", ["model"], LOCKED_CORNERS, out, cores, reuse=reuse)
+    settings = {c["name"]: c for c in tomllib.loads((ROOT / "signoff" / "karto.limits.toml").read_text())["corner"]}
+    results = {}
+    for corner in LOCKED_CORNERS:
+        folder = out / "spec" / "model" / corner
+        card_file = folder / "karto_ota.model"
+        if not card_file.is_file():
+            raise RecordError(f"{card_file} is missing")
+        results[corner] = trim_sweep.sweep(out / "procedure" / corner, card_file.read_text().strip(),
+                                           settings[corner]["vdd"])
+    return results, settings
+
+
+def trim_sweep_record(out, cores, reuse=False):
+    from karto import bench
+    results, settings = trim_sweep_runs(out, cores, reuse=reuse)
+    rows_limits = limits()
+    sheets = [sheet for sheet, _, _, _ in results[LOCKED_CORNERS[0]]]
+    header = ["Corner", "Process", "VDD (V)", "Temp (C)"] + [f"{sheet:.2f}" for sheet in sheets]
+    codes, gbws, notes = [], [], []
+    for corner in LOCKED_CORNERS:
+        c = settings[corner]
+        lead = [corner, c["process"], f"{c['vdd']:.2f}", f"{c['temp']:g}"]
+        codes.append(lead + [str(code) if code is not None else "fail" for _, code, _, _ in results[corner]])
+        cells = []
+        for sheet, code, gbw, note in results[corner]:
+            if gbw is None:
+                cells.append("fail")
+                notes.append(f"{corner} at {sheet:.2f}: {note}")
+                continue
+            verdict = judge(rows_limits, "ac.gbw11_mhz", gbw)
+            cells.append(f"{gbw:.1f}{' (miss)' if verdict == 'MISSED' else ''}")
+            if verdict == "MISSED":
+                notes.append(f"{corner} at {sheet:.2f}: GBW in mode 11 is {gbw:.2f} MHz after trim")
+        gbws.append(lead + cells)
+    text = banner("Trim sweep on the model", "make trim_sweep")
+    text += f"""
+The tester's procedure was run on the Verilog-A model with the rppd sheet
+resistance of the trim resistor set from {sheets[0]:.2f} to {sheets[-1]:.2f} of the kit's
+value at each corner. The model's parameters were taken at each corner by the
+model bench (its ITEST is the reading at 27 C and 1.2 V, its amplifier the
+corner's own). At each point the model's ITEST was read at the 16 codes on
+ATEST held at {bench.ATEST_VOLTS:g} V, the code nearest {bench.TRIM_TARGET_A * 1e6:g} uA was chosen, and GBW in mode 11
+was read with that code in the ac bench's testbench at the corner's supply.
+The run was {run_name('trim_sweep', out)} ({netlist_note(out)}).
+
+1. Chosen code
+==============
+
+The code chosen at each sheet resistance (columns, relative) is listed in the
+following table.
+
+{table(header, codes)}
+
+2. GBW in mode 11 after trim
+============================
+
+GBW in mode 11 (MHz) with the chosen code is listed in the following table.
+The specification holds it within 10% of 80 MHz.
+
+{table(header, gbws)}
+
+3. Misses and failures
+======================
+
+"""
+    text += ("The procedure chose a code at every point, and GBW in mode 11 held its limits.\n" if not notes else
+             "The following points failed the procedure or missed the GBW limits:\n\n"
+             + "\n".join(f"- {n}" for n in notes) + "\n")
+    return text
+
+
+# ------------------------------------------------------------------------------
 
 JOBS = {"sweeps": (sweeps, "sweeps.rst"), "crossings": (crossings, "crossings.rst"),
-        "mismatch": (mismatch, "mismatch.rst")}
+        "mismatch": (mismatch, "mismatch.rst"), "trim_sweep": (trim_sweep_record, "trim_sweep.rst")}
 
 
 def main():

@@ -1,0 +1,38 @@
+# ------------------------------------------------------------------------------
+# trim_sweep.py    The tester's trim procedure on the model
+# ------------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+
+from karto import bench, measure, model
+
+# rppd sheet resistance relative to the kit's value at the corner
+SHEETS = tuple(float(s) for s in np.round(np.arange(0.80, 1.2001, 0.05), 2))
+
+
+def procedure(folder, card, sheet, vdd):
+    """Code chosen on the model at one sheet resistance, and GBW in mode 11 with it.
+
+    Returns (code, gbw_mhz, note); code and gbw_mhz are None where the
+    procedure fails, and note says why.
+    """
+    folder = Path(folder)
+    readings = model.model_itest(folder / "itest", model.tester_card(card, sheet), bench.TRIM_VDD)
+    try:
+        code = measure.select_trim(range(16), readings, bench.TRIM_TARGET_A, bench.TRIM_STEP)
+    except measure.MeasurementError as error:
+        return None, None, f"trim fails: {error}"
+    swept = card + f"\n+ rsh = {sheet:g}"
+    found = model.model_mode(folder / "ac11", swept, code, "11", vdd)
+    return code, found["gbw"], ""
+
+
+def sweep(folder, card, vdd, sheets=SHEETS):
+    """The procedure at every sheet resistance, as rows of (sheet, code, gbw_mhz, note)."""
+    rows = []
+    for sheet in sheets:
+        code, gbw, note = procedure(Path(folder) / f"sheet_{sheet:.2f}", card, sheet, vdd)
+        rows.append((sheet, code, gbw, note))
+    return rows
