@@ -8,8 +8,19 @@ import numpy as np
 
 from karto import bench, measure, model
 
+OSDI = bench.ROOT / "build" / "karto_ota.osdi"
+
 # rppd sheet resistance relative to the kit's value at the corner
 SHEETS = tuple(float(s) for s in np.round(np.arange(0.80, 1.2001, 0.05), 2))
+
+
+def _init(folder):
+    """A run folder whose .spiceinit loads the compiled model, as the sign-off tool's does."""
+    if not OSDI.is_file():
+        raise model.ModelError(f"{OSDI} is missing; run make build")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
+    return folder
 
 
 def procedure(folder, card, sheet, vdd):
@@ -19,13 +30,13 @@ def procedure(folder, card, sheet, vdd):
     procedure fails, and note says why.
     """
     folder = Path(folder)
-    readings = model.model_itest(folder / "itest", model.tester_card(card, sheet), bench.TRIM_VDD)
+    readings = model.model_itest(_init(folder / "itest"), model.tester_card(card, sheet), bench.TRIM_VDD)
     try:
         code = measure.select_trim(range(16), readings, bench.TRIM_TARGET_A, bench.TRIM_STEP)
     except measure.MeasurementError as error:
         return None, None, f"trim fails: {error}"
     swept = card + f"\n+ rsh = {sheet:g}"
-    found = model.model_mode(folder / "ac11", swept, code, "11", vdd)
+    found = model.model_mode(_init(folder / "ac11"), swept, code, "11", vdd)
     return code, found["gbw"], ""
 
 
