@@ -530,3 +530,18 @@ were cut from 10.8 um to 10.0 um. The core reads 19,303 um2, and the ac and
 whole benches at tt read as before (GBW in mode 11 80.59 MHz, CM error 6.0 to
 6.3 mV, commit a5c34da). The CMFB's inner nodes carry 8 fF to 13 fF more
 wire than before.
+
+
+7. Model
+========
+
+7.1 CM loop without DC gain
+---------------------------
+
+The first model tied both parts of its CM loop, the CMFB's transconductance
+and the output stage's own CM conductance, to VCM. The loop read from VCM to
+the outputs was then exactly 1 at DC, so its loop gain had no finite DC value
+and the cm_gain parameter did nothing (test_model read 728 against 25). The
+output stage's own CM conductance now pulls towards mid-supply, as an open
+CM loop would leave the outputs, so the loop reads cm_gain at DC and crosses
+over at cm_ugf with 1 pF on each output.

@@ -63,9 +63,10 @@ and stands in the pending list of the sign-off configuration.
      - A model that divides N gm0 by 1 pF predicts 89 MHz in mode 11, because
        the outputs carry about 0.11 pF of their own.
      - medium
-     - The model takes its output capacitance from a core run at the same
-       corner.
-     - model_gbw row (pending, the model is not built).
+     - The model takes its output capacitance from the output admittance of
+       a core run at the same corner, with the bench load taken off.
+     - model_gbw row at every corner (model bench). Planted fault
+       ``unit_enable``.
    * - R5
      - Four input pairs load each input with about 0.2 pF, so the feedback
        factor falls to 0.25 and the slow cold loop starts slew-limited.
@@ -90,7 +91,7 @@ and stands in the pending list of the sign-off configuration.
        twenty with 30 samples.
      - medium
      - The offset row takes 100 samples. The design target is 2.4 mV.
-     - offset row. The 200-sample run outside CI is pending.
+     - offset row. ``make mismatch`` (200 samples, outside CI, recorded).
    * - R9
      - A minimum transmission gate passing a mid-rail line conducts through
        neither device at ss_cold and 1.08 V.
@@ -110,7 +111,7 @@ and stands in the pending list of the sign-off configuration.
        a bias line on a grounded ATEST.
      - medium
      - RST_N is held low through power-up in every bench.
-     - whole bench. The register's reset test is pending.
+     - whole bench. logic_reset row (the register's reset test in Icarus).
    * - S1
      - The start-up figure compares the reference with its own final value,
        so a bias that never starts sits at constant leakage and reads as
@@ -127,7 +128,8 @@ and stands in the pending list of the sign-off configuration.
        then reads channels 1 to 5 against their nodes. Any failure lowers
        modes_ok.
      - main and main_typical rows. Known-answer tests in
-       ``tests/test_benches.py``. The planted enable fault is pending.
+       ``tests/test_benches.py``. Planted fault ``unit_enable`` (model_gbw
+       row).
 
 3. Review of the first stage
 ============================

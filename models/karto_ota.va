@@ -85,8 +85,12 @@ module karto_ota(VDD, VSS, INP, INN, OUTP, OUTN, VCM, MODE0, MODE1,
         // n units in parallel on each output
         voc  = (V(OUTP, VSS) + V(OUTN, VSS)) / 2;
         i_dm = n * gm * V(fold) / 2;
-        I(OUTP, VSS) <+ -i_dm + n * gout * (V(OUTP, VSS) - voc) + (g_cmfb + g_cm) * (voc - V(VCM, VSS));
-        I(OUTN, VSS) <+  i_dm + n * gout * (V(OUTN, VSS) - voc) + (g_cmfb + g_cm) * (voc - V(VCM, VSS));
+        I(OUTP, VSS) <+ -i_dm + n * gout * (V(OUTP, VSS) - voc);
+        I(OUTN, VSS) <+  i_dm + n * gout * (V(OUTN, VSS) - voc);
+
+        // CMFB against VCM, and the open loop's own output CM at mid-supply
+        I(OUTP, VSS) <+ g_cmfb * (voc - V(VCM, VSS)) + g_cm * (voc - vth);
+        I(OUTN, VSS) <+ g_cmfb * (voc - V(VCM, VSS)) + g_cm * (voc - vth);
         I(OUTP, VSS) <+ ddt(cout * V(OUTP, VSS));
         I(OUTN, VSS) <+ ddt(cout * V(OUTN, VSS));
         I(INP, VSS)  <+ ddt(cin * V(INP, VSS));

@@ -321,7 +321,8 @@ def trim_sweep_runs(out, cores, reuse=False):
         if not card_file.is_file():
             raise RecordError(f"{card_file} is missing")
         results[corner] = trim_sweep.sweep(out / "procedure" / corner, card_file.read_text().strip(),
-                                           settings[corner]["vdd"])
+                                           settings[corner]["vdd"],
+                                           corner_sheet=trim_sweep.kit_sheet(settings[corner].get("res", "typ")))
     return results, settings
 
 
@@ -351,7 +352,8 @@ def trim_sweep_record(out, cores, reuse=False):
     text += f"""
 The tester's procedure was run on the Verilog-A model with the rppd sheet
 resistance of the trim resistor set from {sheets[0]:.2f} to {sheets[-1]:.2f} of the kit's
-value at each corner. The model's parameters were taken at each corner by the
+typical value (the kit's own resistor corners are 0.90 and 1.10, and ss and ff
+corners carry them). The model's parameters were taken at each corner by the
 model bench (its ITEST is the reading at 27 C and 1.2 V, its amplifier the
 corner's own). At each point the model's ITEST was read at the 16 codes on
 ATEST held at {bench.ATEST_VOLTS:g} V, the code nearest {bench.TRIM_TARGET_A * 1e6:g} uA was chosen, and GBW in mode 11
@@ -361,8 +363,8 @@ The run was {run_name('trim_sweep', out)} ({netlist_note(out)}).
 1. Chosen code
 ==============
 
-The code chosen at each sheet resistance (columns, relative) is listed in the
-following table.
+The code chosen at each sheet resistance (columns, relative to typical) is
+listed in the following table.
 
 {table(header, codes)}
 
