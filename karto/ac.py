@@ -209,17 +209,24 @@ NAMES = {"gbw": "gbw{mode}_mhz", "gain": "gain{mode}_db", "pm": "pm{mode}_deg",
          "pm_cm": "pm_cm{mode}_deg", "cm_ugf": "cm_ugf{mode}_mhz", "cm_gain": "cm_gain{mode}_db"}
 
 
+def run_modes(where, code):
+    """Open-loop and CM loop figures in each mode, each run in its own folder."""
+    found = {}
+    for mode in bench.MODES:
+        folder = where["dir"] / f"ac{mode}"
+        spice.run(deck(where, code, mode), folder, "ac")
+        found[mode] = mode_figures(folder)
+    return found
+
+
 def main():
     from karto import trim
     where = bench.corner()
     code, _ = trim.run(where)
     print(f"trim_code = {code}")
 
-    found = {}
+    found = run_modes(where, code)
     for mode in bench.MODES:
-        folder = where["dir"] / f"ac{mode}"
-        spice.run(deck(where, code, mode), folder, "ac")
-        found[mode] = mode_figures(folder)
         for name, value in found[mode].items():
             print(f"{NAMES[name].format(mode=mode)} = {value:.6g}")
 

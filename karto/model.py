@@ -390,11 +390,7 @@ def main():
     print(f"trim_code = {code}")
 
     # transistors in the ac bench's testbench
-    transistors = {}
-    for mode in bench.MODES:
-        folder = where["dir"] / f"ac{mode}"
-        spice.run(ac.deck(where, code, mode), folder, "ac")
-        transistors[mode] = ac.mode_figures(folder)
+    transistors = ac.run_modes(where, code)
 
     # parameters, then the model in the same testbench
     found, supply = parameters(where, code, readings, transistors["00"])

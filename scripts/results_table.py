@@ -58,8 +58,10 @@ def source_text(row, netlists, drawn):
     bench = row["figure"].split(".")[0]
     if bench in OWN_SOURCES and netlists == {"configured"}:
         return OWN_SOURCES[bench]
-    if drawn and row["figure"].split(".")[0] in CORE_BENCHES and netlists == {"schematic"}:
+    if drawn and bench in CORE_BENCHES and netlists == {"schematic"}:
         return "extracted core"
+    if drawn and bench == "model" and netlists == {"schematic"}:
+        return "model against extracted core"
     return ", ".join(sorted(netlists))
 
 

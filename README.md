@@ -98,7 +98,39 @@ in every mode, SLE and RST_N in mid-word, and a fixed-seed random sequence).
 The second holds RST_N low with every other input unknown or toggling and
 counts any unknown output after reset.
 
-## 4. Results
+## 4. Behavioural model
+
+models/karto_ota.va is a continuous-time Verilog-A model of the amplifier
+for OpenVAF, which `make build` compiles into build/karto_ota.osdi. It has
+the chip's analog pins and its mode and trim pins (VDD VSS INP INN OUTP OUTN
+VCM MODE0 MODE1 TRIM0 TRIM1 TRIM2 TRIM3 ATEST) and stands for the chip in
+normal operation, with the test register left out. With N = 1 + MODE0 +
+2 MODE1 units on and 1 pF on each output, its differential gain is
+
+    A(s) = N gm / (N gout + s (cout + CL)) / (1 + s / wp2)
+
+where wp2 is the folding-node pole. The CM loop is a first-order loop
+g_cmfb / (g_cm + s (cout + cload_ref)) with the DC gain cm_gain and the
+crossover cm_ugf, and the supply draws ishared + N iunit. ITEST follows the
+trim resistor as a beta multiplier does, ITEST = itest_ref (R_ref / R)^alpha
+with R = r_high + rsh (r_fixed + (15 - code) r_lsb), and gm, gout, wp2 and the
+supply current follow ITEST with their own exponents. With channel = 6 the
+model sources ITEST from ATEST, as the chip does with channel 6 selected.
+
+The model bench takes every parameter from block runs at the corner, on the
+same netlists as the other benches. It runs the tester's trim, then unit 1
+alone in mode 00 at the trimmed code and four codes away: its transconductance
+with the outputs held at AC ground (gm0, the folding pole from the phase
+between 10 MHz and 100 MHz, and the input capacitance), and the core's output
+admittance with the inputs at AC ground (gout0 and cout, the 1 pF bench load
+taken off). The supply current in each mode, the trim resistor's parts at
+code 0 and the CM loop's DC gain and crossover (the ac bench's break in mode
+00) complete the card. The model then runs in the ac bench's open-loop
+testbench in each mode, and gbw_err_pct is the largest GBW error against the
+transistors over the four modes. The card is written to the run folder as
+karto_ota.model.
+
+## 5. Results
 
 Every row of the specification is listed below with its figure at each of
 the five corners, followed by the project's own rows (the sink-reference
@@ -141,7 +173,7 @@ Written by scripts/results_table.py from the CI run (.ci/run, signoff run signof
 | cm_error_mismatch | offset.cm_err_mv | ≥ -10, ≤ 10 | mV | 69.67 |  |  |  |  | extracted core | missed |
 <!-- results: end -->
 
-## 5. Building and checking
+## 6. Building and checking
 
 Two commands do all the set-up on a fresh machine, from the project's root.
 
@@ -169,6 +201,7 @@ included. They are listed in the following table.
 | `make sweeps`    | ITEST and GBW in mode 11 over supply and temperature at tt, code held, into doc/sweeps.rst |
 | `make crossings` | ac, settle and whole at the crossings of the specification's ranges, into doc/crossings.rst |
 | `make mismatch`  | 200 mismatch samples of offset, output CM and GBW in mode 11 at tt, into doc/mismatch.rst |
+| `make trim_sweep` | the model bench at the five corners, then the tester's trim procedure on each corner's model over rppd sheet resistance from 0.8 to 1.2 of typical, into doc/trim_sweep.rst |
 
 The project needs these tools on the machine:
 
@@ -176,6 +209,8 @@ The project needs these tools on the machine:
   SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
   stands in signoff/pending with its reason.
 - ngspice 45 with the OSDI models of the IHP SG13G2 kit under PDK_ROOT.
+- OpenVAF, which compiles the Verilog-A model. scripts/setup checks for it,
+  as for the other tools that come with the machine.
 - KLayout 0.30 with the kit's SG13_dev PCells, which draws the core and runs
   the kit's DRC deck, and Magic and Netgen, which extract the drawn core and
   match it against its schematic for `signoff`.
@@ -192,7 +227,7 @@ the kit's layout rules (LU.b and the wide-metal spacing). It is not written,
 because the drc check of `signoff` runs the kit's own DRC decks, which hold
 both rules, on the drawn core (`signoff run signoff/karto_core.toml`).
 
-## 6. Open items
+## 7. Open items
 
 Every row that is not met, and every part of the specification that is not
 built, stands in signoff/pending with its reason. `make check` prints that
