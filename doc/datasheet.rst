@@ -1,0 +1,656 @@
+.. -----------------------------------------------------------------------------
+.. datasheet.rst    KARTO datasheet
+.. -----------------------------------------------------------------------------
+
+=====================================================
+KARTO power-scalable fully differential OTA, SG13G2
+=====================================================
+
+1. Description
+==============
+
+KARTO is a fully differential baseband OTA for IHP SG13G2 at 1.2 V whose
+unity-gain frequency is set by two mode bits. Four identical NMOS-input
+folded-cascode units are placed in parallel. Unit 1 is always on, MODE0 adds
+unit 2 and MODE1 adds units 3 and 4, so the unity-gain frequency steps from
+20 MHz to 80 MHz with 1 pF on each output while the DC gain stays within
+0.9 dB. The units share one differential-difference CMFB and one
+beta-multiplier bias with a 4-bit trim. An off unit has its bias and CMFB
+lines cut by transmission gates, its NMOS gates held at VSS and its PMOS gates
+at VDD.
+
+A six-bit serial test register forces single units on and routes the bias
+lines, the CMFB line and a copy of the reference current to the ATEST pin.
+The tester reads that current at 27 C and 1.2 V and sets the trim code, which
+is then held over supply and temperature.
+
+Every analog block is SPICE on the PDK's sg13_lv devices, rppd resistors and
+cmim capacitors. The register is SystemVerilog. The core (units, switches and
+CMFB) is drawn, while the bias and the mux are simulated as schematics with
+junction areas and estimated wire loads. The blocks are connected as shown
+below.
+
+::
+
+               INP INN                                   OUTP OUTN
+                  |                                          ^
+                  v                                          |
+      +------------------------- karto_core -----------------+------+
+      | unit 1 (always on)                                          |
+      | pdsw - unit 2      (EN2)                                    |
+      | pdsw - unit 3      (EN3)        karto_cmfb <- OUTP OUTN VCM |
+      | pdsw - unit 4      (EN4)            | vcmfb_out             |
+      +------^------------------------------+-----------------------+
+             | vbt vbn vbp vbpc vbnc        +--> vcmfb (to the sinks)
+      +------+------+ ITEST  +-----------+
+      | karto_bias  +------->| karto_mux +--> ATEST
+      +------^------+        +-----^-----+
+        TRIM3..0                   | SEL1..7
+                             +-----+------+
+      RST_N SCLK SDI SLE --->| karto_ctrl +--> EN2 EN3 EN4
+      MODE0 MODE1 ---------->+------------+
+
+2. Pins
+=======
+
+The pins of the top level (circuits/karto.sp) are listed in the following
+table.
+
+============  =========  =======================================================
+Pin           Type       Function
+============  =========  =======================================================
+VDD           supply     1.08 V to 1.32 V
+VSS           supply     ground
+INP, INN      input      differential input
+OUTP, OUTN    output     differential output, 1 pF load each
+VCM           input      output common-mode reference, VDD/2
+MODE0         input      adds unit 2 (EN2)
+MODE1         input      adds units 3 and 4 (EN3, EN4)
+TRIM0..TRIM3  input      bias trim code, TRIM3 is the MSB, code 8 is nominal
+RST_N         input      register reset, asynchronous, active low
+SCLK          input      register shift clock, rising edge
+SDI           input      register serial data, MSB first
+SLE           input      register load strobe, rising edge
+ATEST         analog     test pin, high impedance unless a channel is selected
+============  =========  =======================================================
+
+3. Modes
+========
+
+With test_en clear, the mode pins set the units that are on. The modes are
+listed in the following table with their unity-gain frequency and supply
+current at tt (extracted core, CI run of commit 4160fe6, see section 4.1).
+
+=====  =====  ==========  ==========  ====================
+MODE1  MODE0  Units on    GBW (MHz)   Supply current (uA)
+=====  =====  ==========  ==========  ====================
+0      0      1           20.75       149.9
+0      1      1, 2        41.17       196.5
+1      0      1, 3, 4     61.14       243.2
+1      1      1 to 4      80.59       289.8
+=====  =====  ==========  ==========  ====================
+
+Over the five corners GBW ranges from 20.25 MHz to 21.70 MHz in mode 00 and
+from 78.07 MHz to 84.38 MHz in mode 11, and the supply current in mode 11
+from 193.9 uA to 394.8 uA. The open-loop response in the four modes is shown
+below.
+
+.. figure:: plots/open_loop.png
+
+   Open-loop gain and phase in the four modes at tt, extracted core
+
+A mode can be changed during operation. With the gain loop held in reset, the
+output common mode comes within 5 mV of its settled value in at most 1.85 us
+(whole bench, ss_cold, CI run of commit 4160fe6), and 2 us should be allowed
+before the output is used.
+
+4. Electrical characteristics
+=============================
+
+4.1 Conditions and runs
+-----------------------
+
+The five corners are listed in the following table (signoff/karto.limits.toml).
+The trim code is the one that the trim procedure of section 8 chooses on each
+process at 27 C and 1.2 V, and it is held at the corner's supply and
+temperature.
+
+=======  =======  ========  ================  ========  =========
+Corner   Process  VDD (V)   Temperature (C)   Passives  Trim code
+=======  =======  ========  ================  ========  =========
+tt       tt       1.20      27                typical   8
+ss_cold  ss       1.08      -40               wcs       12
+ff_hot   ff       1.32      85                bcs       4
+ss_hot   ss       1.08      85                wcs       12
+ff_cold  ff       1.32      -40               bcs       4
+=======  =======  ========  ================  ========  =========
+
+Every bench loads each output with a fixed 1 pF capacitor and drives the
+inputs and pins through a source resistance. The ac, settle, supply, swing
+and loops benches set the trim code through the tester's procedure, while the
+whole, start-up and offset benches hold the nominal code 8. The figures come
+from the runs in the following table. Commit e9a8da7 changes only the README after 4160fe6, so both runs simulate
+the same circuits and benches.
+
+==========  ===========================  ==========================================================  =======
+Column      Netlist                      Command                                                     Commit
+==========  ===========================  ==========================================================  =======
+Schematic   core, bias and mux           ``signoff sim signoff/karto.toml ac supply --corner         e9a8da7
+            as schematics                tt,ss_cold,ff_hot,ss_hot,ff_cold --schematic -j 2 --out
+                                         /tmp/runs/sheet/schematic``, and the same for settle
+                                         with ``--out /tmp/runs/sheet/schematic_settle``
+Extracted   core extracted from the      ``signoff run signoff/karto.toml`` in CI                    4160fe6
+            drawn layout by Magic,
+            bias and mux as schematics
+==========  ===========================  ==========================================================  =======
+
+The schematic runs cover the ac, supply and settle benches. The whole, loops,
+swing and offset benches were run on the extracted core only, and the
+start-up bench simulates the bias alone, which is not drawn. The
+specification's rows are judged on the extracted column.
+
+4.2 Bandwidth
+-------------
+
+The unity-gain frequency in mode 00 must be at least 17 MHz (gbw_mode00). The
+figures are listed in the following table (ac bench).
+
+=======  ===============  ===============
+Corner   Schematic (MHz)  Extracted (MHz)
+=======  ===============  ===============
+tt       21.86            20.75
+ss_cold  21.63            20.53
+ff_hot   22.21            21.09
+ss_hot   21.34            20.25
+ff_cold  22.85            21.70
+=======  ===============  ===============
+
+The unity-gain frequency in mode 11 must lie within 10% of 80 MHz, from 72 MHz
+to 88 MHz (gbw_mode11). The figures are listed in the following table (ac
+bench). The schematic reads 88.29 MHz at ff_cold, above the window, because
+it lacks the wiring capacitance of the outputs. The row is met on the
+extracted core.
+
+=======  ===============  ===============
+Corner   Schematic (MHz)  Extracted (MHz)
+=======  ===============  ===============
+tt       84.34            80.59
+ss_cold  83.40            79.58
+ff_hot   85.85            82.13
+ss_hot   81.71            78.07
+ff_cold  88.29            84.38
+=======  ===============  ===============
+
+The ratio of GBW in mode 11 to GBW in mode 00 is a stretch row with a limit of
+at least 3.6 (gbw_ratio). The figures are listed in the following table (ac
+bench).
+
+=======  =========  =========
+Corner   Schematic  Extracted
+=======  =========  =========
+tt       3.858      3.884
+ss_cold  3.857      3.877
+ff_hot   3.866      3.895
+ss_hot   3.828      3.854
+ff_cold  3.863      3.889
+=======  =========  =========
+
+4.3 Gain and stability
+----------------------
+
+The lowest differential DC gain over the four modes must be at least 50 dB
+(dc_gain). The figures are listed in the following table (ac bench).
+
+=======  ==============  ==============
+Corner   Schematic (dB)  Extracted (dB)
+=======  ==============  ==============
+tt       56.72           56.72
+ss_cold  59.03           59.03
+ff_hot   54.60           54.61
+ss_hot   52.14           52.14
+ff_cold  60.20           60.20
+=======  ==============  ==============
+
+The DC gains of the four modes must lie within 3 dB of each other
+(dc_gain_spread). The spread is listed in the following table (ac bench).
+
+=======  ==============  ==============
+Corner   Schematic (dB)  Extracted (dB)
+=======  ==============  ==============
+tt       0.062           0.060
+ss_cold  0.003           0.003
+ff_hot   0.861           0.856
+ss_hot   0.120           0.120
+ff_cold  0.026           0.022
+=======  ==============  ==============
+
+The lowest phase margin of the differential loop over the four modes must be
+at least 60 degrees (phase_margin). The figures are listed in the following
+table (ac bench). The margin is lowest in mode 11.
+
+=======  ===============  ===============
+Corner   Schematic (deg)  Extracted (deg)
+=======  ===============  ===============
+tt       74.7             74.5
+ss_cold  73.5             73.2
+ff_hot   75.5             75.3
+ss_hot   75.7             75.5
+ff_cold  73.5             73.3
+=======  ===============  ===============
+
+The lowest phase margin of the common-mode loop over the four modes must also
+be at least 60 degrees (phase_margin_cm). The figures are listed in the
+following table (ac bench).
+
+=======  ===============  ===============
+Corner   Schematic (deg)  Extracted (deg)
+=======  ===============  ===============
+tt       75.0             76.2
+ss_cold  72.8             73.8
+ff_hot   76.1             77.4
+ss_hot   76.3             77.5
+ff_cold  74.7             75.9
+=======  ===============  ===============
+
+The sink-reference loop in the bias is also a feedback amplifier and is
+held to the same 60 degrees in modes 00 and 11 (phase_margin_sinkref, a row
+of the project). Its lowest margin is listed in the following table (loops
+bench, extracted core, CI run).
+
+=======  ===============
+Corner   Extracted (deg)
+=======  ===============
+tt       61.5
+ss_cold  63.0
+ff_hot   60.2
+ss_hot   61.2
+ff_cold  60.4
+=======  ===============
+
+The output stacks are designed for 50 mV of VDS - VDS,sat at each device with
+the outputs at VCM +- 0.2 V. This margin is not met at any corner, and it is
+negative at ff_hot and ss_hot, where the PMOS cascode at the high output runs
+in triode. At 1.08 V and 85 C the PDK's VDS,sat near 0.13 V leaves no room
+for 50 mV on two devices. The smallest margin is listed in the following
+table (ac bench).
+
+=======  ==============  ==============
+Corner   Schematic (mV)  Extracted (mV)
+=======  ==============  ==============
+tt       11.2            11.2
+ss_cold  26.8            26.8
+ff_hot   -23.5           -23.5
+ss_hot   -126.0          -126.0
+ff_cold  19.5            19.5
+=======  ==============  ==============
+
+4.4 Settling
+------------
+
+In a capacitive gain-of-2 loop (0.4 pF input, 0.2 pF feedback, reset before
+the step) a 0.2 V input step must settle to 0.1% within 90 ns in mode 11
+(settling). The settling times are listed in the following table (settle
+bench).
+
+=======  ==============  ==============
+Corner   Schematic (ns)  Extracted (ns)
+=======  ==============  ==============
+tt       54.6            58.6
+ss_cold  54.5            58.6
+ff_hot   55.4            59.6
+ss_hot   58.8            62.9
+ff_cold  52.5            56.7
+=======  ==============  ==============
+
+.. figure:: plots/step_mode11.png
+
+   Gain-of-2 step in mode 11 at tt, extracted core
+
+4.5 Supply
+----------
+
+The supply current in mode 11 is listed in the following table (supply
+bench). The two netlists agree within 0.02 uA.
+
+=======  ==============  ==============
+Corner   Schematic (uA)  Extracted (uA)
+=======  ==============  ==============
+tt       289.8           289.8
+ss_cold  193.9           193.9
+ff_hot   394.8           394.8
+ss_hot   374.7           374.7
+ff_cold  213.7           213.7
+=======  ==============  ==============
+
+The power in mode 11 must be at most 0.8 mW at tt (power_mode11). It is
+0.348 mW at tt on both netlists and 0.521 mW at ff_hot, the highest of the
+five corners. The supply current in mode 00 must be at most 55% of that in
+mode 11 (current_ratio). The ratio is listed in the following table (supply
+bench).
+
+=======  =========  =========
+Corner   Schematic  Extracted
+=======  =========  =========
+tt       0.517      0.517
+ss_cold  0.518      0.518
+ff_hot   0.517      0.517
+ss_hot   0.514      0.514
+ff_cold  0.522      0.522
+=======  =========  =========
+
+4.6 Whole circuit
+-----------------
+
+The whole bench powers the chip up, runs each mode in the gain-of-2 loop,
+forces each unit on through the register and reads each voltage channel on
+ATEST. A mode counts when the closed-loop gain is within 3% of 2, the output
+common mode is within 25 mV of VCM and the output recovers within 2 us after
+the mode change. The bench holds code 8 at all corners. The main row asks
+for all four modes at each corner (main, and main_typical at tt). The output
+common-mode error is designed to stay within 10 mV. The figures are listed in the following table (extracted core,
+CI run of commit 4160fe6).
+
+=======  ========  ================  =============  =====================
+Corner   Modes ok  Closed-loop gain  CM error (mV)  CM error status
+=======  ========  ================  =============  =====================
+tt       4         1.983 to 1.985    6.0 to 6.3     within 10 mV
+ss_cold  4         1.988 to 1.990    11.6 to 15.2   unmet
+ff_hot   4         1.974 to 1.977    7.4 to 18.7    unmet in modes 00, 01
+ss_hot   4         1.948 to 1.951    1.9 to 3.4     within 10 mV
+ff_cold  4         1.986 to 1.989    15.7 to 16.7   unmet
+=======  ========  ================  =============  =====================
+
+At ss_cold and ff_cold the error appears with the outputs 0.4 V apart, where
+the CMFB's degenerated pairs are past their range. At ff_hot the parked
+stacks of the off units leak about 46 nA from each output, which the one unit
+of mode 00 must take up.
+
+4.7 Start-up, offset and swing
+------------------------------
+
+The bias must come within 5% of its final reference current within 20 us of
+VDD reaching 90% (startup), in the slowest of a 1 us ramp, a 100 us ramp and a
+run from the parked state. The bias is not drawn, so its figures are
+schematic. They are listed in the following table (startup bench, CI run of
+commit 4160fe6).
+
+=======  ======================  ==================
+Corner   Reference current (uA)  Start-up time (us)
+=======  ======================  ==================
+tt       4.934                   0.235
+ss_cold  3.056                   0.363
+ff_hot   7.419                   0.259
+ss_hot   5.478                   0.191
+ff_cold  4.187                   0.268
+=======  ======================  ==================
+
+The figures measured at one corner are listed in the following table
+(extracted core, CI run of commit 4160fe6).
+
+======================================  =======  =============  ============
+Figure                                  Corner   Limit          Value
+======================================  =======  =============  ============
+Input offset, sigma of 100 samples      tt       3 mV           2.07 mV
+Gain drop at 0.8 Vpp differential       ss_cold  3 dB, stretch  1.19 dB
+Output CM under mismatch, 100 samples   tt       +-10 mV        -56.3 mV to
+                                                                +69.7 mV
+======================================  =======  =============  ============
+
+The offset is not trimmed. The output CM under mismatch is unmet
+(section 9).
+
+4.8 Unmet figures
+-----------------
+
+The figures that miss a limit or a design margin are listed in the following
+table. Each stands in signoff/pending with its cause.
+
+========================  ==================================  ===========  ===============================
+Item                      Figure                              Limit        Run
+========================  ==================================  ===========  ===============================
+Output stack headroom     -126 mV (ss_hot) to 26.8 mV         50 mV        ac bench, CI run of 4160fe6
+                          (ss_cold)
+Output CM at the corners  up to 18.7 mV (ff_hot, mode 00)     10 mV        whole bench, CI run of 4160fe6
+Output CM under mismatch  sigma 23.3 mV, 63 of 100 samples    +-10 mV      offset bench, CI run of 4160fe6
+                          beyond 10 mV
+ITEST over temperature    -27.9% at -40 C, +28.2% at 85 C     +-2%         ``make sweeps``, commit 068f1dd
+ff, 1.08 V, 85 C          modes_ok 0, closed-loop gain 1.935  4 modes      ``make crossings``, commit
+                          to 1.937                                         f904d4f
+Model GBW error           not run, the model is not built     10%          none
+========================  ==================================  ===========  ===============================
+
+5. Test register
+================
+
+The register holds six bits. They are shifted in on rising SCLK edges with the
+MSB first and copied to the active register on the rising edge of SLE, and
+RST_N clears both (rtl/karto_ctrl.sv). The fields are listed in the following
+table.
+
+=====  =======  ===============================================================
+Bits   Name     Function
+=====  =======  ===============================================================
+[5]    test_en  0 gives normal operation from MODE0 and MODE1
+[4:3]  unit     with test_en, 0 keeps unit 1 alone, 1 to 3 add unit 2, 3 or 4
+[2:0]  channel  with test_en, 0 leaves ATEST open, 1 to 7 select a channel
+=====  =======  ===============================================================
+
+With test_en set the mode pins are ignored. The channels are listed in the
+following table. Each voltage channel reaches ATEST through about 200 kOhm of
+rppd, so it must be read with a high-impedance meter, and 2 pF on ATEST
+settles in about 2 us. The largest error on ATEST is the largest difference
+from the node over the five corners (whole bench, extracted core, CI run of
+commit 4160fe6).
+
+=======  ======  ========  =========================  ==========================
+Channel  Node    Kind      Function                   Largest error on ATEST
+=======  ======  ========  =========================  ==========================
+1        vbn     voltage   sink gate line             2.2 mV
+2        vbp     voltage   PMOS source gate line      3.2 mV
+3        vbpc    voltage   PMOS cascode gate line     1.1 mV
+4        vbnc    voltage   NMOS cascode gate line     3.4 mV
+5        vcmfb   voltage   CMFB output                1.5 mV
+6        ITEST   current   copy of the reference      section 8
+7        vbt     voltage   tail gate line             1.1 mV
+=======  ======  ========  =========================  ==========================
+
+The register is timed with a 20 ns period on SCLK and SLE at the OpenROAD
+flow's slow and fast corners with a 5% derate. SDI is launched on the falling
+SCLK edge, and SLE must pulse with SCLK stopped. The routed register has a
+setup slack of 9.97 ns and a hold slack of 0.12 ns with no DRC violation (flow
+bench, CI run of commit 4160fe6). The benches shift at a 50 ns period.
+
+6. Power-up
+===========
+
+RST_N must be held low while VDD ramps and released only when VDD is within
+its range. The register has no power-on reset, and one that wakes with
+test_en set ignores the mode pins and can put a bias line on a grounded
+ATEST. The whole bench ramps VDD in 1 us and releases RST_N at 3 us.
+
+The bias has a start-up circuit. Its reference current settles within
+0.363 us of VDD reaching 90% at the slowest corner (ss_cold), against 20 us
+(section 4.7). The mode pins act while RST_N is low, because the cleared
+register has test_en clear.
+
+7. Load condition
+=================
+
+The figures of this datasheet hold for the benches' load, which is a fixed
+1 pF capacitor on each output. GBW scales about inversely with the total
+capacitance on each output, which includes about 0.1 pF from the core itself.
+An on-chip cmim load adds a tolerance of +-10%, and the trim cannot
+compensate it, because the trim sets the bias current and does not see the
+load.
+
+An estimate of GBW in mode 11 with a 0.9 pF and a 1.1 pF load is listed in
+the following table. It scales the extracted figures of section 4.2 by
+1.1 pF over the new total (1.0 pF or 1.2 pF) and was not simulated.
+
+=======  ========================  ===================  ===================
+Corner   1.0 pF, extracted (MHz)   0.9 pF, estimate     1.1 pF, estimate
+=======  ========================  ===================  ===================
+tt       80.59                     88.65                73.87
+ss_cold  79.58                     87.53                72.94
+ff_hot   82.13                     90.34                75.28
+ss_hot   78.07                     85.88                71.56
+ff_cold  84.38                     92.81                77.34
+=======  ========================  ===================  ===================
+
+By this estimate, GBW in mode 11 leaves the window of 72 MHz to 88 MHz with
+0.9 pF at tt, ff_hot and ff_cold, and with 1.1 pF at ss_hot. GBW in mode 00
+stays above its 17 MHz, at 18.6 MHz or more with 1.1 pF.
+
+8. Trim procedure
+=================
+
+The trim is set once, at 27 C and 1.2 V. It reads the copy of the reference
+current (ITEST) on ATEST at each of the 16 codes and keeps the code whose
+current is nearest the target. The tester's steps are:
+
+1. Hold RST_N low while VDD ramps to 1.2 V, with MODE0 and MODE1 low, VCM at
+   0.6 V and both inputs at VCM.
+2. Release RST_N, shift in the word 100110 (test_en set, unit 0, channel 6)
+   and pulse SLE. ITEST is then routed to ATEST.
+3. Hold ATEST at 0.6 V with a current meter.
+4. Apply the codes 0 to 15 on TRIM3..TRIM0 in turn. After each code wait
+   3 us and average the current over the last 0.5 us of the wait.
+5. Keep the code whose current is nearest 4.98 uA (TRIM_TARGET_A in
+   karto/bench.py). The current is expected to rise by about 3% per code
+   (TRIM_STEP).
+6. Hold that code on the TRIM pins and clear the register (RST_N low or the
+   word 000000) before normal operation.
+
+The code is chosen by select_trim in karto/measure.py, which the ac, settle,
+supply, swing and loops benches run at each corner before they measure. The
+procedure must fail, and give no code, in each case listed in the following
+table.
+
+=====================================================  ==========================================
+Case                                                   Likely cause
+=====================================================  ==========================================
+A code is missing, repeated or outside 0 to 15, or     incomplete tester sequence
+the counts of codes and currents differ
+A code is not an integer, or a current is not a        tester or file fault
+finite number
+A current is zero or negative                          ATEST open, channel 6 not selected
+Two neighbouring codes differ by less than 1.5%,       TRIM pin stuck or open, wrong channel
+half the expected step
+The current does not rise or fall steadily with the    TRIM bits swapped or shorted
+code
+The target lies more than one step outside the range   bias far off, wrong pin voltage or
+read, above 1.03 times the highest current or below    temperature
+0.97 times the lowest
+=====================================================  ==========================================
+
+The target itself must be a positive number and the expected step a fraction
+between 0 and 1, otherwise the procedure also fails.
+
+The codes chosen on each process are listed in the following table. The
+currents were read in the trim runs of the ac bench (extracted core, CI run
+of commit 4160fe6). The ss corners share one trim and the ff corners another,
+because the trim runs at 27 C and 1.2 V.
+
+=======  ====  ======================  ===================  ============
+Process  Code  ITEST at the code (uA)  ITEST, codes 0 to    Step per
+                                       15 (uA)              code (%)
+=======  ====  ======================  ===================  ============
+tt       8     4.934                   3.852 to 6.437       2.8 to 4.2
+ss       12    4.931                   3.350 to 5.546       2.7 to 4.1
+ff       4     5.052                   4.486 to 7.588       2.8 to 4.4
+=======  ====  ======================  ===================  ============
+
+.. figure:: plots/trim_code.png
+
+   ITEST and GBW in mode 11 against the trim code at tt, extracted core
+
+The code is then held over supply and temperature (doc/sweeps.rst, ``make
+sweeps`` on commit 068f1dd, tt, extracted core). From 1.08 V to 1.32 V at
+27 C, ITEST moves by at most 0.11% and GBW in mode 11 by at most 0.52%,
+within the design budget of 1%. From -40 C to 85 C at 1.2 V, GBW in mode 11
+moves by at most 1.43%, within its budget of 2%. ITEST moves by -27.9% and
++28.2%, which misses the same budget. The beta multiplier holds gm and so GBW,
+and its current follows temperature to do so. The trim must therefore be
+read at 27 C.
+
+8.1 Trim sweep on the model
+---------------------------
+
+9. Mismatch and crossings
+=========================
+
+9.1 Mismatch
+------------
+
+Mismatch was run with 200 samples at tt with the sign-off tool's fixed seeds,
+each GBW sample running a separate trim search (doc/mismatch.rst, ``make
+mismatch`` on commit c3c66c4, extracted core). The statistics are listed in the following
+table.
+
+===============  ====  =======  =====  ==================
+Figure           Unit  Mean     Sigma  Range
+===============  ====  =======  =====  ==================
+Input offset     mV    -0.002   2.30   -7.07 to +6.16
+Output CM error  mV    -2.41    24.9   -66.3 to +70.9
+GBW in mode 11   MHz   80.92    1.10   78.21 to 83.54
+===============  ====  =======  =====  ==================
+
+The offset sigma meets the specification's 3 mV, and GBW in mode 11 stays in
+its window in all samples. The output CM error misses its 10 mV. The fixed
+sinks are set open loop from a half-scale copy of one unit half, and the CM
+loop with its 28.7 dB of DC gain takes up the copy's mismatch only in part.
+The 100 samples of the CI run give a CM sigma of 23.3 mV (section 4.7).
+
+9.2 Crossings
+-------------
+
+The ac, settle and whole benches were run once at the crossings of process,
+supply, temperature and passives that the specification's ranges allow, with
+the trim chosen at 27 C and 1.2 V on each process (doc/crossings.rst, ``make
+crossings`` on commit f904d4f, extracted core). The figures are listed in the
+following table.
+
+======================  ===========  =========  ========  =============  ===========  ========  ===========
+Crossing                GBW11 (MHz)  Gain (dB)  PM (deg)  Headroom (mV)  Settle (ns)  Modes ok  CM err (mV)
+======================  ===========  =========  ========  =============  ===========  ========  ===========
+ff, 1.08 V, 85 C        79.44        51.82      75.5      -119.9         64.68        0         15.8
+ss, 1.08 V, -40 C, bcs  80.39        59.01      73.1      27.2           59.71        4         12.3
+ff, 1.32 V, 85 C, wcs   82.36        54.56      75.4      -24.8          57.70        4         23.0
+sf, 1.20 V, 27 C        80.65        56.87      74.4      13.8           58.50        4         9.0
+fs, 1.20 V, 27 C        82.34        56.51      74.4      5.0            57.53        4         4.1
+======================  ===========  =========  ========  =============  ===========  ========  ===========
+
+At ff, 1.08 V and 85 C the closed-loop gain is 1.935 to 1.937 in all modes,
+outside the whole bench's 3%, so no mode counts. The DC gain there still
+meets 50 dB, and the stack headroom is -120 mV as at ss_hot. The CM error
+exceeds 10 mV at three crossings. These misses stand in signoff/pending.
+
+10. Layout
+==========
+
+The core (four units with common-centroid input pairs, three power-down
+switches and the CMFB) is drawn by layout/karto_core.py and shown below.
+
+.. figure:: plots/karto_core_layout.png
+
+   Drawn karto_core, 176.8 um by 109.2 um
+
+The layout figures are listed in the following table. They come from the core's
+configuration (``make layout`` and ``signoff run signoff/karto_core.toml``,
+CI run of commit 4160fe6).
+
+===========  ================================  ============
+Check        Result                            Limit
+===========  ================================  ============
+Size         176.8 um by 109.2 um
+Area         19,303 um2                        20,000 um2
+DRC          no violation (PDK decks)          0
+LVS          136 devices and 17 ports match    match
+Extraction   1,719 fF of wiring, no resistors
+===========  ================================  ============
+
+Density and antenna rules were not run. The configuration ends OPEN only
+because the tool's spec check refuses an analog configuration whose one row
+is the area, which no bench measures. The core's electrical rows are judged
+in signoff/karto.toml on its extraction. The bias and the mux are not drawn,
+and the register is routed separately by the OpenROAD flow (section 5).

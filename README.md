@@ -13,6 +13,9 @@ Every analog block is hand-written SPICE on the kit's sg13_lv devices, rppd
 resistors and cmim capacitors. The register is synthesisable SystemVerilog
 that runs inside ngspice through d_cosim and Icarus.
 
+The datasheet in doc/datasheet.rst gives the pins, modes, figures at the
+corners, trim procedure and layout for a user of the IP.
+
 ## 1. Block diagram
 
 The signal path and the test path are shown below.
