@@ -129,8 +129,9 @@ Every bench loads each output with a fixed 1 pF capacitor and drives the
 inputs and pins through a source resistance. The ac, settle, supply, swing
 and loops benches set the trim code through the tester's procedure, while the
 whole, start-up and offset benches hold the nominal code 8. The figures come
-from the runs in the following table. Commit e9a8da7 changes only the README after 4160fe6, so both runs simulate
-the same circuits and benches.
+from the runs in the following table. Commit e9a8da7 changes only the README
+after 4160fe6, and 21ea0e8 adds the model and its bench, so all three runs
+simulate the same circuits.
 
 ==========  ===========================  ==========================================================  =======
 Column      Netlist                      Command                                                     Commit
@@ -142,11 +143,17 @@ Schematic   core, bias and mux           ``signoff sim signoff/karto.toml ac sup
 Extracted   core extracted from the      ``signoff run signoff/karto.toml`` in CI                    4160fe6
             drawn layout by Magic,
             bias and mux as schematics
+Model       Verilog-A model, parameters  ``make trim_sweep``, whose first step is ``signoff sim       21ea0e8
+            from the extracted core and  signoff/karto.toml model`` at the five corners
+            the schematic bias
 ==========  ===========================  ==========================================================  =======
 
 The schematic runs cover the ac, supply and settle benches. The whole, loops,
 swing and offset benches were run on the extracted core only, and the
-start-up bench simulates the bias alone, which is not drawn. The
+start-up bench simulates the bias alone, which is not drawn. The model
+column holds the Verilog-A model in the ac bench's open-loop testbench, with
+the parameters that the model bench took at the same corner (section 4.8).
+The model has no figure for settling, headroom or the whole circuit. The
 specification's rows are judged on the extracted column.
 
 4.2 Bandwidth
@@ -155,15 +162,15 @@ specification's rows are judged on the extracted column.
 The unity-gain frequency in mode 00 must be at least 17 MHz (gbw_mode00). The
 figures are listed in the following table (ac bench).
 
-=======  ===============  ===============
-Corner   Schematic (MHz)  Extracted (MHz)
-=======  ===============  ===============
-tt       21.86            20.75
-ss_cold  21.63            20.53
-ff_hot   22.21            21.09
-ss_hot   21.34            20.25
-ff_cold  22.85            21.70
-=======  ===============  ===============
+=======  ===============  ===============  ===========
+Corner   Schematic (MHz)  Extracted (MHz)  Model (MHz)
+=======  ===============  ===============  ===========
+tt       21.86            20.75            20.72
+ss_cold  21.63            20.53            20.49
+ff_hot   22.21            21.09            21.06
+ss_hot   21.34            20.25            20.22
+ff_cold  22.85            21.70            21.66
+=======  ===============  ===============  ===========
 
 The unity-gain frequency in mode 11 must lie within 10% of 80 MHz, from 72 MHz
 to 88 MHz (gbw_mode11). The figures are listed in the following table (ac
@@ -171,29 +178,29 @@ bench). The schematic reads 88.29 MHz at ff_cold, above the window, because
 it lacks the wiring capacitance of the outputs. The row is met on the
 extracted core.
 
-=======  ===============  ===============
-Corner   Schematic (MHz)  Extracted (MHz)
-=======  ===============  ===============
-tt       84.34            80.59
-ss_cold  83.40            79.58
-ff_hot   85.85            82.13
-ss_hot   81.71            78.07
-ff_cold  88.29            84.38
-=======  ===============  ===============
+=======  ===============  ===============  ===========
+Corner   Schematic (MHz)  Extracted (MHz)  Model (MHz)
+=======  ===============  ===============  ===========
+tt       84.34            80.59            80.03
+ss_cold  83.40            79.58            78.71
+ff_hot   85.85            82.13            81.62
+ss_hot   81.71            78.07            78.32
+ff_cold  88.29            84.38            83.33
+=======  ===============  ===============  ===========
 
 The ratio of GBW in mode 11 to GBW in mode 00 is a stretch row with a limit of
 at least 3.6 (gbw_ratio). The figures are listed in the following table (ac
 bench).
 
-=======  =========  =========
-Corner   Schematic  Extracted
-=======  =========  =========
-tt       3.858      3.884
-ss_cold  3.857      3.877
-ff_hot   3.866      3.895
-ss_hot   3.828      3.854
-ff_cold  3.863      3.889
-=======  =========  =========
+=======  =========  =========  =====
+Corner   Schematic  Extracted  Model
+=======  =========  =========  =====
+tt       3.858      3.884      3.863
+ss_cold  3.857      3.877      3.842
+ff_hot   3.866      3.895      3.876
+ss_hot   3.828      3.854      3.873
+ff_cold  3.863      3.889      3.847
+=======  =========  =========  =====
 
 4.3 Gain and stability
 ----------------------
@@ -201,42 +208,44 @@ ff_cold  3.863      3.889
 The lowest differential DC gain over the four modes must be at least 50 dB
 (dc_gain). The figures are listed in the following table (ac bench).
 
-=======  ==============  ==============
-Corner   Schematic (dB)  Extracted (dB)
-=======  ==============  ==============
-tt       56.72           56.72
-ss_cold  59.03           59.03
-ff_hot   54.60           54.61
-ss_hot   52.14           52.14
-ff_cold  60.20           60.20
-=======  ==============  ==============
+=======  ==============  ==============  ==========
+Corner   Schematic (dB)  Extracted (dB)  Model (dB)
+=======  ==============  ==============  ==========
+tt       56.72           56.72           56.72
+ss_cold  59.03           59.03           59.03
+ff_hot   54.60           54.61           54.61
+ss_hot   52.14           52.14           52.14
+ff_cold  60.20           60.20           60.20
+=======  ==============  ==============  ==========
 
 The DC gains of the four modes must lie within 3 dB of each other
 (dc_gain_spread). The spread is listed in the following table (ac bench).
+The model's output conductance scales with the number of units as its
+transconductance does, so its gain is the same in every mode.
 
-=======  ==============  ==============
-Corner   Schematic (dB)  Extracted (dB)
-=======  ==============  ==============
-tt       0.062           0.060
-ss_cold  0.003           0.003
-ff_hot   0.861           0.856
-ss_hot   0.120           0.120
-ff_cold  0.026           0.022
-=======  ==============  ==============
+=======  ==============  ==============  ==========
+Corner   Schematic (dB)  Extracted (dB)  Model (dB)
+=======  ==============  ==============  ==========
+tt       0.062           0.060           0.000
+ss_cold  0.003           0.003           0.000
+ff_hot   0.861           0.856           0.000
+ss_hot   0.120           0.120           0.000
+ff_cold  0.026           0.022           0.000
+=======  ==============  ==============  ==========
 
 The lowest phase margin of the differential loop over the four modes must be
 at least 60 degrees (phase_margin). The figures are listed in the following
 table (ac bench). The margin is lowest in mode 11.
 
-=======  ===============  ===============
-Corner   Schematic (deg)  Extracted (deg)
-=======  ===============  ===============
-tt       74.7             74.5
-ss_cold  73.5             73.2
-ff_hot   75.5             75.3
-ss_hot   75.7             75.5
-ff_cold  73.5             73.3
-=======  ===============  ===============
+=======  ===============  ===============  ===========
+Corner   Schematic (deg)  Extracted (deg)  Model (deg)
+=======  ===============  ===============  ===========
+tt       74.7             74.5             74.5
+ss_cold  73.5             73.2             73.3
+ff_hot   75.5             75.3             75.3
+ss_hot   75.7             75.5             75.1
+ff_cold  73.5             73.3             73.6
+=======  ===============  ===============  ===========
 
 The lowest phase margin of the common-mode loop over the four modes must also
 be at least 60 degrees (phase_margin_cm). The figures are listed in the
@@ -312,15 +321,15 @@ ff_cold  52.5            56.7
 The supply current in mode 11 is listed in the following table (supply
 bench). The two netlists agree within 0.02 uA.
 
-=======  ==============  ==============
-Corner   Schematic (uA)  Extracted (uA)
-=======  ==============  ==============
-tt       289.8           289.8
-ss_cold  193.9           193.9
-ff_hot   394.8           394.8
-ss_hot   374.7           374.7
-ff_cold  213.7           213.7
-=======  ==============  ==============
+=======  ==============  ==============  ==========
+Corner   Schematic (uA)  Extracted (uA)  Model (uA)
+=======  ==============  ==============  ==========
+tt       289.8           289.8           289.8
+ss_cold  193.9           193.9           193.9
+ff_hot   394.8           394.8           394.8
+ss_hot   374.7           374.7           374.7
+ff_cold  213.7           213.7           213.7
+=======  ==============  ==============  ==========
 
 The power in mode 11 must be at most 0.8 mW at tt (power_mode11). It is
 0.348 mW at tt on both netlists and 0.521 mW at ff_hot, the highest of the
@@ -328,15 +337,15 @@ five corners. The supply current in mode 00 must be at most 55% of that in
 mode 11 (current_ratio). The ratio is listed in the following table (supply
 bench).
 
-=======  =========  =========
-Corner   Schematic  Extracted
-=======  =========  =========
-tt       0.517      0.517
-ss_cold  0.518      0.518
-ff_hot   0.517      0.517
-ss_hot   0.514      0.514
-ff_cold  0.522      0.522
-=======  =========  =========
+=======  =========  =========  =====
+Corner   Schematic  Extracted  Model
+=======  =========  =========  =====
+tt       0.517      0.517      0.517
+ss_cold  0.518      0.518      0.518
+ff_hot   0.517      0.517      0.517
+ss_hot   0.514      0.514      0.514
+ff_cold  0.522      0.522      0.522
+=======  =========  =========  =====
 
 4.6 Whole circuit
 -----------------
@@ -399,7 +408,38 @@ Output CM under mismatch, 100 samples   tt       +-10 mV        -56.3 mV to
 The offset is not trimmed. The output CM under mismatch is unmet
 (section 9).
 
-4.8 Unmet figures
+4.8 Model agreement
+-------------------
+
+The behavioural model (models/karto_ota.va) takes its parameters from block
+runs at each corner: the trim, then unit 1 alone in mode 00 at the trimmed
+code and four codes away (transconductance with the outputs at AC ground,
+folding pole, output admittance of the core with the 1 pF bench load taken
+off), the supply current in each mode, the trim resistor at code 0 and the
+CM loop's DC gain and crossover. It then runs in the ac bench's testbench,
+and its GBW must lie within 10% of the transistors' in every mode
+(model_gbw). The model bench's figures are listed in the following table
+(``signoff sim signoff/karto.toml model`` at each corner, first step of
+``make trim_sweep`` on commit 21ea0e8, extracted core).
+
+=======  ====  =====================  ==========================  ==================
+Corner   Code  Largest GBW error (%)  Mode of the largest error   ITEST error (%)
+=======  ====  =====================  ==========================  ==================
+tt       8     0.70                   11                          0.37
+ss_cold  12    1.09                   11                          0.30
+ff_hot   4     0.62                   11                          0.40
+ss_hot   12    0.41                   10                          0.30
+ff_cold  4     1.25                   11                          0.40
+=======  ====  =====================  ==========================  ==================
+
+The ITEST error is the largest difference between the model's ITEST and the
+tester's reading on the transistors over the 16 codes. The model reads GBW
+in mode 11 low by up to 1.25%, because the phase of the transconductance
+above 50 MHz falls faster than its magnitude, which a single folding pole
+cannot follow. The planted fault that wires unit 2 to EN3 moves the model's
+GBW error to 98% in mode 01 at tt, and the model_gbw row catches it.
+
+4.9 Unmet figures
 -----------------
 
 The figures that miss a limit or a design margin are listed in the following
@@ -416,7 +456,6 @@ Output CM under mismatch  sigma 23.3 mV, 63 of 100 samples    +-10 mV      offse
 ITEST over temperature    -27.9% at -40 C, +28.2% at 85 C     +-2%         ``make sweeps``, commit 068f1dd
 ff, 1.08 V, 85 C          modes_ok 0, closed-loop gain 1.935  4 modes      ``make crossings``, commit
                           to 1.937                                         f904d4f
-Model GBW error           not run, the model is not built     10%          none
 ========================  ==================================  ===========  ===============================
 
 5. Test register
@@ -575,6 +614,37 @@ read at 27 C.
 
 8.1 Trim sweep on the model
 ---------------------------
+
+The procedure was run on the model with the rppd sheet resistance of the
+trim resistor from 0.80 to 1.20 of the PDK's typical value, on the model of
+each corner (doc/trim_sweep.rst, ``make trim_sweep`` on commit 21ea0e8,
+parameters from the extracted core). At each point the model's ITEST was
+read at the 16 codes at 27 C and 1.2 V, select_trim chose the code, and GBW in
+mode 11 was read with it at the corner's supply and temperature. The codes
+and GBW are listed in the following table for three sheet resistances.
+
+=======  ============  ============  ============  =============================
+Corner   0.85          1.00          1.20          GBW11 over the points trimmed
+=======  ============  ============  ============  =============================
+tt       2, 81.1 MHz   8, 80.0 MHz   15, 81.5 MHz  80.0 to 81.5 MHz
+ss_cold  2, 78.7 MHz   9, 79.4 MHz   15, 79.0 MHz  78.7 to 79.8 MHz
+ff_hot   1, 80.8 MHz   8, 81.3 MHz   14, 80.5 MHz  80.3 to 81.6 MHz
+ss_hot   2, 78.4 MHz   9, 79.0 MHz   15, 78.7 MHz  78.3 to 79.5 MHz
+ff_cold  1, 82.5 MHz   8, 83.0 MHz   14, 82.3 MHz  82.1 to 83.3 MHz
+=======  ============  ============  ============  =============================
+
+Where a code was chosen, GBW in mode 11 stayed within 78.3 MHz to 83.3 MHz.
+The procedure failed at 0.80 on tt, ff_hot and ff_cold, where the current at
+code 0 is already 3.3% to 5.1% above the target, more than the one step that
+select_trim allows. The PDK's own rppd corners are 0.90 and 1.10, and the
+trim covers 0.85 to 1.20 on every process, so it holds those corners with a
+margin of at least 0.05 below and 0.10 above. The ss corners reach code 15 at
+1.20, with no margin left above.
+
+.. figure:: plots/trim_sweep.png
+
+   Trim code and GBW in mode 11 after trim against the rppd sheet resistance,
+   on the model of each corner
 
 9. Mismatch and crossings
 =========================
