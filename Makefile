@@ -11,7 +11,7 @@ CONFIG  := signoff/karto.toml
 
 export FLOW_HOME
 
-.PHONY: all setup main build check test signoff flow pdsw-ron ctrl-smoke sweeps crossings mismatch layout layout-plot clean
+.PHONY: all setup main build check test signoff flow pdsw-ron ctrl-smoke sweeps crossings mismatch plots layout clean
 
 all: main
 
@@ -34,9 +34,6 @@ layout: build/karto_core.gds
 build/karto_core.gds: layout/karto_core.py | setup
 	mkdir -p build
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/karto_core.py
-
-layout-plot: build/karto_core.gds
-	$(PYTHON_EXE) layout/plot_layout.py
 
 # ------------------------------------------------------------------------------
 # Main job: the whole circuit at the typical corner
@@ -86,6 +83,17 @@ crossings: build layout
 
 mismatch: build layout
 	$(PYTHON) scripts/record_runs.py mismatch -j $(JOBS)
+
+# ------------------------------------------------------------------------------
+# Datasheet plots in doc/plots, from fresh runs at tt
+# ------------------------------------------------------------------------------
+
+# the model plot waits for the Verilog-A model; add trim_sweep here once it runs
+MODEL_PLOTS :=
+PLOTS       ?= open_loop step_mode11 trim_code karto_core_layout $(MODEL_PLOTS)
+
+plots: build layout
+	$(PYTHON) scripts/plots.py $(PLOTS) -j $(JOBS)
 
 clean:
 	rm -rf build spec

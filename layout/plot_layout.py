@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# plot_layout.py    PNG of the drawn core for doc/
+# plot_layout.py    PNG of the drawn core
 # ------------------------------------------------------------------------------
 
 import os
@@ -7,7 +7,8 @@ import sys
 import klayout.lay as lay
 
 GDS = sys.argv[1] if len(sys.argv) > 1 else "build/karto_core.gds"
-PNG = sys.argv[2] if len(sys.argv) > 2 else "doc/karto_core_layout.png"
+PNG = sys.argv[2] if len(sys.argv) > 2 else "build/karto_core_layout.png"
+WIDTH = int(sys.argv[3]) if len(sys.argv) > 3 else 1400
 PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 view = lay.LayoutView()
@@ -19,4 +20,4 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
 box = view.active_cellview().cell.dbbox()
-view.save_image(PNG, 1400, int(1400 * box.height() / box.width()) + 40)
+view.save_image(PNG, WIDTH, int(WIDTH * box.height() / box.width()) + 40)

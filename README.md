@@ -141,6 +141,16 @@ Written by scripts/results_table.py from the CI run (.ci/run, signoff run signof
 | cm_error_mismatch | offset.cm_err_mv | ≥ -10, ≤ 10 | mV | 69.67 |  |  |  |  | extracted core | missed |
 <!-- results: end -->
 
+The plots in doc/plots are drawn by `make plots` from runs of its own at tt,
+and each names its run in a footer. They are listed in the following table.
+
+| Plot                  | Bench      | Contents |
+|-----------------------|------------|----------|
+| open_loop.png         | ac         | open-loop differential gain and phase in the four modes |
+| step_mode11.png       | settle     | differential output of the gain-of-2 loop for a 0.2 V input step in mode 11 |
+| trim_code.png         | trim_curve | ITEST in the tester's trim run and GBW in mode 11 at each trim code, with the chosen code and the trim target |
+| karto_core_layout.png |            | the drawn core, from KLayout |
+
 ## 5. Building and checking
 
 Two commands do all the set-up on a fresh machine, from the project's root.
@@ -151,8 +161,8 @@ Two commands do all the set-up on a fresh machine, from the project's root.
 | `make check` | installs what is missing, runs the measurement tests (pytest), prints signoff/pending and runs `signoff run signoff/karto.toml` |
 
 Both start with scripts/setup, which installs the Debian packages patch,
-iverilog and ngspice where they are missing and the Python packages numpy and
-pytest. CI runs `.ci/run`, which installs make where it is missing and calls
+iverilog and ngspice where they are missing and the Python packages numpy,
+pytest and matplotlib. CI runs `.ci/run`, which installs make where it is missing and calls
 `make check`. The last CI run, on a clean clone of commit 4160fe6 with an
 empty HOME, took 17 min 20 s on an 8-core machine and ended in SIGNOFF OPEN
 for both configurations, against the 30 minutes allowed. The commit after it
@@ -165,10 +175,10 @@ included. They are listed in the following table.
 |------------------|--------------|
 | `make flow`      | runs the register through the kit's OpenROAD flow into build/flow and prints its slack and DRC figures (the flow bench of `make check` does the same) |
 | `make layout`    | draws the core into build/karto_core.gds (never committed) |
-| `make layout-plot` | writes doc/karto_core_layout.png from the drawn core |
 | `make sweeps`    | ITEST and GBW in mode 11 over supply and temperature at tt, code held, into doc/sweeps.rst |
 | `make crossings` | ac, settle and whole at the crossings of the specification's ranges, into doc/crossings.rst |
 | `make mismatch`  | 200 mismatch samples of offset, output CM and GBW in mode 11 at tt, into doc/mismatch.rst |
+| `make plots`     | runs the ac, settle and trim_curve benches at tt on the extracted core and draws the datasheet plots and the drawn core into doc/plots |
 
 The project needs these tools on the machine:
 
