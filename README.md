@@ -162,11 +162,11 @@ Two commands do all the set-up on a fresh machine, from the project's root.
 
 Both start with scripts/setup, which installs the Debian packages patch,
 iverilog and ngspice where they are missing and the Python packages numpy,
-pytest and matplotlib. CI runs `.ci/run`, which installs make where it is missing and calls
-`make check`. The last CI run, on a clean clone of commit 4160fe6 with an
-empty HOME, took 17 min 20 s on an 8-core machine and ended in SIGNOFF OPEN
-for both configurations, against the 30 minutes allowed. The commit after it
-changes only the README.
+pytest and matplotlib. CI runs `.ci/run`, which installs make where it is
+missing and calls `make check`. The last CI run, on a clean clone of commit
+4160fe6 with an empty HOME, took 17 min 20 s on an 8-core machine and ended in
+SIGNOFF OPEN for both configurations, against the 30 minutes allowed. The
+commit after it changes only the README.
 
 Longer runs are make targets whose results are recorded in doc/, misses
 included. They are listed in the following table.
@@ -178,7 +178,7 @@ included. They are listed in the following table.
 | `make sweeps`    | ITEST and GBW in mode 11 over supply and temperature at tt, code held, into doc/sweeps.rst |
 | `make crossings` | ac, settle and whole at the crossings of the specification's ranges, into doc/crossings.rst |
 | `make mismatch`  | 200 mismatch samples of offset, output CM and GBW in mode 11 at tt, into doc/mismatch.rst |
-| `make plots`     | runs the ac, settle and trim_curve benches at tt on the extracted core and draws the datasheet plots and the drawn core into doc/plots |
+| `make plots`     | runs the ac, settle and trim_curve benches at tt on the extracted core and draws the datasheet plots and the drawn core into doc/plots, in 15 min 30 s with JOBS=2 (PLOTS="open_loop step_mode11" makes a subset) |
 
 The project needs these tools on the machine:
 
