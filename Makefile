@@ -11,7 +11,7 @@ CONFIG  := signoff/karto.toml
 
 export FLOW_HOME
 
-.PHONY: all setup main build check test signoff flow pdsw-ron ctrl-smoke sweeps crossings mismatch trim_sweep layout layout-plot clean
+.PHONY: all setup main build check test signoff flow pdsw-ron ctrl-smoke sweeps crossings mismatch trim_sweep plots layout clean
 
 all: main
 
@@ -38,9 +38,6 @@ layout: build/karto_core.gds
 build/karto_core.gds: layout/karto_core.py | setup
 	mkdir -p build
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/karto_core.py
-
-layout-plot: build/karto_core.gds
-	$(PYTHON_EXE) layout/plot_layout.py
 
 # ------------------------------------------------------------------------------
 # Main job: the whole circuit at the typical corner
@@ -94,6 +91,15 @@ mismatch: build layout
 # the tester's procedure on the model over rppd sheet resistance and corners
 trim_sweep: build layout
 	$(PYTHON) scripts/record_runs.py trim_sweep -j $(JOBS)
+
+# ------------------------------------------------------------------------------
+# Datasheet plots in doc/plots, from fresh runs at tt
+# ------------------------------------------------------------------------------
+
+PLOTS ?= open_loop step_mode11 trim_code trim_sweep karto_core_layout
+
+plots: build layout
+	$(PYTHON) scripts/plots.py $(PLOTS) -j $(JOBS)
 
 clean:
 	rm -rf build spec

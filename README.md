@@ -176,6 +176,17 @@ Written by scripts/results_table.py from the CI run (.ci/run, signoff run signof
 | cm_error_mismatch | offset.cm_err_mv | ≥ -10, ≤ 10 | mV | 69.67 |  |  |  |  | extracted core | missed |
 <!-- results: end -->
 
+The plots in doc/plots are drawn by `make plots` from runs of its own (at tt,
+and at the five corners for the trim sweep), and each names its run in a footer. They are listed in the following table.
+
+| Plot                  | Bench      | Contents |
+|-----------------------|------------|----------|
+| open_loop.png         | ac         | open-loop differential gain and phase in the four modes |
+| step_mode11.png       | settle     | differential output of the gain-of-2 loop for a 0.2 V input step in mode 11 |
+| trim_code.png         | trim_curve | ITEST in the tester's trim run and GBW in mode 11 at each trim code, with the chosen code and the trim target |
+| trim_sweep.png        | model      | code chosen by the trim procedure on the model of each corner, and GBW in mode 11 with it, against the rppd sheet resistance (the run of `make trim_sweep`) |
+| karto_core_layout.png |            | the drawn core, from KLayout |
+
 ## 6. Building and checking
 
 Two commands do all the set-up on a fresh machine, from the project's root.
@@ -186,12 +197,12 @@ Two commands do all the set-up on a fresh machine, from the project's root.
 | `make check` | installs what is missing, runs the measurement tests (pytest), prints signoff/pending and runs `signoff run signoff/karto.toml` |
 
 Both start with scripts/setup, which installs the Debian packages patch,
-iverilog and ngspice where they are missing and the Python packages numpy and
-pytest. CI runs `.ci/run`, which installs make where it is missing and calls
-`make check`. The last CI run, on a clean clone of commit 4160fe6 with an
-empty HOME, took 17 min 20 s on an 8-core machine and ended in SIGNOFF OPEN
-for both configurations, against the 30 minutes allowed. The commit after it
-changes only the README.
+iverilog and ngspice where they are missing and the Python packages numpy,
+pytest and matplotlib. CI runs `.ci/run`, which installs make where it is
+missing and calls `make check`. The last CI run, on a clean clone of commit
+4160fe6 with an empty HOME, took 17 min 20 s on an 8-core machine and ended in
+SIGNOFF OPEN for both configurations, against the 30 minutes allowed. The
+commit after it changes only the README.
 
 Longer runs are make targets whose results are recorded in doc/, misses
 included. They are listed in the following table.
@@ -200,11 +211,11 @@ included. They are listed in the following table.
 |------------------|--------------|
 | `make flow`      | runs the register through the kit's OpenROAD flow into build/flow and prints its slack and DRC figures (the flow bench of `make check` does the same) |
 | `make layout`    | draws the core into build/karto_core.gds (never committed) |
-| `make layout-plot` | writes doc/karto_core_layout.png from the drawn core |
 | `make sweeps`    | ITEST and GBW in mode 11 over supply and temperature at tt, code held, into doc/sweeps.rst |
 | `make crossings` | ac, settle and whole at the crossings of the specification's ranges, into doc/crossings.rst |
 | `make mismatch`  | 200 mismatch samples of offset, output CM and GBW in mode 11 at tt, into doc/mismatch.rst |
 | `make trim_sweep` | the model bench at the five corners, then the tester's trim procedure on each corner's model over rppd sheet resistance from 0.8 to 1.2 of typical, into doc/trim_sweep.rst |
+| `make plots`     | runs the ac, settle and trim_curve benches at tt on the extracted core, and the runs of `make trim_sweep`, and draws the datasheet plots and the drawn core into doc/plots (PLOTS="open_loop step_mode11" makes a subset). The tt benches took 15 min 30 s with JOBS=2 on c72974c, and `make trim_sweep` about 9 min with JOBS=4 on 21ea0e8 |
 
 The project needs these tools on the machine:
 
