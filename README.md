@@ -143,8 +143,9 @@ its extraction from the drawn layout, with the bias and the mux as schematics
 (hand-written SPICE with junction areas and estimated wire loads), and the
 trim procedure runs at each corner. The offset row is the sigma of 100
 mismatch samples at tt, and the cm_error_mismatch row gives the sample
-furthest from VCM. A blank cell is a corner that the row does not name, and
-"not run" marks a row whose bench is not built.
+furthest from VCM. The model_gbw row compares the Verilog-A model, with the
+parameters that its bench takes at the same corner, against the extracted
+core. A blank cell is a corner that the row does not name.
 
 <!-- results: begin -->
 Written by scripts/results_table.py from the CI run (.ci/run, signoff run signoff/karto.toml) of commit 4160fe6 on 2026-12-24, extracted core with schematic bias and mux; edit the script, not this table.
@@ -193,7 +194,7 @@ Two commands do all the set-up on a fresh machine, from the project's root.
 
 | Command      | What it does |
 |--------------|--------------|
-| `make`       | installs what is missing, builds the register for Icarus and runs the whole-circuit bench at tt, printing its figures |
+| `make`       | installs what is missing, builds the register for Icarus and the model with OpenVAF, and runs the whole-circuit bench at tt, printing its figures |
 | `make check` | installs what is missing, runs the measurement tests (pytest), prints signoff/pending and runs `signoff run signoff/karto.toml` |
 
 Both start with scripts/setup, which installs the Debian packages patch,
