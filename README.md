@@ -199,7 +199,7 @@ Two commands do all the set-up on a fresh machine, from the project's root.
 
 Both start with scripts/setup, which installs the Debian packages patch,
 iverilog and ngspice where they are missing and the Python packages numpy,
-pytest and matplotlib. CI runs `.ci/run`, which installs make where it is
+pytest, matplotlib and Pillow. CI runs `.ci/run`, which installs make where it is
 missing and calls `make check`. The last CI run, on a clean clone of commit
 4160fe6 with an empty HOME, took 17 min 20 s on an 8-core machine and ended in
 SIGNOFF OPEN for both configurations, against the 30 minutes allowed. The
