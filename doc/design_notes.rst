@@ -383,6 +383,19 @@ row (0.8 mW in mode 11) and current ratio (0.55) still hold with it. Cutting
 the two new Iref/2 branches to Iref/4 saved 2.4 uA but left 16 mV of mirror
 saturation margin at ss_cold, so it was not kept.
 
+4.11 Trim range at low sheet resistance
+---------------------------------------
+
+The trim procedure run on the model (``make trim_sweep``, commit 21ea0e8)
+chooses a code from 0.85 to 1.20 of the PDK's typical rppd sheet resistance
+on every process, and GBW in mode 11 then stays within 78.3 MHz to 83.3 MHz.
+At 0.80 on tt and ff, ITEST at code 0 is already 3.3% to 5.1% above the
+4.98 uA target, more than the one step that the procedure allows, so it stops
+without a code. The trim was sized for the PDK's rppd corners of 0.90 and
+1.10 and 5% of MOS effects, which it covers. A wider range at the same step
+needs a fifth trim bit or a larger fixed part of the resistor in the
+trimmed segments, and neither was made.
+
 5. Benches
 ==========
 
