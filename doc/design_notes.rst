@@ -392,9 +392,8 @@ on every process, and GBW in mode 11 then stays within 78.3 MHz to 83.3 MHz.
 At 0.80 on tt and ff, ITEST at code 0 is already 3.3% to 5.1% above the
 4.98 uA target, more than the one step that the procedure allows, so it stops
 without a code. The trim was sized for the PDK's rppd corners of 0.90 and
-1.10 and 5% of MOS effects, which it covers. A wider range at the same step
-needs a fifth trim bit or a larger fixed part of the resistor in the
-trimmed segments, and neither was made.
+1.10 and 5% of MOS effects, which it covers. A wider range needs a fifth
+trim bit, or larger segments with a coarser step, and neither was made.
 
 5. Benches
 ==========
