@@ -456,6 +456,17 @@ with a transient one. The settle, trim and supply decks ramp VDD from 0 V,
 so they now start from that stated state with uic, as the whole bench does.
 The settle bench at ss_cold then read 58.6 ns (commit 01aff7f).
 
+5.7 CI over 30 minutes with the model
+-------------------------------------
+
+With the model bench and its planted fault added, the CI run of commit
+2e349fb took 33 min 45 s on 8 cores against 30 minutes (spec check 1,409 s,
+faults 592 s). Every command bench starts with the tester's trim run, a
+52 us transient whose 5 ns print step also capped the time step, so it took
+about two minutes at each corner. The trim run now caps the step at 25 ns.
+At tt the 16 readings moved by less than 0.1 ppm, and the trim run took
+67 s instead of 130 s (model bench, commit 23ca2ad with the change).
+
 6. Drawn core
 =============
 

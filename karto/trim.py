@@ -13,6 +13,11 @@ RESET_END  = 2 * US
 SHIFT_AT   = 2.5 * US
 ATEST_OHMS = 100          # source-measure unit on ATEST
 
+# The currents are read as averages over settled windows, so the time step
+# may grow between the register's and the trim pins' edges, which the PWL
+# breakpoints still resolve. A 5 ns limit cost about two minutes a run.
+MAX_STEP   = 25e-9
+
 
 def _code_times(first):
     return [first + code * bench.CODE_DWELL for code in range(16)]
@@ -71,7 +76,7 @@ xchip VDD 0 INP INN OUTP OUTN VCM MODE0 MODE1 TRIM0 TRIM1 TRIM2 TRIM3
 
 .control
 save i(vatest)
-tran 5n {stop:.9g} uic
+tran 5n {stop:.9g} 0 {MAX_STEP:.9g} uic
 wrdata trim.txt i(vatest)
 .endc
 .end
