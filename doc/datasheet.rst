@@ -148,9 +148,12 @@ Model       Verilog-A model, parameters  ``make trim_sweep``, whose first step i
             the schematic bias
 ==========  ===========================  ==========================================================  =======
 
-The schematic runs cover the ac, supply and settle benches. The whole, loops,
-swing and offset benches were run on the extracted core only, and the
-start-up bench simulates the bias alone, which is not drawn. The model
+The CI run of commit dc54fea gave the same extracted figures as that of
+4160fe6 to the four digits of the README's results table, and the same model
+errors as the model column's run. The schematic runs cover the ac, supply
+and settle benches. The whole, loops, swing and offset benches were run on
+the extracted core only, and the start-up bench simulates the bias alone,
+which is not drawn. The model
 column holds the Verilog-A model in the ac bench's open-loop testbench, with
 the parameters that the model bench took at the same corner (section 4.8).
 The model has no figure for settling, headroom or the whole circuit. The

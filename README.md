@@ -148,7 +148,7 @@ parameters that its bench takes at the same corner, against the extracted
 core. A blank cell is a corner that the row does not name.
 
 <!-- results: begin -->
-Written by scripts/results_table.py from the CI run (.ci/run, signoff run signoff/karto.toml) of commit 4160fe6 on 2026-12-24, extracted core with schematic bias and mux; edit the script, not this table.
+Written by scripts/results_table.py from the CI run (.ci/run, signoff run signoff/karto.toml) of commit dc54fea on 2026-12-24, extracted core with schematic bias and mux; edit the script, not this table.
 
 | Row | Figure | Limit | Unit | tt | ss_cold | ff_hot | ss_hot | ff_cold | From | Status |
 |-----|--------|-------|------|----|----|----|----|----|------|--------|
@@ -167,7 +167,7 @@ Written by scripts/results_table.py from the CI run (.ci/run, signoff run signof
 | main_typical | whole.modes_ok | ≥ 4 |  | 4 |  |  |  |  | extracted core | met |
 | main | whole.modes_ok | ≥ 4 |  | 4 | 4 | 4 | 4 | 4 | extracted core | met |
 | startup | startup.t_start_us | ≤ 20 | us | 0.2354 | 0.3631 | 0.2592 | 0.1912 | 0.2684 | schematic | met |
-| model_gbw | model.gbw_err_pct | ≤ 10 | % | not run | not run | not run | not run | not run | not built | open |
+| model_gbw | model.gbw_err_pct | ≤ 10 | % | 0.6964 | 1.086 | 0.6199 | 0.4085 | 1.246 | model against extracted core | met |
 | logic_bench | logic.failures | ≤ 0 |  | 0 |  |  |  |  | RTL in Icarus | met |
 | logic_reset | logic.x_outputs | ≤ 0 |  | 0 |  |  |  |  | RTL in Icarus | met |
 | flow_setup | flow.setup_slack_ns | ≥ 0 | ns | 9.972 |  |  |  |  | routed register | met |
@@ -201,9 +201,10 @@ Both start with scripts/setup, which installs the Debian packages patch,
 iverilog and ngspice where they are missing and the Python packages numpy,
 pytest, matplotlib and Pillow. CI runs `.ci/run`, which installs make where it is
 missing and calls `make check`. The last CI run, on a clean clone of commit
-4160fe6 with an empty HOME, took 17 min 20 s on an 8-core machine and ended in
-SIGNOFF OPEN for both configurations, against the 30 minutes allowed. The
-commit after it changes only the README.
+dc54fea with an empty HOME, took 22 min 50 s on an 8-core machine (make
+check) and ended in SIGNOFF OPEN for both configurations, against the 30
+minutes allowed. The commit after it changes only the README and the
+datasheet.
 
 Longer runs are make targets whose results are recorded in doc/, misses
 included. They are listed in the following table.
