@@ -113,13 +113,23 @@ def trim_levels(code, vdd):
     return {f"TRIM{bit}": vdd * (code >> bit & 1) for bit in range(4)}
 
 
+def mode_pins(code, mode, vdd):
+    """TRIM and MODE pins for a code and a mode, through the tester impedance."""
+    return _pins(trim_levels(code, vdd) | {"MODE0": vdd * int(mode[1]), "MODE1": vdd * int(mode[0])})
+
+
+def enables(mode):
+    """The register's decode in normal operation: EN2 = MODE0, EN3 = EN4 = MODE1."""
+    return {"EN2": int(mode[1]), "EN3": int(mode[0]), "EN4": int(mode[0])}
+
+
 def chip(code, mode, vdd, rst_n="0", atest=None, inputs=None):
     """The whole chip on its tester, register included, for transient runs.
 
     rst_n is the source text of the RST_N driver; SCLK, SDI and SLE idle low.
     """
     lines = _supply_and_loads()
-    lines += _pins(trim_levels(code, vdd) | {"MODE0": vdd * int(mode[1]), "MODE1": vdd * int(mode[0])})
+    lines += mode_pins(code, mode, vdd)
     for pin, source in (("RST_N", rst_n), ("SCLK", "0"), ("SDI", "0"), ("SLE", "0")):
         lines.append(f"v{pin.lower()} {pin.lower()}_src 0 {source}")
         lines.append(f"r{pin.lower()} {pin.lower()}_src {pin} {PIN_OHMS}")
@@ -139,10 +149,10 @@ def analog(code, mode, vdd, loop=("vcmfb", "vcmfb")):
     mode (EN2 = MODE0, EN3 = EN4 = MODE1, no channel) are set at the block
     inputs that it drives.
     """
-    enables = {"EN2": vdd * int(mode[1]), "EN3": vdd * int(mode[0]), "EN4": vdd * int(mode[0])}
+    levels = {pin: vdd * on for pin, on in enables(mode).items()}
     selects = {f"SEL{channel}": 0.0 for channel in range(1, 8)}
     lines = _supply_and_loads()
-    lines += _pins(trim_levels(code, vdd) | enables | selects)
+    lines += _pins(trim_levels(code, vdd) | levels | selects)
     lines += [
         "rmeter ATEST 0 1e9",
         "xchip VDD 0 INP INN OUTP OUTN VCM TRIM0 TRIM1 TRIM2 TRIM3",

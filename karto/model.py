@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from karto import ac, bench, measure, spice
+from karto import ac, bench, measure, spice, trim
 
 MODEL_NAME = "karto_model"
 MODULE     = "karto_ota"
@@ -98,8 +98,7 @@ def supply_deck(where, codes):
         for bit, level in bench.trim_levels(code, where["vdd"]).items():
             lines.append(f"alter v{bit.lower()} = {level:g}")
         for mode in bench.MODES:
-            enables = {"en2": int(mode[1]), "en3": int(mode[0]), "en4": int(mode[0])}
-            lines += [f"alter v{pin} = {where['vdd'] * on:g}" for pin, on in enables.items()]
+            lines += [f"alter v{pin.lower()} = {where['vdd'] * on:g}" for pin, on in bench.enables(mode).items()]
             lines += ["op", f"let idd_{code}_{mode} = -i(vdd)", f"print idd_{code}_{mode}"]
     control = "\n".join(lines)
     return f"""* supply current per mode
@@ -192,7 +191,7 @@ def admittance_figures(folder):
 
 
 def fit_itest(readings, resistor):
-    """Exponent alpha of ITEST = I_ref (R_ref / R)^alpha over the 16 codes, and its largest error."""
+    """Exponent alpha of ITEST = I_ref (R_ref / R)^alpha over the 16 codes, and R at each code."""
     r_high, r_fixed, r_lsb = resistor["r_high"], resistor["r_fixed"], resistor["r_segments"] / 15
     codes = np.arange(16)
     r = r_high + r_fixed + (15 - codes) * r_lsb
@@ -220,7 +219,7 @@ rinn vcm_src INN {bench.PIN_OHMS}
 cloadp OUTP 0 {bench.LOAD_FARADS}
 cloadn OUTN 0 {bench.LOAD_FARADS}
 vatest atest_smu 0 {bench.ATEST_VOLTS}
-ratest atest_smu ATEST 100
+ratest atest_smu ATEST {trim.ATEST_OHMS}
 {model_pins(0, "00", vdd)}
 {model_instance()}
 
@@ -262,15 +261,12 @@ def model_card(parameters):
     return "\n".join(lines)
 
 
-def model_instance(loop="OUTP OUTN"):
-    return (f"nota VDD 0 INP INN {loop} VCM MODE0 MODE1 TRIM0 TRIM1 TRIM2 TRIM3 ATEST {MODEL_NAME}")
+def model_instance():
+    return f"nota VDD 0 INP INN OUTP OUTN VCM MODE0 MODE1 TRIM0 TRIM1 TRIM2 TRIM3 ATEST {MODEL_NAME}"
 
 
 def model_pins(code, mode, vdd):
-    levels = bench.trim_levels(code, vdd) | {"MODE0": vdd * int(mode[1]), "MODE1": vdd * int(mode[0])}
-    lines = [f"v{pin.lower()} {pin.lower()}_src 0 {level:.6g}\nr{pin.lower()} {pin.lower()}_src {pin} {bench.PIN_OHMS}"
-             for pin, level in levels.items()]
-    return "\n".join(lines)
+    return "\n".join(bench.mode_pins(code, mode, vdd))
 
 
 def model_ac_deck(card, code, mode, vdd):
@@ -378,13 +374,17 @@ def parameters(where, code, readings, cm):
     return card, {mode: idd[code, mode] for mode in bench.MODES}
 
 
+def swept_card(card, sheet):
+    """The card with the rppd sheet resistance set."""
+    return card + f"\n+ rsh = {sheet:g}"
+
+
 def tester_card(card, sheet=1.0):
     """The card with ITEST routed to ATEST and the rppd sheet resistance set."""
-    return card + f"\n+ channel = 6\n+ rsh = {sheet:g}"
+    return swept_card(card, sheet) + "\n+ channel = 6"
 
 
 def main():
-    from karto import trim
     where = bench.corner()
     code, readings = trim.run(where)
     print(f"trim_code = {code}")

@@ -37,8 +37,7 @@ def procedure(folder, card, sheet, vdd):
         code = measure.select_trim(range(16), readings, bench.TRIM_TARGET_A, bench.TRIM_STEP)
     except measure.MeasurementError as error:
         return None, None, f"trim fails: {error}"
-    swept = card + f"\n+ rsh = {sheet:g}"
-    found = model.model_mode(_init(folder / "ac11"), swept, code, "11", vdd)
+    found = model.model_mode(_init(folder / "ac11"), model.swept_card(card, sheet), code, "11", vdd)
     return code, found["gbw"], ""
 
 

@@ -303,19 +303,16 @@ The statistics of the {samples} samples are listed in the following table.
 # Trim procedure on the model
 # ------------------------------------------------------------------------------
 
-LOCKED_CORNERS = ["tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold"]
-
-
 def trim_sweep_runs(out, cores, reuse=False):
-    """The model bench at the five corners, then the procedure on each corner's model.
+    """The model bench at the locked corners, then the procedure on each corner's model.
 
     Returns {corner: rows of karto.trim_sweep.sweep} and the corners' settings.
     """
     from karto import trim_sweep
-    simulate("signoff/karto.toml", ["model"], LOCKED_CORNERS, out, cores, reuse=reuse)
     settings = {c["name"]: c for c in tomllib.loads((ROOT / "signoff" / "karto.limits.toml").read_text())["corner"]}
+    simulate("signoff/karto.toml", ["model"], list(settings), out, cores, reuse=reuse)
     results = {}
-    for corner in LOCKED_CORNERS:
+    for corner in settings:
         folder = out / "spec" / "model" / corner
         card_file = folder / "karto_ota.model"
         if not card_file.is_file():
@@ -330,10 +327,10 @@ def trim_sweep_record(out, cores, reuse=False):
     from karto import bench
     results, settings = trim_sweep_runs(out, cores, reuse=reuse)
     rows_limits = limits()
-    sheets = [sheet for sheet, _, _, _ in results[LOCKED_CORNERS[0]]]
+    sheets = [sheet for sheet, _, _, _ in next(iter(results.values()))]
     header = ["Corner", "Process", "VDD (V)", "Temp (C)"] + [f"{sheet:.2f}" for sheet in sheets]
     codes, gbws, notes = [], [], []
-    for corner in LOCKED_CORNERS:
+    for corner in results:
         c = settings[corner]
         lead = [corner, c["process"], f"{c['vdd']:.2f}", f"{c['temp']:g}"]
         codes.append(lead + [str(code) if code is not None else "fail" for _, code, _, _ in results[corner]])

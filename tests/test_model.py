@@ -25,12 +25,8 @@ def write_complex(path, vectors):
 
 
 def model_folder(tmp_path, name):
-    """A run folder whose .spiceinit loads the compiled model."""
-    assert OSDI.is_file(), f"{OSDI} is missing; make build compiles it"
-    folder = tmp_path / name
-    folder.mkdir()
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
-    return folder
+    """A run folder whose .spiceinit loads the compiled model, as the trim sweep's do."""
+    return trim_sweep._init(tmp_path / name)
 
 
 NOMINAL = {
