@@ -148,7 +148,7 @@ parameters that its bench takes at the same corner, against the extracted
 core. A blank cell is a corner that the row does not name.
 
 <!-- results: begin -->
-Written by scripts/results_table.py from the CI run (.ci/run, signoff run signoff/karto.toml) of commit dc54fea on 2026-12-24, extracted core with schematic bias and mux; edit the script, not this table.
+Written by scripts/results_table.py from the CI run (.ci/run, signoff run signoff/karto.toml) of commit f1cdecb on 2026-12-24, extracted core with schematic bias and mux; edit the script, not this table.
 
 | Row | Figure | Limit | Unit | tt | ss_cold | ff_hot | ss_hot | ff_cold | From | Status |
 |-----|--------|-------|------|----|----|----|----|----|------|--------|
@@ -201,10 +201,9 @@ Both start with scripts/setup, which installs the Debian packages patch,
 iverilog and ngspice where they are missing and the Python packages numpy,
 pytest, matplotlib and Pillow. CI runs `.ci/run`, which installs make where it is
 missing and calls `make check`. The last CI run, on a clean clone of commit
-dc54fea with an empty HOME, took 22 min 50 s on an 8-core machine (make
+f1cdecb with an empty HOME, took 22 min 39 s on an 8-core machine (make
 check) and ended in SIGNOFF OPEN for both configurations, against the 30
-minutes allowed. The commit after it changes only the README and the
-datasheet.
+minutes allowed. The commit after it changes only the README.
 
 Longer runs are make targets whose results are recorded in doc/, misses
 included. They are listed in the following table.
