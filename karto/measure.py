@@ -262,6 +262,19 @@ def current_ratio(i_low, i_high):
     return low / high
 
 
+def shared_and_unit(i00, i11):
+    """Shared current S and current u of one unit, from I00 = S + u and I11 = S + 4u."""
+    low = _scalar(i00, "i00")
+    high = _scalar(i11, "i11")
+    if not 0 < low < high:
+        raise MeasurementError(f"mode 11 must draw more than mode 00, and both must draw, got {low} and {high}")
+    unit = (high - low) / 3
+    shared = low - unit
+    if shared <= 0:
+        raise MeasurementError(f"the units draw more than mode 00 as a whole ({low} against {unit} a unit)")
+    return shared, unit
+
+
 # ------------------------------------------------------------------------------
 # Statistics and worst cases
 # ------------------------------------------------------------------------------

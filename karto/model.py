@@ -337,8 +337,7 @@ def parameters(where, code, readings, cm):
             if value is None or not value > 0:
                 raise ModelError(f"no supply current at code {each} in mode {mode}")
             idd[each, mode] = value
-    iunit = (idd[code, "11"] - idd[code, "00"]) / 3
-    ishared = idd[code, "00"] - iunit
+    ishared, iunit = measure.shared_and_unit(idd[code, "00"], idd[code, "11"])
 
     # trim resistor and ITEST law
     log = spice.run(resistor_deck(where), where["dir"] / "resistor", "resistor")

@@ -76,4 +76,7 @@ def main():
         print(f"i{mode}_ua = {current * 1e6:.6g}")
     print(f"p11_mw = {measure.power_mw(where['vdd'], found['11']):.6g}")
     print(f"i00_ratio = {measure.current_ratio(found['00'], found['11']):.6g}")
+    shared, unit = measure.shared_and_unit(found["00"], found["11"])
+    print(f"shared_ua = {shared * 1e6:.6g}")
+    print(f"unit_ua = {unit * 1e6:.6g}")
     return 0

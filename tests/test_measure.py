@@ -10,7 +10,8 @@ import pytest
 
 from karto.measure import (
     MeasurementError, current_ratio, dc_gain_db, double_injection, gain_drop_db, power_mw,
-    select_trim, settling_time, sigma, spread_db, start_time, unity_gain, worst_max, worst_min)
+    select_trim, settling_time, shared_and_unit, sigma, spread_db, start_time, unity_gain, worst_max,
+    worst_min)
 
 # ------------------------------------------------------------------------------
 # Loop gain
@@ -238,6 +239,21 @@ def test_power_rejects(vdd, current):
 def test_current_ratio_rejects(low, high):
     with pytest.raises(MeasurementError):
         current_ratio(low, high)
+
+
+def test_shared_and_unit_known_answer():
+    # 40 uA shared and 29 uA a unit: 69 uA in mode 00 and 156 uA in mode 11
+    shared, unit = shared_and_unit(69e-6, 156e-6)
+    assert shared == pytest.approx(40e-6, rel=1e-12)
+    assert unit == pytest.approx(29e-6, rel=1e-12)
+
+
+@pytest.mark.parametrize("i00, i11", [(156e-6, 69e-6), (69e-6, 69e-6), (-69e-6, 156e-6), (69e-6, 300e-6),
+                                      (math.nan, 156e-6), (69e-6, "x"), (None, 156e-6)])
+def test_shared_and_unit_rejects(i00, i11):
+    # swapped modes, no unit current, a sign slip, units over the total, garbage
+    with pytest.raises(MeasurementError):
+        shared_and_unit(i00, i11)
 
 
 # ------------------------------------------------------------------------------
