@@ -23,6 +23,7 @@ TRIM_STEP      = 0.03      # expected relative change of ITEST per code
 TRIM_TEMP      = 27
 TRIM_VDD       = 1.2
 ATEST_VOLTS    = 0.6
+ATEST_OHMS     = 100       # source-measure unit holding ATEST
 NOMINAL_CODE   = 8
 
 PIN_OHMS       = 1e3       # tester drive impedance on logic and analog pins
@@ -31,6 +32,8 @@ SHIFT_PERIOD   = 50e-9
 CODE_DWELL     = 3e-6      # bias settling after each trim code
 READ_WINDOW    = 0.5e-6    # current averaged at the end of each dwell
 LOAD_FARADS    = 1e-12     # the specification's load on each output
+VCM_LEVEL      = "{vdd/2}"
+METER_OHMS     = "1e9"     # ATEST meter in operating-point and AC runs
 
 MODES = ("00", "01", "10", "11")
 
@@ -87,35 +90,73 @@ def circuit(where, blocks=None):
 
 
 # ------------------------------------------------------------------------------
-# Chip and tester
+# Tester connections
 # ------------------------------------------------------------------------------
 
-def _pins(levels):
-    """Static pins, each from a tester source through the tester impedance."""
+# Every deck takes its supply, VCM, pin drivers, loads and ATEST connection
+# from here, so a change of the tester's conditions reaches them all.
+
+def supply(ramp=None):
+    """VDD at the corner's supply, ramped up from 0 V over ramp seconds where given."""
+    level = "{vdd}" if ramp is None else f"pwl(0 0 {ramp:.9g} {{vdd}})"
+    return [f"vdd VDD 0 {level}"]
+
+
+def common_mode():
+    return [f"vvcm vcm_src 0 {VCM_LEVEL}", f"rvcm vcm_src VCM {PIN_OHMS}"]
+
+
+def tied_inputs():
+    """INP and INN held at VCM through the tester impedance."""
+    return [f"rinp vcm_src INP {PIN_OHMS}", f"rinn vcm_src INN {PIN_OHMS}"]
+
+
+def loads():
+    return [f"cloadp OUTP 0 {LOAD_FARADS}", f"cloadn OUTN 0 {LOAD_FARADS}"]
+
+
+def tester(ramp=None):
+    """Supply, VCM and the output loads."""
+    return supply(ramp) + common_mode() + loads()
+
+
+def pins(sources):
+    """Pins, each from a tester source through the tester impedance.
+
+    A source is a level in volts or the text of an ngspice source, such as a PWL.
+    """
     lines = []
-    for pin, level in levels.items():
-        lines.append(f"v{pin.lower()} {pin.lower()}_src 0 {level:.6g}")
+    for pin, source in sources.items():
+        level = source if isinstance(source, str) else f"{source:.6g}"
+        lines.append(f"v{pin.lower()} {pin.lower()}_src 0 {level}")
         lines.append(f"r{pin.lower()} {pin.lower()}_src {pin} {PIN_OHMS}")
     return lines
 
 
-def _supply_and_loads():
-    return [
-        "vdd VDD 0 {vdd}",
-        "vvcm vcm_src 0 {vdd/2}",
-        f"rvcm vcm_src VCM {PIN_OHMS}",
-        f"cloadp OUTP 0 {LOAD_FARADS}",
-        f"cloadn OUTN 0 {LOAD_FARADS}",
-    ]
+def meter(node="ATEST", ohms=METER_OHMS, farads=None):
+    """High-impedance meter on a test pin, values as ngspice reads them."""
+    lines = [f"rmeter {node} 0 {ohms}"]
+    if farads:
+        lines.append(f"cmeter {node} 0 {farads}")
+    return lines
+
+
+def held(node="ATEST"):
+    """The source-measure unit holding a test pin at ATEST_VOLTS; i(vatest) reads its current."""
+    return [f"vatest atest_smu 0 {ATEST_VOLTS}", f"ratest atest_smu {node} {ATEST_OHMS}"]
 
 
 def trim_levels(code, vdd):
     return {f"TRIM{bit}": vdd * (code >> bit & 1) for bit in range(4)}
 
 
+def mode_levels(mode, vdd):
+    return {"MODE0": vdd * int(mode[1]), "MODE1": vdd * int(mode[0])}
+
+
 def mode_pins(code, mode, vdd):
     """TRIM and MODE pins for a code and a mode, through the tester impedance."""
-    return _pins(trim_levels(code, vdd) | {"MODE0": vdd * int(mode[1]), "MODE1": vdd * int(mode[0])})
+    return pins(trim_levels(code, vdd) | mode_levels(mode, vdd))
 
 
 def enables(mode):
@@ -123,17 +164,25 @@ def enables(mode):
     return {"EN2": int(mode[1]), "EN3": int(mode[0]), "EN4": int(mode[0])}
 
 
-def chip(code, mode, vdd, rst_n="0", atest=None, inputs=None):
+def enable_levels(mode, vdd):
+    return {pin: vdd * on for pin, on in enables(mode).items()}
+
+
+# ------------------------------------------------------------------------------
+# Chip on the tester
+# ------------------------------------------------------------------------------
+
+def chip(code, mode, vdd, rst_n="0", atest=None, inputs=None, ramp=None, sources=None):
     """The whole chip on its tester, register included, for transient runs.
 
     rst_n is the source text of the RST_N driver; SCLK, SDI and SLE idle low.
+    sources gives any pin's source text in place of its static level, and
+    ramp the supply's ramp time.
     """
-    lines = _supply_and_loads()
-    lines += mode_pins(code, mode, vdd)
-    for pin, source in (("RST_N", rst_n), ("SCLK", "0"), ("SDI", "0"), ("SLE", "0")):
-        lines.append(f"v{pin.lower()} {pin.lower()}_src 0 {source}")
-        lines.append(f"r{pin.lower()} {pin.lower()}_src {pin} {PIN_OHMS}")
-    lines += atest or ["rmeter ATEST 0 1e9"]
+    levels = trim_levels(code, vdd) | mode_levels(mode, vdd) | {"RST_N": rst_n, "SCLK": "0", "SDI": "0", "SLE": "0"}
+    lines = tester(ramp)
+    lines += pins(levels | (sources or {}))
+    lines += atest or meter()
     lines += inputs or []
     lines += [
         "xchip VDD 0 INP INN OUTP OUTN VCM MODE0 MODE1 TRIM0 TRIM1 TRIM2 TRIM3",
@@ -149,12 +198,11 @@ def analog(code, mode, vdd, loop=("vcmfb", "vcmfb")):
     mode (EN2 = MODE0, EN3 = EN4 = MODE1, no channel) are set at the block
     inputs that it drives.
     """
-    levels = {pin: vdd * on for pin, on in enables(mode).items()}
     selects = {f"SEL{channel}": 0.0 for channel in range(1, 8)}
-    lines = _supply_and_loads()
-    lines += _pins(trim_levels(code, vdd) | levels | selects)
+    lines = tester()
+    lines += pins(trim_levels(code, vdd) | enable_levels(mode, vdd) | selects)
+    lines += meter()
     lines += [
-        "rmeter ATEST 0 1e9",
         "xchip VDD 0 INP INN OUTP OUTN VCM TRIM0 TRIM1 TRIM2 TRIM3",
         f"+ EN2 EN3 EN4 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 ATEST {loop[0]} {loop[1]} karto_analog",
     ]
@@ -208,12 +256,7 @@ def reset_sources(times, levels, edge=EDGE):
         rst += [f"{time:.9g} {high_old}", f"{time + edge:.9g} {high_new}"]
         rstb += [f"{time:.9g} {low_old}", f"{time + edge:.9g} {low_new}"]
         level = new
-    return "\n".join([
-        f"vrst rst_src 0 pwl({' '.join(rst)})",
-        f"vrstb rstb_src 0 pwl({' '.join(rstb)})",
-        f"rrst rst_src rst {PIN_OHMS}",
-        f"rrstb rstb_src rstb {PIN_OHMS}",
-    ])
+    return "\n".join(pins({"rst": f"pwl({' '.join(rst)})", "rstb": f"pwl({' '.join(rstb)})"}))
 
 
 # ------------------------------------------------------------------------------

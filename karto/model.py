@@ -202,29 +202,13 @@ def fit_itest(readings, resistor):
 
 def itest_deck(card, vdd):
     """The tester's reading on the model: channel 6, ATEST held, every code in turn."""
-    lines = []
-    for code in range(16):
-        for bit, level in bench.trim_levels(code, vdd).items():
-            lines.append(f"alter v{bit.lower()} = {level:g}")
-        lines += ["op", f"let itest_{code} = i(vatest)", f"print itest_{code}"]
-    control = "\n".join(lines)
     return f"""* model ITEST
 .param vdd={vdd}
 {card}
-vdd VDD 0 {{vdd}}
-vvcm vcm_src 0 {{vdd/2}}
-rvcm vcm_src VCM {bench.PIN_OHMS}
-rinp vcm_src INP {bench.PIN_OHMS}
-rinn vcm_src INN {bench.PIN_OHMS}
-cloadp OUTP 0 {bench.LOAD_FARADS}
-cloadn OUTN 0 {bench.LOAD_FARADS}
-vatest atest_smu 0 {bench.ATEST_VOLTS}
-ratest atest_smu ATEST {trim.ATEST_OHMS}
-{model_pins(0, "00", vdd)}
-{model_instance()}
+{model_tester(0, "00", vdd, bench.tied_inputs() + bench.held())}
 
 .control
-{control}
+{trim.code_points(vdd)}
 .endc
 .end
 """
@@ -232,12 +216,7 @@ ratest atest_smu ATEST {trim.ATEST_OHMS}
 
 def model_itest(folder, card, vdd):
     """ITEST of the model at the 16 codes, as the tester reads it."""
-    log = spice.run(itest_deck(card, vdd), folder, "itest")
-    found = spice.values(log)
-    readings = [found.get(f"itest_{code}") for code in range(16)]
-    if any(value is None or not np.isfinite(value) for value in readings):
-        raise ModelError("the model's ITEST was not read at every code")
-    return [abs(value) for value in readings]
+    return trim.point_readings(spice.run(itest_deck(card, vdd), folder, "itest"))
 
 
 def exponent(value, value_ref, x):
@@ -269,19 +248,17 @@ def model_pins(code, mode, vdd):
     return "\n".join(bench.mode_pins(code, mode, vdd))
 
 
+def model_tester(code, mode, vdd, fixture):
+    """The model on the tester, with the fixture's lines (the ATEST connection, tied inputs) added."""
+    return "\n".join(bench.tester() + fixture + bench.mode_pins(code, mode, vdd) + [model_instance()])
+
+
 def model_ac_deck(card, code, mode, vdd):
     """The ac bench's open-loop testbench around the model."""
     return f"""* model ac mode {mode}
 .param vdd={vdd}
 {card}
-vdd VDD 0 {{vdd}}
-vvcm vcm_src 0 {{vdd/2}}
-rvcm vcm_src VCM {bench.PIN_OHMS}
-cloadp OUTP 0 {bench.LOAD_FARADS}
-cloadn OUTN 0 {bench.LOAD_FARADS}
-rmeter ATEST 0 1e9
-{model_pins(code, mode, vdd)}
-{model_instance()}
+{model_tester(code, mode, vdd, bench.meter())}
 {ac.OPEN_LOOP}
 
 .control

@@ -15,12 +15,11 @@ STEP      = 0.2         # differential input step
 
 
 def deck(where, code):
-    chip = bench.chip(code, "11", where["vdd"],
+    chip = bench.chip(code, "11", where["vdd"], ramp=RAMP,
                       rst_n=f"pwl(0 0 {RESET_END:.9g} 0 {RESET_END + bench.EDGE:.9g} {{vdd}})",
                       inputs=[bench.GAIN2_NETWORK,
                               bench.input_sources([STEP_AT], [STEP]),
                               bench.reset_sources([RELEASE], [0])])
-    chip = chip.replace("vdd VDD 0 {vdd}", f"vdd VDD 0 pwl(0 0 {RAMP:.9g} {{vdd}})")
     return f"""* settle
 {bench.header(where)}
 {bench.circuit(where)}

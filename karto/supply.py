@@ -30,12 +30,9 @@ def deck(where, code):
             new = "{vdd}" if mode[bit] == "1" else "0"
             points += [f"{change:.9g} {old}", f"{change + bench.EDGE:.9g} {new}"]
         previous = mode
-    chip = bench.chip(code, "00", where["vdd"],
+    chip = bench.chip(code, "00", where["vdd"], ramp=RAMP, inputs=bench.tied_inputs(),
                       rst_n=f"pwl(0 0 {RESET_END:.9g} 0 {RESET_END + bench.EDGE:.9g} {{vdd}})",
-                      inputs=[f"rinp vcm_src INP {bench.PIN_OHMS}", f"rinn vcm_src INN {bench.PIN_OHMS}"])
-    chip = chip.replace("vdd VDD 0 {vdd}", f"vdd VDD 0 pwl(0 0 {RAMP:.9g} {{vdd}})")
-    chip = chip.replace("vmode0 mode0_src 0 0", f"vmode0 mode0_src 0 pwl({' '.join(mode0)})")
-    chip = chip.replace("vmode1 mode1_src 0 0", f"vmode1 mode1_src 0 pwl({' '.join(mode1)})")
+                      sources={"MODE0": f"pwl({' '.join(mode0)})", "MODE1": f"pwl({' '.join(mode1)})"})
     return f"""* supply
 {bench.header(where)}
 {bench.circuit(where)}

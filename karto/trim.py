@@ -11,7 +11,6 @@ US = 1e-6
 RAMP       = 1 * US
 RESET_END  = 2 * US
 SHIFT_AT   = 2.5 * US
-ATEST_OHMS = 100          # source-measure unit on ATEST
 
 # The currents are read as averages over settled windows, so the time step
 # may grow between the register's and the trim pins' edges, which the PWL
@@ -35,7 +34,7 @@ def deck(where, tester=True):
     starts = _code_times(first)
 
     # one PWL per trim bit, stepping through the codes
-    trim_lines = []
+    sources = {}
     for bit in range(4):
         points, level = ["0 0"], 0.0
         for code, start in enumerate(starts):
@@ -43,36 +42,16 @@ def deck(where, tester=True):
             if new != level:
                 points += [f"{start:.9g} {level:.6g}", f"{start + bench.EDGE:.9g} {new:.6g}"]
                 level = new
-        trim_lines += [f"vtrim{bit} trim{bit}_src 0 pwl({' '.join(points)})",
-                       f"rtrim{bit} trim{bit}_src TRIM{bit} {bench.PIN_OHMS}"]
+        sources[f"TRIM{bit}"] = f"pwl({' '.join(points)})"
+    sources |= waves
+    chip = bench.chip(0, "00", logic, ramp=RAMP, sources=sources, atest=bench.held(), inputs=bench.tied_inputs(),
+                      rst_n=f"pwl(0 0 {RESET_END:.9g} 0 {RESET_END + bench.EDGE:.9g} {{vdd}})")
 
     stop = starts[-1] + bench.CODE_DWELL
     text = f"""* trim
 {bench.header(where, temp=bench.TRIM_TEMP, vdd=bench.TRIM_VDD) if tester else bench.header(where)}
 {bench.circuit(where)}
-
-vdd VDD 0 pwl(0 0 {RAMP:.9g} {{vdd}})
-vvcm vcm_src 0 {{vdd/2}}
-rvcm vcm_src VCM {bench.PIN_OHMS}
-rinp vcm_src INP {bench.PIN_OHMS}
-rinn vcm_src INN {bench.PIN_OHMS}
-vmode0 MODE0 0 0
-vmode1 MODE1 0 0
-{chr(10).join(trim_lines)}
-vrstn rst_n_src 0 pwl(0 0 {RESET_END:.9g} 0 {RESET_END + bench.EDGE:.9g} {{vdd}})
-rrstn rst_n_src RST_N {bench.PIN_OHMS}
-vsclk sclk_src 0 {waves["SCLK"]}
-rsclk sclk_src SCLK {bench.PIN_OHMS}
-vsdi sdi_src 0 {waves["SDI"]}
-rsdi sdi_src SDI {bench.PIN_OHMS}
-vsle sle_src 0 {waves["SLE"]}
-rsle sle_src SLE {bench.PIN_OHMS}
-vatest atest_smu 0 {bench.ATEST_VOLTS}
-ratest atest_smu ATEST {ATEST_OHMS}
-cloadp OUTP 0 {bench.LOAD_FARADS}
-cloadn OUTN 0 {bench.LOAD_FARADS}
-xchip VDD 0 INP INN OUTP OUTN VCM MODE0 MODE1 TRIM0 TRIM1 TRIM2 TRIM3
-+ RST_N SCLK SDI SLE ATEST karto
+{chip}
 
 .control
 save i(vatest)
@@ -120,3 +99,27 @@ def held(where):
     spice.run(text, folder, "held")
     time, waves = spice.read_wrdata(folder / "trim.txt", ["i(vatest)"])
     return code, readings(time, waves["i(vatest)"], starts)[code]
+
+
+# ------------------------------------------------------------------------------
+# Readings at operating points
+# ------------------------------------------------------------------------------
+
+def code_points(vdd):
+    """Control lines that set each code in turn, solve the operating point and print ITEST."""
+    lines = []
+    for code in range(16):
+        for bit, level in bench.trim_levels(code, vdd).items():
+            lines.append(f"alter v{bit.lower()} = {level:g}")
+        lines += ["op", f"let itest_{code} = i(vatest)", f"print itest_{code}"]
+    return "\n".join(lines)
+
+
+def point_readings(log):
+    """ITEST at the 16 codes from the log of a code_points run, as magnitudes."""
+    found = spice.values(log)
+    readings = [found.get(f"itest_{code}") for code in range(16)]
+    missing = [code for code, value in enumerate(readings) if value is None or not np.isfinite(value)]
+    if missing:
+        raise measure.MeasurementError(f"no ITEST reading at codes {missing}")
+    return [abs(value) for value in readings]

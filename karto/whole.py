@@ -27,6 +27,8 @@ READ_DELAY    = 1.0 * US    # input step to gain reading
 STEP_VOLTS    = 0.2         # differential input step
 UNIT_DWELL    = 2.0 * US
 CHANNEL_DWELL = 3.0 * US    # 2 pF on ATEST charges through the mux's 200 kOhm
+METER_OHMS    = "100Meg"    # tester's voltmeter on ATEST
+METER_FARADS  = "2p"
 
 RECOVER_LIMIT = 2 * US
 CM_BAND       = 5e-3        # recovery band on the output common mode
@@ -130,6 +132,15 @@ def deck(where):
         step_times += [step, read + 0.8 * US]
         step_levels += [STEP_VOLTS, 0.0]
 
+    # code 8, the nominal trim, with its set bit ramped beside the supply
+    sources = {"TRIM3": f"pwl(0 0 {RAMP:.9g} {{vdd}})",
+               "MODE0": f"pwl({' '.join(mode0)})", "MODE1": f"pwl({' '.join(mode1)})",
+               "RST_N": f"pwl(0 0 {RESET_END:.9g} 0 {RESET_END + bench.EDGE:.9g} {{vdd}})"} | waves
+    loop = [bench.GAIN2_NETWORK, bench.input_sources(step_times, step_levels),
+            bench.reset_sources(reset_times, reset_levels)]
+    chip = bench.chip(bench.NOMINAL_CODE, "00", where["vdd"], ramp=RAMP, sources=sources, inputs=loop,
+                      atest=bench.meter(ohms=METER_OHMS, farads=METER_FARADS))
+
     chosen = probes_for(where["netlist"].read_text())
     probes = " ".join(chosen.values())
     return f"""* KARTO powered up, every mode, test mode
@@ -137,48 +148,10 @@ def deck(where):
 {bench.circuit(where)}
 
 * ------------------------------------------------------------------------------
-* Supply, pins and tester
+* Chip on its tester, loads and gain-of-2 loop
 * ------------------------------------------------------------------------------
 
-vdd   VDD 0 pwl(0 0 {RAMP:.9g} {{vdd}})
-vvcm  vcm_src 0 {{vdd/2}}
-rvcm  vcm_src VCM {bench.PIN_OHMS}
-vrstn rst_n_src 0 pwl(0 0 {RESET_END:.9g} 0 {RESET_END + bench.EDGE:.9g} {{vdd}})
-rrstn rst_n_src RST_N {bench.PIN_OHMS}
-vsclk sclk_src 0 {waves["SCLK"]}
-rsclk sclk_src SCLK {bench.PIN_OHMS}
-vsdi  sdi_src 0 {waves["SDI"]}
-rsdi  sdi_src SDI {bench.PIN_OHMS}
-vsle  sle_src 0 {waves["SLE"]}
-rsle  sle_src SLE {bench.PIN_OHMS}
-vmode0 mode0_src 0 pwl({" ".join(mode0)})
-rmode0 mode0_src MODE0 {bench.PIN_OHMS}
-vmode1 mode1_src 0 pwl({" ".join(mode1)})
-rmode1 mode1_src MODE1 {bench.PIN_OHMS}
-
-* code 8, the nominal trim
-vtrim3 trim3_src 0 pwl(0 0 {RAMP:.9g} {{vdd}})
-rtrim3 trim3_src TRIM3 {bench.PIN_OHMS}
-rtrim2 TRIM2 0 {bench.PIN_OHMS}
-rtrim1 TRIM1 0 {bench.PIN_OHMS}
-rtrim0 TRIM0 0 {bench.PIN_OHMS}
-
-* high-impedance meter on ATEST
-rmeter ATEST 0 100Meg
-cmeter ATEST 0 2p
-
-* ------------------------------------------------------------------------------
-* Chip, loads and gain-of-2 loop
-* ------------------------------------------------------------------------------
-
-xchip VDD 0 INP INN OUTP OUTN VCM MODE0 MODE1 TRIM0 TRIM1 TRIM2 TRIM3
-+ RST_N SCLK SDI SLE ATEST karto
-cloadp OUTP 0 {bench.LOAD_FARADS}
-cloadn OUTN 0 {bench.LOAD_FARADS}
-
-{bench.GAIN2_NETWORK}
-{bench.input_sources(step_times, step_levels)}
-{bench.reset_sources(reset_times, reset_levels)}
+{chip}
 
 * ------------------------------------------------------------------------------
 * Run

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from karto import bench, spice, startup, supply, trim, whole
+from karto import ac, bench, model, settle, spice, startup, supply, swing, trim, whole
 from karto.measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -380,3 +380,68 @@ def test_headroom_fails_when_outputs_not_held():
     devices = ac.unit_devices(SCHEMATIC_UNIT)
     with pytest.raises(MeasurementError):
         ac.headroom_figures(headroom_log(devices, held=(0.0, 0.4)), devices)
+
+
+# ------------------------------------------------------------------------------
+# Generated decks
+# ------------------------------------------------------------------------------
+
+@pytest.fixture
+def where(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 27\n.param vdd=1.2\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(WHOLE_SCHEMATIC)
+    return {"name": "tt", "vdd": 1.2, "temp": 27.0, "dir": tmp_path, "header": header, "netlist": netlist}
+
+
+def every_deck(where):
+    card = model.model_card({"gm0": 1e-4})
+    decks = {
+        "trim": trim.deck(where)[0],
+        "trim_held": trim.deck(where, tester=False)[0],
+        "whole": whole.deck(where),
+        "supply": supply.deck(where, 8),
+        "settle": settle.deck(where, 8),
+        "swing": swing.deck(where, 8),
+        "model_itest": model.itest_deck(card, 1.2),
+        "model_ac": model.model_ac_deck(card, 8, "11", 1.2),
+    }
+    for mode in bench.MODES:
+        decks[f"ac{mode}"] = ac.deck(where, 8, mode)
+    return decks
+
+
+def cards(text, prefix):
+    """Element cards of four or more fields whose name starts with prefix."""
+    found = [line.split() for line in text.splitlines() if line.lower().startswith(prefix)]
+    return [card for card in found if len(card) >= 4]
+
+
+# ------------------------------------------------------------------------------
+# Tester conditions in one place
+# ------------------------------------------------------------------------------
+
+def test_every_deck_follows_the_tester_settings(where, monkeypatch):
+    monkeypatch.setattr(bench, "PIN_OHMS", 2345.0)
+    monkeypatch.setattr(bench, "VCM_LEVEL", "{vdd/2+0.01}")
+    monkeypatch.setattr(bench, "LOAD_FARADS", 1.5e-12)
+    for name, text in every_deck(where).items():
+        assert "1000.0" not in text, name
+        assert cards(text, "vvcm") == [["vvcm", "vcm_src", "0", "{vdd/2+0.01}"]], name
+        assert cards(text, "vdd ")[0][:3] == ["vdd", "VDD", "0"], name
+
+        # every pin resistor from a tester source carries the tester impedance
+        pins = [card for card in cards(text, "r") if card[1].endswith("_src")]
+        assert len(pins) >= 5, name
+        assert all(card[3] == "2345.0" for card in pins), name
+        assert cards(text, "cload") == [["cloadp", "OUTP", "0", "1.5e-12"], ["cloadn", "OUTN", "0", "1.5e-12"]], name
+
+
+def test_every_pin_of_the_chip_is_driven_through_the_tester(where):
+    text = every_deck(where)["trim"]
+    driven = {card[2] for card in cards(text, "r") if card[1].endswith("_src")}
+    assert {"VCM", "INP", "INN", "MODE0", "MODE1", "RST_N", "SCLK", "SDI", "SLE"} <= driven
+    assert {f"TRIM{bit}" for bit in range(4)} <= driven
+    assert cards(text, "vatest") == [["vatest", "atest_smu", "0", "0.6"]]
+    assert cards(text, "ratest") == [["ratest", "atest_smu", "ATEST", "100"]]
