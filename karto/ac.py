@@ -26,14 +26,10 @@ vcmv  cm_join   cm_load dc 0 ac 0
 icmi  0         cm_join dc 0 ac 0"""
 
 
-def deck(where, code, mode):
-    return f"""* ac mode {mode}
-{bench.header(where)}
-{bench.circuit(where)}
-{bench.analog(code, mode, where["vdd"], loop=("cm_driver", "cm_load"))}
-{OPEN_LOOP}
-{CM_BREAK}
+CM_LOOP = ("cm_driver", "cm_load")
 
+# differential run, then the CM loop's voltage and current runs
+RUNS = """\
 .control
 op
 ac dec 20 100 3G
@@ -50,6 +46,21 @@ wrdata cmi.txt i(vcmm)
 .endc
 .end
 """
+
+
+def chip(where, code, mode, loop):
+    """The chip's analog part on the tester, with the CM loop's two ends on the nets in loop."""
+    return f"{bench.circuit(where)}\n{bench.analog(code, mode, where['vdd'], loop=loop)}"
+
+
+def deck(where, code, mode, fixture=chip):
+    return f"""* ac mode {mode}
+{bench.header(where)}
+{fixture(where, code, mode, CM_LOOP)}
+{OPEN_LOOP}
+{CM_BREAK}
+
+{RUNS}"""
 
 
 # ------------------------------------------------------------------------------
@@ -209,12 +220,12 @@ NAMES = {"gbw": "gbw{mode}_mhz", "gain": "gain{mode}_db", "pm": "pm{mode}_deg",
          "pm_cm": "pm_cm{mode}_deg", "cm_ugf": "cm_ugf{mode}_mhz", "cm_gain": "cm_gain{mode}_db"}
 
 
-def run_modes(where, code):
+def run_modes(where, code, fixture=chip):
     """Open-loop and CM loop figures in each mode, each run in its own folder."""
     found = {}
     for mode in bench.MODES:
         folder = where["dir"] / f"ac{mode}"
-        spice.run(deck(where, code, mode), folder, "ac")
+        spice.run(deck(where, code, mode, fixture), folder, "ac")
         found[mode] = mode_figures(folder)
     return found
 

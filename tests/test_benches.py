@@ -2,12 +2,13 @@
 # test_benches.py    Known-answer tests of the bench figures
 # ------------------------------------------------------------------------------
 
+import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from karto import ac, bench, model, settle, spice, startup, supply, swing, trim, whole
+from karto import ac, bench, core, model, settle, spice, startup, supply, swing, trim, whole
 from karto.measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -406,9 +407,11 @@ def every_deck(where):
         "swing": swing.deck(where, 8),
         "model_itest": model.itest_deck(card, 1.2),
         "model_ac": model.model_ac_deck(card, 8, "11", 1.2),
+        "core_trim": core.trim_deck(where),
     }
     for mode in bench.MODES:
         decks[f"ac{mode}"] = ac.deck(where, 8, mode)
+        decks[f"core{mode}"] = ac.deck(where, 8, mode, core.fixture)
     return decks
 
 
@@ -435,7 +438,8 @@ def test_every_deck_follows_the_tester_settings(where, monkeypatch):
         pins = [card for card in cards(text, "r") if card[1].endswith("_src")]
         assert len(pins) >= 5, name
         assert all(card[3] == "2345.0" for card in pins), name
-        assert cards(text, "cload") == [["cloadp", "OUTP", "0", "1.5e-12"], ["cloadn", "OUTN", "0", "1.5e-12"]], name
+        if name != "core_trim":
+            assert cards(text, "cload") == [["cloadp", "OUTP", "0", "1.5e-12"], ["cloadn", "OUTN", "0", "1.5e-12"]], name
 
 
 def test_every_pin_of_the_chip_is_driven_through_the_tester(where):
@@ -445,3 +449,87 @@ def test_every_pin_of_the_chip_is_driven_through_the_tester(where):
     assert {f"TRIM{bit}" for bit in range(4)} <= driven
     assert cards(text, "vatest") == [["vatest", "atest_smu", "0", "0.6"]]
     assert cards(text, "ratest") == [["ratest", "atest_smu", "ATEST", "100"]]
+
+
+# ------------------------------------------------------------------------------
+# Core bench
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("mode, levels", [("01", ("1.2", "0", "0")), ("10", ("0", "1.2", "1.2"))])
+def test_core_enables_follow_the_mode(where, mode, levels):
+    text = ac.deck(where, 8, mode, core.fixture)
+    found = tuple(cards(text, f"ven{unit}")[0][3] for unit in (2, 3, 4))
+    assert found == levels
+
+
+def test_core_deck_holds_the_core_and_bias_only(where):
+    text = ac.deck(where, 5, "11", core.fixture)
+    assert f".include {where['netlist']}" in text
+    for name in core.BIAS_FILES:
+        assert f".include {bench.ROOT / 'circuits' / name}" in text
+    assert "karto_mux" not in text and "karto_ctrl" not in text and "xchip" not in text
+    assert [card[3] for card in cards(text, "vtrim")] == ["1.2", "0", "1.2", "0"]
+    assert cards(text, "xcore")[0][-3:] == ["cm_driver", "cm_load", "karto_core"]
+
+
+def test_core_trim_holds_itest_at_the_tester_conditions(where):
+    text = core.trim_deck(where)
+    assert ".temp 27" in text and ".param vdd=1.2" in text
+    assert cards(text, "ratest") == [["ratest", "atest_smu", "ITEST", "100"]]
+    assert text.count("\nop\n") == 16
+
+
+def trim_log(currents):
+    return "\n".join(f"itest_{code} = {-current:.10e}" for code, current in enumerate(currents))
+
+
+def test_core_trim_picks_the_nearest_code(where, monkeypatch):
+    # 3% a code with 4.98 uA between codes 10 and 11, nearer 11
+    currents = [4.98e-6 * 1.03 ** (code - 10.8) for code in range(16)]
+    monkeypatch.setattr(core.spice, "run", lambda *args, **kwargs: trim_log(currents))
+    code, read = core.trim_bias(where)
+    assert code == 11
+    assert read == pytest.approx(currents, rel=1e-9)
+
+    # the same currents with the code order reversed
+    monkeypatch.setattr(core.spice, "run", lambda *args, **kwargs: trim_log(currents[::-1]))
+    assert core.trim_bias(where)[0] == 4
+
+
+@pytest.mark.parametrize("garble", ["flat", "missing", "nan"])
+def test_core_trim_fails_on_a_bad_reading(where, monkeypatch, garble):
+    currents = [4.98e-6 * 1.03 ** (code - 8) for code in range(16)]
+    log = trim_log(currents)
+    if garble == "flat":
+        log = trim_log([4.98e-6 * (1 + 1e-4 * code) for code in range(16)])
+    elif garble == "missing":
+        log = "\n".join(line for line in log.splitlines() if not line.startswith("itest_7 "))
+    else:
+        log = log.replace(f"itest_3 = {-currents[3]:.10e}", "itest_3 = nan")
+    monkeypatch.setattr(core.spice, "run", lambda *args, **kwargs: log)
+    with pytest.raises(MeasurementError):
+        core.trim_bias(where)
+
+
+def mode_results(gains):
+    return {mode: {"gain": gain, "gbw": 20.0 * (index + 1)} for index, (mode, gain) in enumerate(zip(bench.MODES, gains))}
+
+
+@pytest.mark.parametrize("gains, lowest", [((56.0, 57.0, 58.0, 59.0), 56.0), ((59.0, 58.0, 57.0, 51.5), 51.5)])
+def test_core_figures_take_the_lowest_gain(gains, lowest):
+    found = core.figures(mode_results(gains))
+    assert found["gain_min_db"] == lowest
+    assert found["gain00_db"] == gains[0] and found["gain11_db"] == gains[3]
+    assert found["gbw11_mhz"] == 80.0
+
+
+def test_core_figures_fail_on_a_missing_mode():
+    found = mode_results((56.0, 57.0, 58.0, 59.0))
+    del found["10"]
+    with pytest.raises(MeasurementError):
+        core.figures(found)
+
+
+def test_core_figures_fail_on_a_garbled_gain():
+    with pytest.raises(MeasurementError):
+        core.figures(mode_results((56.0, math.nan, 58.0, 59.0)))
