@@ -43,7 +43,8 @@ build/karto_core.gds: layout/karto_core.py | setup
 # Main job: the whole circuit at the typical corner
 # ------------------------------------------------------------------------------
 
-main: build
+# The whole bench simulates the extraction of the drawn core.
+main: build layout
 	$(SIGNOFF) sim $(CONFIG) whole --corner tt
 
 # ------------------------------------------------------------------------------
