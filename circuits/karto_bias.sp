@@ -113,7 +113,7 @@ xsr  VDD  VSS  VCM  vbt  vbp  vbpc vbnc vbn  karto_sinkref
 xp9  p9   pg   VDD  VDD sg13_lv_pmos w=40u   l=2u   ng=10 $ 2.5 Iref, one input device's share and the shift
 xp19 d9   vcp  p9   VDD sg13_lv_pmos w=10u   l=0.5u ng=2  $ cascode
 xn9  d9   VCM  tr   VSS sg13_lv_nmos w=6.4u  l=1u   ng=2  $ input device replica
-xn10 tr   vbt  VSS  VSS sg13_lv_nmos w=8u    l=2u   ng=2  $ half a tail
+xn10 tr   vbt  VSS  VSS sg13_lv_nmos w=16u   l=4u   ng=4  $ half a tail
 xrl  d9   vbt  VSS  rhigh w=0.5u l=13u b=1                $ 80 kOhm, falls with temperature against the PTAT current
 xn17 vbt  vbr  VSS  VSS sg13_lv_nmos w=2u    l=2u   ng=1  $ Iref/2 through the shift
 

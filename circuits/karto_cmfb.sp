@@ -5,32 +5,74 @@
 
 .subckt karto_cmfb VDD VSS OUTP OUTN VCM vbn vbnc vcmfb_out
 
+* ------------------------------------------------------------------------------
+* Fast path
+* ------------------------------------------------------------------------------
+
 * sensing pairs, degenerated between split tails
-xm1  sense OUTP  sa   VSS sg13_lv_nmos w=4u   l=1u   ng=2   $ weak inversion, low VGS leaves the tails VDS at ss_cold
-xm2  ref   VCM   sb   VSS sg13_lv_nmos w=4u   l=1u   ng=2
-xm3  sense OUTN  sc   VSS sg13_lv_nmos w=4u   l=1u   ng=2
-xm4  ref   VCM   sd   VSS sg13_lv_nmos w=4u   l=1u   ng=2
-xr1  sa    sb    VSS  rppd w=0.5u l=58u b=3                $ about 120 kOhm, pair stays on at 0.2 V per output
-xr2  sc    sd    VSS  rppd w=0.5u l=58u b=3
-xm5  sa    vbn   VSS  VSS sg13_lv_nmos w=2u   l=4u   ng=2   $ two vcmfb-sink fingers, about 1.5 uA
-xm6  sb    vbn   VSS  VSS sg13_lv_nmos w=2u   l=4u   ng=2
-xm7  sc    vbn   VSS  VSS sg13_lv_nmos w=2u   l=4u   ng=2
-xm8  sd    vbn   VSS  VSS sg13_lv_nmos w=2u   l=4u   ng=2
+xp1  ps    OUTP  pa   VSS sg13_lv_nmos w=8u   l=1u   ng=2
+xp2  pr    VCM   pb   VSS sg13_lv_nmos w=8u   l=1u   ng=2
+xp3  ps    OUTN  pc   VSS sg13_lv_nmos w=8u   l=1u   ng=2
+xp4  pr    VCM   pd   VSS sg13_lv_nmos w=8u   l=1u   ng=2
+xrp1 pa    pb    VSS  rppd w=0.5u l=58u b=3
+xrp2 pc    pd    VSS  rppd w=0.5u l=58u b=3
+xtp1 pa    vbn   VSS  VSS sg13_lv_nmos w=3u   l=4u   ng=3
+xtp2 pb    vbn   VSS  VSS sg13_lv_nmos w=3u   l=4u   ng=3
+xtp3 pc    vbn   VSS  VSS sg13_lv_nmos w=3u   l=4u   ng=3
+xtp4 pd    vbn   VSS  VSS sg13_lv_nmos w=3u   l=4u   ng=3
 
-* loads
-xm9  sense sense VDD  VDD sg13_lv_pmos w=8u   l=2u   ng=4   $ two tails
-xm10 ref   ref   VDD  VDD sg13_lv_pmos w=8u   l=2u   ng=4   $ balances the sensing pairs
-xm11 nx    sense VDD  VDD sg13_lv_pmos w=4u   l=2u   ng=2   $ half, one tail at rest
+* loads, copy into the output node and its standing part
+xlp1 ps    ps    VDD  VDD sg13_lv_pmos w=6u   l=2u   ng=3
+xlp2 pr    pr    VDD  VDD sg13_lv_pmos w=6u   l=2u   ng=3
+xlp3 nx    ps    VDD  VDD sg13_lv_pmos w=4u   l=2u   ng=2
+xsub ns    vbn   VSS  VSS sg13_lv_nmos w=2u   l=4u   ng=2
+xmc  nx    VCM   ns   VSS sg13_lv_nmos w=4u   l=1u   ng=2
 
-* output diode
-* The diode drain is held where the tails' drains are, under a copy of a
-* sensing device, and its gate is driven through a follower. A plain diode
-* would put its drain near vbn, up to 0.2 V away from the tails, and the
-* rest point would move by several millivolts over the corners.
-xm13 nx    VCM   nd   VSS sg13_lv_nmos w=4u   l=1u   ng=2   $ sensing device copy at its density
-xm12 nd    vcmfb_out VSS VSS sg13_lv_nmos w=2u l=4u  ng=2   $ two vcmfb-sink fingers, rests on vbn
-xm14 VDD   nx    vcmfb_out VSS sg13_lv_nmos w=2u l=1u ng=1  $ follower, VGS lifts nx clear of the cascode at ff_hot
-xm15 vcmfb_out vbn VSS VSS sg13_lv_nmos w=6u  l=4u   ng=6   $ follower bias, vcmfb pole near 40 MHz
-xcc  nx    VSS   cap_cmim w=10u l=10u                       $ 0.15 pF, local loop near 20 MHz
+* ------------------------------------------------------------------------------
+* Integrating path
+* ------------------------------------------------------------------------------
+
+* sensing pairs under cascodes, so the integrating node swings freely
+xq1  qsi   OUTP  qa   VSS sg13_lv_nmos w=16u  l=2u   ng=4
+xq2  qyi   VCM   qb   VSS sg13_lv_nmos w=16u  l=2u   ng=4
+xq3  qsi   OUTN  qc   VSS sg13_lv_nmos w=16u  l=2u   ng=4
+xq4  qyi   VCM   qd   VSS sg13_lv_nmos w=16u  l=2u   ng=4
+xrq1 qa    qb    VSS  rhigh w=0.5u l=30u b=1
+xrq2 qc    qd    VSS  rhigh w=0.5u l=30u b=1
+xtq1 qa    vbn   VSS  VSS sg13_lv_nmos w=4u   l=12u  ng=4
+xtq2 qb    vbn   VSS  VSS sg13_lv_nmos w=4u   l=12u  ng=4
+xtq3 qc    vbn   VSS  VSS sg13_lv_nmos w=4u   l=12u  ng=4
+xtq4 qd    vbn   VSS  VSS sg13_lv_nmos w=4u   l=12u  ng=4
+xcs  qs    vcas  qsi  VSS sg13_lv_nmos w=16u  l=2u   ng=4
+xcr  qy    vcas  qyi  VSS sg13_lv_nmos w=16u  l=2u   ng=4
+xvf  VSS   VCM   vcas VDD sg13_lv_pmos w=16u  l=1u   ng=4
+xrv  VDD   vcas  VSS  rhigh w=0.5u l=100u b=3
+
+* mirror load, its diode level-shifted by a follower
+xlq1 qs    gl    VDD  VDD sg13_lv_pmos w=16u  l=16u  ng=4
+xlq2 qy    gl    VDD  VDD sg13_lv_pmos w=16u  l=16u  ng=4
+xfl  VDD   qs    gl   VSS sg13_lv_nmos w=16u  l=1u   ng=4
+xsl  gl    vbn   VSS  VSS sg13_lv_nmos w=1u   l=4u   ng=1
+xci  qy    VSS   cap_cmim w=44u l=44u
+
+* integrator output: a quarter copy of the load on qy against one on qs
+xfy  VDD   qy    gy   VSS sg13_lv_nmos w=16u  l=1u   ng=4
+xsy  gy    vbn   VSS  VSS sg13_lv_nmos w=1u   l=4u   ng=1
+xmi  gn    gy    li   VDD sg13_lv_pmos w=8u   l=16u  ng=2
+xri  VDD   li    VSS  rhigh w=0.5u l=64u b=0
+xmq  nx    gl    lq   VDD sg13_lv_pmos w=8u   l=16u  ng=2
+xrq  VDD   lq    VSS  rhigh w=0.5u l=64u b=0
+xdn  gn    gn    VSS  VSS sg13_lv_nmos w=1u   l=4u   ng=1
+xmn  ns    gn    VSS  VSS sg13_lv_nmos w=1u   l=4u   ng=1
+
+* ------------------------------------------------------------------------------
+* Output diode
+* ------------------------------------------------------------------------------
+
+xm13 nx    VCM   nd   VSS sg13_lv_nmos w=4u   l=1u   ng=2
+xm12 nd    vcmfb_out VSS VSS sg13_lv_nmos w=2u l=4u  ng=2
+xm14 VDD   nx    vcmfb_out VSS sg13_lv_nmos w=2u l=1u ng=1
+xm15 vcmfb_out vbn VSS VSS sg13_lv_nmos w=6u  l=4u   ng=6
+xcc  nx    VSS   cap_cmim w=7u l=7u
 
 .ends karto_cmfb

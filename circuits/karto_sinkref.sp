@@ -8,7 +8,7 @@
 * half-scale copy of one unit half
 xm3  fr   vbp   VDD  VDD sg13_lv_pmos w=24u  l=3u   ng=6   $ folding source, 6 of its 12 fingers
 xm1  fr   VCM   tr   VSS sg13_lv_nmos w=3.2u l=1u   ng=1   $ input device, 1 of 2 fingers
-xm0  tr   vbt   VSS  VSS sg13_lv_nmos w=4u   l=2u   ng=1   $ tail, 1 of the 2 fingers behind one input
+xm0  tr   vbt   VSS  VSS sg13_lv_nmos w=8u   l=4u   ng=2   $ tail, 2 of the 4 fingers behind one input
 xm5  out  vbpc  fr   VDD sg13_lv_pmos w=16u  l=0.5u ng=4   $ PMOS cascode, 4 of 8 fingers
 xm7  out  vbnc  nr   VSS sg13_lv_nmos w=8u   l=2u   ng=2   $ NMOS cascode, 2 of 4 fingers
 xm9  nr   vbn   VSS  VSS sg13_lv_nmos w=12u  l=6u   ng=3   $ fixed sink, 3 of 6 fingers

@@ -6,7 +6,7 @@
 .subckt karto_unit VDD VSS INP INN OUTP OUTN vbt vbn vbp vbpc vbnc vcmfb
 
 * input pair and tail
-xm0  tail vbt   VSS  VSS sg13_lv_nmos w=16u  l=2u   ng=4   $ 4 Iref, 1 uA/um keeps VDS,sat near 0.12 V
+xm0  tail vbt   VSS  VSS sg13_lv_nmos w=32u  l=4u   ng=8   $ 4 Iref, 1 uA/um keeps VDS,sat near 0.12 V, long for the copy in the sink reference
 xm1  fa   INP   tail VSS sg13_lv_nmos w=6.4u l=1u   ng=2   $ 2 Iref at gm/Id 17, 6.4 um2 for offset
 xm2  fb   INN   tail VSS sg13_lv_nmos w=6.4u l=1u   ng=2
 
