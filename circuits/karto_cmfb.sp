@@ -14,8 +14,8 @@ xp1  ps    OUTP  pa   VSS sg13_lv_nmos w=8u   l=1u   ng=2
 xp2  pr    VCM   pb   VSS sg13_lv_nmos w=8u   l=1u   ng=2
 xp3  ps    OUTN  pc   VSS sg13_lv_nmos w=8u   l=1u   ng=2
 xp4  pr    VCM   pd   VSS sg13_lv_nmos w=8u   l=1u   ng=2
-xrp1 pa    pb    VSS  rppd w=0.5u l=58u b=3
-xrp2 pc    pd    VSS  rppd w=0.5u l=58u b=3
+xrp1 pa    pb    VSS  rhigh w=0.5u l=53u b=1
+xrp2 pc    pd    VSS  rhigh w=0.5u l=53u b=1
 xtp1 pa    vbn   VSS  VSS sg13_lv_nmos w=3u   l=4u   ng=3
 xtp2 pb    vbn   VSS  VSS sg13_lv_nmos w=3u   l=4u   ng=3
 xtp3 pc    vbn   VSS  VSS sg13_lv_nmos w=3u   l=4u   ng=3
@@ -24,8 +24,8 @@ xtp4 pd    vbn   VSS  VSS sg13_lv_nmos w=3u   l=4u   ng=3
 * loads, copy into the output node and its standing part
 xlp1 ps    ps    VDD  VDD sg13_lv_pmos w=6u   l=2u   ng=3
 xlp2 pr    pr    VDD  VDD sg13_lv_pmos w=6u   l=2u   ng=3
-xlp3 nx    ps    VDD  VDD sg13_lv_pmos w=4u   l=2u   ng=2
-xsub ns    vbn   VSS  VSS sg13_lv_nmos w=2u   l=4u   ng=2
+xlp3 nx    ps    VDD  VDD sg13_lv_pmos w=8u   l=2u   ng=4
+xsub ns    vbn   VSS  VSS sg13_lv_nmos w=6u   l=4u   ng=6
 xmc  nx    VCM   ns   VSS sg13_lv_nmos w=4u   l=1u   ng=2
 
 * ------------------------------------------------------------------------------
@@ -49,21 +49,24 @@ xvf  VSS   VCM   vcas VDD sg13_lv_pmos w=16u  l=1u   ng=4
 xrv  VDD   vcas  VSS  rhigh w=0.5u l=100u b=3
 
 * mirror load, its diode level-shifted by a follower
-xlq1 qs    gl    VDD  VDD sg13_lv_pmos w=16u  l=16u  ng=4
-xlq2 qy    gl    VDD  VDD sg13_lv_pmos w=16u  l=16u  ng=4
+xlq1 qs    gl    VDD  VDD sg13_lv_pmos w=8u   l=8u   ng=2
+xlq2 qy    gl    VDD  VDD sg13_lv_pmos w=8u   l=8u   ng=2
 xfl  VDD   qs    gl   VSS sg13_lv_nmos w=16u  l=1u   ng=4
-xsl  gl    vbn   VSS  VSS sg13_lv_nmos w=1u   l=4u   ng=1
+xsl  gl    vbn   VSS  VSS sg13_lv_nmos w=2u   l=4u   ng=2
+xcq  qs    VDD   cap_cmim w=26u l=26u
 xci  qy    VSS   cap_cmim w=44u l=44u
 
-* integrator output: a quarter copy of the load on qy against one on qs
-xfy  VDD   qy    gy   VSS sg13_lv_nmos w=16u  l=1u   ng=4
-xsy  gy    vbn   VSS  VSS sg13_lv_nmos w=1u   l=4u   ng=1
-xmi  gn    gy    li   VDD sg13_lv_pmos w=8u   l=16u  ng=2
-xri  VDD   li    VSS  rhigh w=0.5u l=64u b=0
-xmq  nx    gl    lq   VDD sg13_lv_pmos w=8u   l=16u  ng=2
-xrq  VDD   lq    VSS  rhigh w=0.5u l=64u b=0
-xdn  gn    gn    VSS  VSS sg13_lv_nmos w=1u   l=4u   ng=1
-xmn  ns    gn    VSS  VSS sg13_lv_nmos w=1u   l=4u   ng=1
+* integrator output: a degenerated pair compares qy with qs, so the current
+* into the output node is bounded by its tail
+xi1  gi    qy    ia   VSS sg13_lv_nmos w=4u   l=1u   ng=1
+xi2  VDD   qs    ib   VSS sg13_lv_nmos w=4u   l=1u   ng=1
+xri  ia    ib    VSS  rhigh w=0.5u l=64u b=0
+xti1 ia    vbn   VSS  VSS sg13_lv_nmos w=1u   l=4u   ng=1
+xti2 ib    vbn   VSS  VSS sg13_lv_nmos w=1u   l=4u   ng=1
+xdi  gi    gi    VDD  VDD sg13_lv_pmos w=8u   l=2u   ng=2
+xpi  nx    gi    VDD  VDD sg13_lv_pmos w=8u   l=2u   ng=2
+xsi  ns    vbn   VSS  VSS sg13_lv_nmos w=1u   l=4u   ng=1
+xwu  VDD   qs    qy   VSS sg13_lv_nmos w=0.5u l=4u   ng=1
 
 * ------------------------------------------------------------------------------
 * Output diode
@@ -71,8 +74,8 @@ xmn  ns    gn    VSS  VSS sg13_lv_nmos w=1u   l=4u   ng=1
 
 xm13 nx    VCM   nd   VSS sg13_lv_nmos w=4u   l=1u   ng=2
 xm12 nd    vcmfb_out VSS VSS sg13_lv_nmos w=2u l=4u  ng=2
-xm14 VDD   nx    vcmfb_out VSS sg13_lv_nmos w=2u l=1u ng=1
-xm15 vcmfb_out vbn VSS VSS sg13_lv_nmos w=6u  l=4u   ng=6
-xcc  nx    VSS   cap_cmim w=7u l=7u
+xm14 VDD   nx    vcmfb_out VSS sg13_lv_nmos w=4u l=1u ng=2
+xm15 vcmfb_out vbn VSS VSS sg13_lv_nmos w=12u l=4u   ng=12
+xcc  nx    VSS   cap_cmim w=9u l=9u
 
 .ends karto_cmfb

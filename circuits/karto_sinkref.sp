@@ -12,7 +12,7 @@ xm0  tr   vbt   VSS  VSS sg13_lv_nmos w=8u   l=4u   ng=2   $ tail, 2 of the 4 fi
 xm5  out  vbpc  fr   VDD sg13_lv_pmos w=16u  l=0.5u ng=4   $ PMOS cascode, 4 of 8 fingers
 xm7  out  vbnc  nr   VSS sg13_lv_nmos w=8u   l=2u   ng=2   $ NMOS cascode, 2 of 4 fingers
 xm9  nr   vbn   VSS  VSS sg13_lv_nmos w=12u  l=6u   ng=3   $ fixed sink, 3 of 6 fingers
-xm11 nr   vbn   VSS  VSS sg13_lv_nmos w=1u   l=4u   ng=1   $ vcmfb sink at rest, 1 of 2 fingers
+xm11 nr   vbn   VSS  VSS sg13_lv_nmos w=0.75u l=3u  ng=1   $ vcmfb sink at rest, half of one
 
 * output held at VCM
 * An amplifier sets vbn so that the copy's output sits on VCM. A diode

@@ -21,7 +21,7 @@ xm7  OUTN vbnc  na   VSS sg13_lv_nmos w=16u  l=2u   ng=4   $ 3 Iref, long for ou
 xm8  OUTP vbnc  nb   VSS sg13_lv_nmos w=16u  l=2u   ng=4
 xm9  na   vbn   VSS  VSS sg13_lv_nmos w=24u  l=6u   ng=6   $ fixed part, 144 um2 and long for matching and gds
 xm10 nb   vbn   VSS  VSS sg13_lv_nmos w=24u  l=6u   ng=6
-xm11 na   vcmfb VSS  VSS sg13_lv_nmos w=2u   l=4u   ng=2   $ two 1 um x 4 um fingers, about 10% of the sink
-xm12 nb   vcmfb VSS  VSS sg13_lv_nmos w=2u   l=4u   ng=2
+xm11 na   vcmfb VSS  VSS sg13_lv_nmos w=1.5u l=3u   ng=1   $ about 10% of the sink, short so eight of them load vcmfb lightly
+xm12 nb   vcmfb VSS  VSS sg13_lv_nmos w=1.5u l=3u   ng=1
 
 .ends karto_unit
