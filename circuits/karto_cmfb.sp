@@ -21,12 +21,13 @@ xtp2 pb    vbn   VSS  VSS sg13_lv_nmos w=3u   l=4u   ng=3
 xtp3 pc    vbn   VSS  VSS sg13_lv_nmos w=3u   l=4u   ng=3
 xtp4 pd    vbn   VSS  VSS sg13_lv_nmos w=3u   l=4u   ng=3
 
-* loads, copy into the output node and its standing part
+* loads, and their difference into vcmfb_out
 xlp1 ps    ps    VDD  VDD sg13_lv_pmos w=6u   l=2u   ng=3
 xlp2 pr    pr    VDD  VDD sg13_lv_pmos w=6u   l=2u   ng=3
-xlp3 nx    ps    VDD  VDD sg13_lv_pmos w=8u   l=2u   ng=4
-xsub ns    vbn   VSS  VSS sg13_lv_nmos w=6u   l=4u   ng=6
-xmc  nx    VCM   ns   VSS sg13_lv_nmos w=4u   l=1u   ng=2
+xlp3 vcmfb_out ps VDD VDD sg13_lv_pmos w=6u   l=2u   ng=3
+xlp4 gr    pr    VDD  VDD sg13_lv_pmos w=6u   l=2u   ng=3
+xdr  gr    gr    VSS  VSS sg13_lv_nmos w=3u   l=2u   ng=1
+xmr  vcmfb_out gr VSS VSS sg13_lv_nmos w=3u   l=2u   ng=1
 
 * ------------------------------------------------------------------------------
 * Integrating path
@@ -54,28 +55,39 @@ xlq2 qy    gl    VDD  VDD sg13_lv_pmos w=8u   l=8u   ng=2
 xfl  VDD   qs    gl   VSS sg13_lv_nmos w=16u  l=1u   ng=4
 xsl  gl    vbn   VSS  VSS sg13_lv_nmos w=2u   l=4u   ng=2
 xcq  qs    VDD   cap_cmim w=26u l=26u
-xci  qy    VSS   cap_cmim w=44u l=44u
+xci  qy    VDD   cap_cmim w=62u l=62u
 
-* integrator output: a degenerated pair compares qy with qs, so the current
+* quarter replica of the load at its standing current, a reference for qy
+* that the output swings leave alone
+xrl  qr    qg    VDD  VDD sg13_lv_pmos w=2u   l=8u   ng=1
+xrf  VDD   qr    qg   VSS sg13_lv_nmos w=8u   l=1u   ng=2
+xrs  qg    vbn   VSS  VSS sg13_lv_nmos w=1u   l=4u   ng=1
+xrt  qr    vbn   VSS  VSS sg13_lv_nmos w=2u   l=12u  ng=2
+xrc  qr    VDD   cap_cmim w=14u l=14u
+
+* integrator output: a degenerated pair compares qy with qr, so the current
 * into the output node is bounded by its tail
 xi1  gi    qy    ia   VSS sg13_lv_nmos w=4u   l=1u   ng=1
-xi2  VDD   qs    ib   VSS sg13_lv_nmos w=4u   l=1u   ng=1
+xi2  VDD   qr    ib   VSS sg13_lv_nmos w=4u   l=1u   ng=1
 xri  ia    ib    VSS  rhigh w=0.5u l=64u b=0
-xti1 ia    vbn   VSS  VSS sg13_lv_nmos w=1u   l=4u   ng=1
-xti2 ib    vbn   VSS  VSS sg13_lv_nmos w=1u   l=4u   ng=1
+xti1 ia    vbn   VSS  VSS sg13_lv_nmos w=2u   l=4u   ng=2
+xti2 ib    vbn   VSS  VSS sg13_lv_nmos w=2u   l=4u   ng=2
 xdi  gi    gi    VDD  VDD sg13_lv_pmos w=8u   l=2u   ng=2
-xpi  nx    gi    VDD  VDD sg13_lv_pmos w=8u   l=2u   ng=2
-xsi  ns    vbn   VSS  VSS sg13_lv_nmos w=1u   l=4u   ng=1
-xwu  VDD   qs    qy   VSS sg13_lv_nmos w=0.5u l=4u   ng=1
+xpi  vcmfb_out gi VDD VDD sg13_lv_pmos w=8u   l=2u   ng=2
+xsi  vcmfb_out vbn VSS VSS sg13_lv_nmos w=2u   l=4u   ng=2
+xwu  VDD   qr    qy   VSS sg13_lv_nmos w=0.5u l=4u   ng=1
 
 * ------------------------------------------------------------------------------
-* Output diode
+* Unit 1 share of the vcmfb load
 * ------------------------------------------------------------------------------
 
-xm13 nx    VCM   nd   VSS sg13_lv_nmos w=4u   l=1u   ng=2
-xm12 nd    vcmfb_out VSS VSS sg13_lv_nmos w=2u l=4u  ng=2
-xm14 VDD   nx    vcmfb_out VSS sg13_lv_nmos w=4u l=1u ng=2
-xm15 vcmfb_out vbn VSS VSS sg13_lv_nmos w=12u l=4u   ng=12
-xcc  nx    VSS   cap_cmim w=9u l=9u
+* Each unit that is on adds one diode and its standing current to vcmfb, so
+* the line's conductance and pole and the loop's crossover stay put over the
+* modes. The standing current is a copy of one drive on vbn.
+xsn  sn    vbn   VSS  VSS sg13_lv_nmos w=1.5u l=3u   ng=1
+xsk  sg    vbnc  sn   VSS sg13_lv_nmos w=1.5u l=2u   ng=1
+xsp  sg    sg    VDD  VDD sg13_lv_pmos w=2u   l=2u   ng=1
+xsc  vcmfb_out sg VDD VDD sg13_lv_pmos w=2u   l=2u   ng=1
+xsd  vcmfb_out vcmfb_out VSS VSS sg13_lv_nmos w=1.5u l=3u ng=1
 
 .ends karto_cmfb

@@ -38,4 +38,11 @@ xpd5 vcmfb_l enb VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 xpu2 vbp_l   ent VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
 xpu3 vbpc_l  ent VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1
 
+* share of the vcmfb load, off with the parked lines
+xsn  sn      vbn_l   VSS VSS sg13_lv_nmos w=1.5u l=3u ng=1
+xsk  sg      vbnc_l  sn  VSS sg13_lv_nmos w=1.5u l=2u ng=1
+xsp  sg      sg      VDD VDD sg13_lv_pmos w=2u   l=2u ng=1
+xsc  vcmfb_l sg      VDD VDD sg13_lv_pmos w=2u   l=2u ng=1
+xsd  vcmfb_l vcmfb_l VSS VSS sg13_lv_nmos w=1.5u l=3u ng=1
+
 .ends karto_pdsw
