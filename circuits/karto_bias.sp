@@ -119,20 +119,27 @@ xn17 vbt  vbr  VSS  VSS sg13_lv_nmos w=2u    l=2u   ng=1  $ Iref/2 through the s
 
 * vbp: folding-source replica under its cascode, so its drain sits where the
 * unit's does
-xn7  vbp  vbnc nx4  VSS sg13_lv_nmos w=4u    l=2u   ng=1  $ cascode, so the sink sees the unit's VDS
+* Both replica devices have the unit's density, so px sits on the folding
+* node and the sources keep their 5 Iref close to VDS,sat.
+xn7  vbp  vbnc nx4  VSS sg13_lv_nmos w=5.4u  l=2u   ng=1  $ unit cascode density, so nx4 sits with the unit sink drains
 xn4  nx4  vbr  VSS  VSS sg13_lv_nmos w=4u    l=2u   ng=1  $ Iref
-xp4  vbp  vbpc px   VDD sg13_lv_pmos w=4u    l=0.5u ng=1  $ cascode replica, unit density
-xp5  px   vbp  VDD  VDD sg13_lv_pmos w=6.4u  l=2u   ng=2  $ one fifth of a folding source
+xp4  vbp  vbpc px   VDD sg13_lv_pmos w=10.8u l=0.5u ng=3  $ cascode replica, a third of the unit's 3 Iref cascode
+xp5  px   vbp  VDD  VDD sg13_lv_pmos w=9.6u  l=3u   ng=3  $ one fifth of a folding source
 
-* vbpc: long diode gives the extra drop that keeps the sources saturated
-xn8  vbpc vbnc nx5  VSS sg13_lv_nmos w=16u   l=2u   ng=4  $ cascode
-xn5  nx5  vbr  VSS  VSS sg13_lv_nmos w=16u   l=2u   ng=4  $ 4 Iref
-xp6  vbpc vbpc VDD  VDD sg13_lv_pmos w=4.4u  l=1.5u ng=4  $ wide-swing diode, sources at 0.15 V at ss_cold
+* vbpc: short diode, so the folding node tracks the sources' VDS,sat
+* The diode has the cascode's length, so VDD - fa follows VDS,sat of the
+* sources from -40 C to 85 C and leaves them 27 mV to 42 mV above it at every
+* corner. The 1.5 um diode at 4 Iref that stood here gave 50 mV at -40 C and
+* 105 mV at 85 C, which left the cascode at the high output 126 mV into
+* triode at ss_hot.
+xn8  vbpc vbnc nx5  VSS sg13_lv_nmos w=8u    l=2u   ng=2  $ cascode, in triode at ss_hot and harmless there
+xn5  nx5  vbr  VSS  VSS sg13_lv_nmos w=8u    l=2u   ng=2  $ 2 Iref
+xp6  vbpc vbpc VDD  VDD sg13_lv_pmos w=1.15u l=0.5u ng=1  $ sets the source margin, 50 nm of width moves it by 4 mV to 7 mV
 
-* vbnc: long diode, sets the sink drains near 0.2 V
-xp7  p7   pg   VDD  VDD sg13_lv_pmos w=64u   l=2u   ng=16 $ 4 Iref
-xp17 vbnc vcp  p7   VDD sg13_lv_pmos w=16u   l=0.5u ng=4  $ cascode
-xn6  vbnc vbnc VSS  VSS sg13_lv_nmos w=4u    l=3u   ng=4  $ wide-swing diode
+* vbnc: long diode, sets the sink drains 29 mV to 52 mV above their VDS,sat
+xp7  p7   pg   VDD  VDD sg13_lv_pmos w=32u   l=2u   ng=8  $ 2 Iref
+xp17 vbnc vcp  p7   VDD sg13_lv_pmos w=8u    l=0.5u ng=2  $ cascode
+xn6  vbnc vbnc VSS  VSS sg13_lv_nmos w=2u    l=3u   ng=2  $ wide-swing diode
 
 * test copy of the reference current
 xp8  p8   pg   VDD  VDD sg13_lv_pmos w=16u   l=2u   ng=4  $ 1:1 with xp1 and xp2

@@ -20,8 +20,16 @@ xm11 nr   vbn   VSS  VSS sg13_lv_nmos w=1u   l=4u   ng=1   $ vcmfb sink at rest,
 * below the unit outputs, and the sinks 1% to 2% off through DIBL. The
 * amplifier's output is mirrored down, because its input pair has no
 * headroom above vbn.
-xr1  out  nz    VSS  rppd w=0.5u l=24u b=3                 $ about 50 kOhm, output pole near 50 MHz
-xcz  nz   VSS   cap_cmim w=52u l=52u                       $ 4 pF, zero near 0.8 MHz, no DC current from the output
+
+* compensation
+* The zero sits at a fifth of the mode 11 crossover, and the smaller
+* resistor brings the mode 00 crossover down to about 5.5 MHz, where the
+* amplifier's inner nodes cost less phase. With 50 kOhm and 4 pF the margin
+* in mode 00 was 60 deg at ff_hot.
+xr1  out  nz    VSS  rppd w=0.5u l=18u b=3                 $ about 38 kOhm, output pole near 65 MHz
+xcz  nz   VSS   cap_cmim w=78u l=78u                       $ 9.1 pF, zero near 0.47 MHz, no DC current from the output
+
+* amplifier
 xa1  da   out   ta   VSS sg13_lv_nmos w=2u   l=1u   ng=1   $ weak inversion
 xa2  db   VCM   ta   VSS sg13_lv_nmos w=2u   l=1u   ng=1
 xa0  ta   vbt   VSS  VSS sg13_lv_nmos w=2u   l=4u   ng=2   $ about 1.3 uA
