@@ -129,9 +129,8 @@ xp5  px   vbp  VDD  VDD sg13_lv_pmos w=9.6u  l=3u   ng=3  $ one fifth of a foldi
 * vbpc: short diode, so the folding node tracks the sources' VDS,sat
 * The diode has the cascode's length, so VDD - fa follows VDS,sat of the
 * sources from -40 C to 85 C and leaves them 27 mV to 42 mV above it at every
-* corner. The 1.5 um diode at 4 Iref that stood here gave 50 mV at -40 C and
-* 105 mV at 85 C, which left the cascode at the high output 126 mV into
-* triode at ss_hot.
+* corner with the outputs at VCM. The 1.5 um diode at 4 Iref that stood here
+* gave 50 mV at -40 C and 105 mV at 85 C.
 xn8  vbpc vbnc nx5  VSS sg13_lv_nmos w=8u    l=2u   ng=2  $ cascode, in triode at ss_hot and harmless there
 xn5  nx5  vbr  VSS  VSS sg13_lv_nmos w=8u    l=2u   ng=2  $ 2 Iref
 xp6  vbpc vbpc VDD  VDD sg13_lv_pmos w=1.15u l=0.5u ng=1  $ sets the source margin, 50 nm of width moves it by 4 mV to 7 mV
@@ -140,6 +139,13 @@ xp6  vbpc vbpc VDD  VDD sg13_lv_pmos w=1.15u l=0.5u ng=1  $ sets the source marg
 xp7  p7   pg   VDD  VDD sg13_lv_pmos w=32u   l=2u   ng=8  $ 2 Iref
 xp17 vbnc vcp  p7   VDD sg13_lv_pmos w=8u    l=0.5u ng=2  $ cascode
 xn6  vbnc vbnc VSS  VSS sg13_lv_nmos w=2u    l=3u   ng=2  $ wide-swing diode
+
+* swing limit at ss_hot
+* With the outputs held 0.2 V from VCM at ss_hot, one device of the crowded
+* stack is below VDS,sat wherever vbpc and vbnc are placed. Each stack needs
+* about 0.38 V there against the 0.34 V left at 1.08 V. The lines are held
+* near the peak of the centre gain, which leaves the cascodes xm5 and xm8 of
+* the unit 80 mV below VDS,sat at the held outputs.
 
 * test copy of the reference current
 xp8  p8   pg   VDD  VDD sg13_lv_pmos w=16u   l=2u   ng=4  $ 1:1 with xp1 and xp2
