@@ -120,11 +120,14 @@ xn17 vbt  vbr  VSS  VSS sg13_lv_nmos w=2u    l=2u   ng=1  $ Iref/2 through the s
 * vbp: folding-source replica under its cascode, so its drain sits where the
 * unit's does
 * Both replica devices have the unit's density, so px sits on the folding
-* node and the sources keep their 5 Iref close to VDS,sat.
-xn7  vbp  vbnc nx4  VSS sg13_lv_nmos w=5.4u  l=2u   ng=1  $ unit cascode density, so nx4 sits with the unit sink drains
-xn4  nx4  vbr  VSS  VSS sg13_lv_nmos w=4u    l=2u   ng=1  $ Iref
-xp4  vbp  vbpc px   VDD sg13_lv_pmos w=10.8u l=0.5u ng=3  $ cascode replica, a third of the unit's 3 Iref cascode
-xp5  px   vbp  VDD  VDD sg13_lv_pmos w=9.6u  l=3u   ng=3  $ one fifth of a folding source
+* node and the sources keep their 5 Iref close to VDS,sat. The branch runs at
+* 2 Iref because the diode alone pulls vbp back after a mode change, when
+* the source gates of two units parked at VDD join the line. At Iref the
+* output CM of the whole bench came back in 2.02 us at ss_cold in mode 10.
+xn7  vbp  vbnc nx4  VSS sg13_lv_nmos w=10.8u l=2u   ng=2  $ unit cascode density, so nx4 sits with the unit sink drains
+xn4  nx4  vbr  VSS  VSS sg13_lv_nmos w=8u    l=2u   ng=2  $ 2 Iref
+xp4  vbp  vbpc px   VDD sg13_lv_pmos w=21.6u l=0.5u ng=6  $ cascode replica, two thirds of the unit's 3 Iref cascode
+xp5  px   vbp  VDD  VDD sg13_lv_pmos w=19.2u l=3u   ng=6  $ two fifths of a folding source
 
 * vbpc: short diode, so the folding node tracks the sources' VDS,sat
 * The diode has the cascode's length, so VDD - fa follows VDS,sat of the

@@ -22,12 +22,11 @@ xm11 nr   vbn   VSS  VSS sg13_lv_nmos w=0.75u l=3u  ng=1   $ vcmfb sink at rest,
 * headroom above vbn.
 
 * compensation
-* The zero sits at a fifth of the mode 11 crossover, and the smaller
-* resistor brings the mode 00 crossover down to about 5.5 MHz, where the
-* amplifier's inner nodes cost less phase. With 50 kOhm and 4 pF the margin
-* in mode 00 was 60 deg at ff_hot.
-xr1  out  nz    VSS  rppd w=0.5u l=18u b=3                 $ about 38 kOhm, output pole near 65 MHz
-xcz  nz   VSS   cap_cmim w=78u l=78u                       $ 9.1 pF, zero near 0.47 MHz, no DC current from the output
+* The zero near 0.8 MHz leaves a slow settling tail that the output CM sees
+* after every mode change. A 9.1 pF capacitor with its zero at 0.47 MHz gave
+* 5 deg more margin and took 0.3 us longer to recover in mode 10 at ss_cold.
+xr1  out  nz    VSS  rppd w=0.5u l=24u b=3                 $ about 50 kOhm, output pole near 50 MHz
+xcz  nz   VSS   cap_cmim w=52u l=52u                       $ 4 pF, zero near 0.8 MHz, no DC current from the output
 
 * amplifier
 xa1  da   out   ta   VSS sg13_lv_nmos w=2u   l=1u   ng=1   $ weak inversion
@@ -37,7 +36,7 @@ xa3  da   da    VDD  VDD sg13_lv_pmos w=1u   l=1u   ng=1
 xa5  db   db    VDD  VDD sg13_lv_pmos w=1u   l=1u   ng=1
 xa4  vbn  da    VDD  VDD sg13_lv_pmos w=4u   l=1u   ng=4   $ four times, slews vbn at start-up and mode changes
 xa6  dn   db    VDD  VDD sg13_lv_pmos w=4u   l=1u   ng=4
-xa7  dn   dn    VSS  VSS sg13_lv_nmos w=4u   l=1u   ng=4
-xa8  vbn  dn    VSS  VSS sg13_lv_nmos w=4u   l=1u   ng=4
+xa7  dn   dn    VSS  VSS sg13_lv_nmos w=2u   l=0.5u ng=2   $ short, so the pull-down mirror's pole stays near 100 MHz
+xa8  vbn  dn    VSS  VSS sg13_lv_nmos w=2u   l=0.5u ng=2
 
 .ends karto_sinkref
