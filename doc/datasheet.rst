@@ -356,7 +356,7 @@ ff_cold  0.522      0.522      0.522
 The whole bench powers the chip up, runs each mode in the gain-of-2 loop,
 forces each unit on through the register and reads each voltage channel on
 ATEST. A mode counts when the closed-loop gain is within 3% of 2, the output
-common mode is within 25 mV of VCM and the output recovers within 2 us after
+common mode is within 10 mV of VCM and the output recovers within 2 us after
 the mode change. The bench holds code 8 at all corners. The main row asks
 for all four modes at each corner (main, and main_typical at tt). The output
 common-mode error is designed to stay within 10 mV. The figures are listed in the following table (extracted core,

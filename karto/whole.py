@@ -33,7 +33,7 @@ METER_FARADS  = "2p"
 RECOVER_LIMIT = 2 * US
 CM_BAND       = 5e-3        # recovery band on the output common mode
 GAIN_TOLERANCE = 0.03       # the loop gain of 2, relative
-CM_TOLERANCE  = 25e-3       # output common mode against VCM
+CM_TOLERANCE  = 10e-3       # output common mode against VCM
 TAIL_MARGIN   = 0.15        # the always-on tail sits this far below VCM
 # A forced unit's tail follows the always-on unit's tail, and its switched
 # tail gate line follows vbt. An off unit is judged by its tail gate line,
