@@ -22,11 +22,12 @@ xm11 nr   vbn   VSS  VSS sg13_lv_nmos w=0.75u l=3u  ng=1   $ vcmfb sink at rest,
 * headroom above vbn.
 
 * compensation
-* The zero near 0.8 MHz leaves a slow settling tail that the output CM sees
-* after every mode change. A 9.1 pF capacitor with its zero at 0.47 MHz gave
-* 5 deg more margin and took 0.3 us longer to recover in mode 10 at ss_cold.
+* The zero sits where the margin and the settling after a mode change
+* balance. Its doublet leaves a slow tail that the output CM follows. At
+* 4 pF the margin fell to 60.7 deg at ff_cold, and at 6.1 pF the output CM
+* took 2.03 us to recover in mode 10 at ss_cold.
 xr1  out  nz    VSS  rppd w=0.5u l=24u b=3                 $ about 50 kOhm, output pole near 50 MHz
-xcz  nz   VSS   cap_cmim w=52u l=52u                       $ 4 pF, zero near 0.8 MHz, no DC current from the output
+xcz  nz   VSS   cap_cmim w=58u l=58u                       $ 5 pF, zero near 0.64 MHz, no DC current from the output
 
 * amplifier
 xa1  da   out   ta   VSS sg13_lv_nmos w=2u   l=1u   ng=1   $ weak inversion
