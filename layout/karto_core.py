@@ -6,11 +6,11 @@ import os
 import klayout.db as db
 
 # ------------------------------------------------------------------------------
-# Device sizes (w um, l um, ng; rppd: w um, l um, bends; cmim: w um, l um)
+# Device sizes (w um, l um, ng; rhigh: w um, l um, bends; cmim: w um, l um)
 # ------------------------------------------------------------------------------
 
 SIZES = {
-    "unit.xm0":  (16.0, 2.0, 4),
+    "unit.xm0":  (32.0, 4.0, 8),
     "unit.xm1":  (6.4,  1.0, 2),
     "unit.xm2":  (6.4,  1.0, 2),
     "unit.xm3":  (48.0, 3.0, 12),
@@ -21,8 +21,8 @@ SIZES = {
     "unit.xm8":  (16.0, 2.0, 4),
     "unit.xm9":  (24.0, 6.0, 6),
     "unit.xm10": (24.0, 6.0, 6),
-    "unit.xm11": (2.0,  4.0, 2),
-    "unit.xm12": (2.0,  4.0, 2),
+    "unit.xm11": (1.5,  3.0, 1),
+    "unit.xm12": (1.5,  3.0, 1),
     "pdsw.xi1n": (0.5,  0.13, 1),
     "pdsw.xi1p": (1.0,  0.13, 1),
     "pdsw.xi2n": (0.5,  0.13, 1),
@@ -45,24 +45,66 @@ SIZES = {
     "pdsw.xpd5": (0.5,  0.5, 1),
     "pdsw.xpu2": (0.5,  0.5, 1),
     "pdsw.xpu3": (0.5,  0.5, 1),
-    "cmfb.xm1":  (4.0,  1.0, 2),
-    "cmfb.xm2":  (4.0,  1.0, 2),
-    "cmfb.xm3":  (4.0,  1.0, 2),
-    "cmfb.xm4":  (4.0,  1.0, 2),
-    "cmfb.xm5":  (2.0,  4.0, 2),
-    "cmfb.xm6":  (2.0,  4.0, 2),
-    "cmfb.xm7":  (2.0,  4.0, 2),
-    "cmfb.xm8":  (2.0,  4.0, 2),
-    "cmfb.xm9":  (8.0,  2.0, 4),
-    "cmfb.xm10": (8.0,  2.0, 4),
-    "cmfb.xm11": (4.0,  2.0, 2),
-    "cmfb.xm12": (2.0,  4.0, 2),
-    "cmfb.xm13": (4.0,  1.0, 2),
-    "cmfb.xm14": (2.0,  1.0, 1),
-    "cmfb.xm15": (6.0,  4.0, 6),
-    "cmfb.xr1":  (0.5,  58.0, 3),
-    "cmfb.xr2":  (0.5,  58.0, 3),
-    "cmfb.xcc":  (10.0, 10.0),
+    "pdsw.xsn":  (1.5,  3.0, 1),
+    "pdsw.xsk":  (1.5,  2.0, 1),
+    "pdsw.xsp":  (2.0,  2.0, 1),
+    "pdsw.xsc":  (2.0,  2.0, 1),
+    "pdsw.xsd":  (1.5,  3.0, 1),
+    "cmfb.xp1":  (8.0,  1.0, 2),
+    "cmfb.xp2":  (8.0,  1.0, 2),
+    "cmfb.xp3":  (8.0,  1.0, 2),
+    "cmfb.xp4":  (8.0,  1.0, 2),
+    "cmfb.xtp1": (3.0,  4.0, 3),
+    "cmfb.xtp2": (3.0,  4.0, 3),
+    "cmfb.xtp3": (3.0,  4.0, 3),
+    "cmfb.xtp4": (3.0,  4.0, 3),
+    "cmfb.xlp1": (6.0,  2.0, 3),
+    "cmfb.xlp2": (6.0,  2.0, 3),
+    "cmfb.xlp3": (6.0,  2.0, 3),
+    "cmfb.xlp4": (6.0,  2.0, 3),
+    "cmfb.xdr":  (3.0,  2.0, 1),
+    "cmfb.xmr":  (3.0,  2.0, 1),
+    "cmfb.xq1":  (16.0, 2.0, 4),
+    "cmfb.xq2":  (16.0, 2.0, 4),
+    "cmfb.xq3":  (16.0, 2.0, 4),
+    "cmfb.xq4":  (16.0, 2.0, 4),
+    "cmfb.xtq1": (4.0,  12.0, 4),
+    "cmfb.xtq2": (4.0,  12.0, 4),
+    "cmfb.xtq3": (4.0,  12.0, 4),
+    "cmfb.xtq4": (4.0,  12.0, 4),
+    "cmfb.xcs":  (16.0, 2.0, 4),
+    "cmfb.xcr":  (16.0, 2.0, 4),
+    "cmfb.xvf":  (16.0, 1.0, 4),
+    "cmfb.xlq1": (8.0,  8.0, 2),
+    "cmfb.xlq2": (8.0,  8.0, 2),
+    "cmfb.xfl":  (16.0, 1.0, 4),
+    "cmfb.xsl":  (2.0,  4.0, 2),
+    "cmfb.xrl":  (2.0,  8.0, 1),
+    "cmfb.xrf":  (8.0,  1.0, 2),
+    "cmfb.xrs":  (1.0,  4.0, 1),
+    "cmfb.xrt":  (2.0,  12.0, 2),
+    "cmfb.xi1":  (4.0,  1.0, 1),
+    "cmfb.xi2":  (4.0,  1.0, 1),
+    "cmfb.xti1": (2.0,  4.0, 2),
+    "cmfb.xti2": (2.0,  4.0, 2),
+    "cmfb.xdi":  (8.0,  2.0, 2),
+    "cmfb.xpi":  (8.0,  2.0, 2),
+    "cmfb.xsi":  (2.0,  4.0, 2),
+    "cmfb.xwu":  (0.5,  4.0, 1),
+    "cmfb.xsn":  (1.5,  3.0, 1),
+    "cmfb.xsk":  (1.5,  2.0, 1),
+    "cmfb.xsp":  (2.0,  2.0, 1),
+    "cmfb.xsc":  (2.0,  2.0, 1),
+    "cmfb.xsd":  (1.5,  3.0, 1),
+    "cmfb.xrp1": (0.5,  53.0, 1),
+    "cmfb.xrp2": (0.5,  53.0, 1),
+    "cmfb.xrq1": (0.5,  30.0, 1),
+    "cmfb.xrq2": (0.5,  30.0, 1),
+    "cmfb.xrv":  (0.5,  100.0, 3),
+    "cmfb.xri":  (0.5,  64.0, 0),
+    "cmfb.xcq":  (26.0, 26.0),
+    "cmfb.xci":  (62.0, 62.0),
+    "cmfb.xrc":  (14.0, 14.0),
 }
 
 # The folding sources and the fixed sinks stand ABBA in three rows each, a
@@ -161,8 +203,14 @@ def dummy_like(device, net):
     return Device(device.kind, device.w / device.ng, device.l, 1, net, net, net, dummy=True)
 
 
-PMOS = {"unit.xm3", "unit.xm4", "unit.xm5", "unit.xm6", "pdsw.xi1p", "pdsw.xi2p", "cmfb.xm9", "cmfb.xm10",
-        "cmfb.xm11"} | {"pdsw.xtp%d" % k for k in range(6)} | {"pdsw.xpu2", "pdsw.xpu3"}
+# Short dummies close rows whose own finger length would not fit the width.
+def short_dummy(kind, w, l, net):
+    return Device(kind, w, l, 1, net, net, net, dummy=True)
+
+
+PMOS = {"unit.xm3", "unit.xm4", "unit.xm5", "unit.xm6", "pdsw.xi1p", "pdsw.xi2p", "pdsw.xpu2", "pdsw.xpu3",
+        "pdsw.xsp", "pdsw.xsc"} | {"pdsw.xtp%d" % k for k in range(6)} | \
+       {"cmfb.x" + name for name in ("lp1", "lp2", "lp3", "lp4", "vf", "lq1", "lq2", "rl", "di", "pi", "sp", "sc")}
 
 
 def active_width(device):
@@ -183,6 +231,7 @@ class Block:
         self.buses = {}        # net -> (y, x1, x2)
         self.taps = []         # (net, x1, x2, y1, y2) of tap metal
         self.extra = []        # (net, x, y, landing) ends that a column must reach
+        self.extents = {}      # (zone, net) -> (x1, x2) of the drawn track
 
     # one row of devices, strips toward `side` (+1 up, -1 down)
     def row(self, x0, y0, side, devices, zone, track_nets, tap=None):
@@ -350,6 +399,7 @@ class Block:
                 if abs(oy - y) < 0.01 and oa < b + 0.25 and a < ob + 0.25:
                     raise ValueError("tracks %s and %s overlap in %s" % (net, other, cell.name))
             drawn.append((net, y, a, b))
+            self.extents[(zone, net)] = (a, b)
             rect(cell, "m2", a, y - WIRE / 2, b, y + WIRE / 2)
 
 # ------------------------------------------------------------------------------
@@ -370,8 +420,8 @@ QUAD_LANES = ["fa", "tail", "fb", None, "VSS"]
 UNIT_BUSES = {"vbp": 0.0, "vbpc": 0.7, "vbt": 1.4, "OUTN": 3.4, "OUTP": 5.9, "vbnc": 7.9, "vbn": 8.6, "vcmfb": 9.3}
 SHARED = {"OUTP", "OUTN", "INP", "INN"}
 
-# vcmfb gate columns over the sink parts in the tail row
-VCMFB_X = 9.0
+# vcmfb gate columns over the drive halves at the row ends
+VCMFB_X = 16.0
 
 
 def centred(block, centre, y, side, devices, zone, tracks, tap=None):
@@ -409,9 +459,15 @@ def unit():
     m8 = part("unit.xm8", 1, "nb", "OUTP", "vbnc")
     cascodes_n = [dummy_like(m7, "VSS"), m7, m8, dummy_like(m8, "VSS")]
     m0 = part("unit.xm0", 1, "VSS", "tail", "vbt")
-    m11 = part("unit.xm11", 1, "VSS", "na", "vcmfb")
-    m12 = part("unit.xm12", 1, "VSS", "nb", "vcmfb")
-    tails = [dummy_like(m11, "VSS"), m11, m0, m12, dummy_like(m12, "VSS")]
+    tails = [short_dummy("nmos", 4.0, 1.0, "VSS"), m0, short_dummy("nmos", 4.0, 1.0, "VSS")]
+
+    # CM drive halves, one of each at both ends of the bottom sink row and
+    # crossed over at the ends of the NMOS cascode row above the sinks
+    drives = [[part("unit.xm11", 2, "VSS", "na", "vcmfb"), part("unit.xm12", 2, "VSS", "nb", "vcmfb")]
+              for _ in range(2)]
+    edge = short_dummy("nmos", 0.75, 1.0, "VSS")
+    sink_rows[0] = [edge, drives[0][0]] + sink_rows[0][1:-1] + [drives[0][1], edge]
+    cascodes_n = [edge, drives[1][1]] + cascodes_n + [drives[1][0], edge]
     m1a, m1b = part("unit.xm1", 2, "tail", "fa", "INP"), part("unit.xm1", 2, "tail", "fa", "INP")
     m2a, m2b = part("unit.xm2", 2, "tail", "fb", "INN"), part("unit.xm2", 2, "tail", "fb", "INN")
     quad_low = [dummy_like(m1a, "VSS"), m2a, m1b, dummy_like(m1a, "VSS")]
@@ -445,7 +501,7 @@ def unit():
     y_g = y_i + fw(cascodes_n) + 0.45 + 3 * TRACK + 0.5
     centred(block, xc, y_i, +1, cascodes_n, "casn", ["na", "nb", "OUTN", "OUTP"], ("VSS", y_g + 0.5))
     tap_g = block.tap("ptap1", "VSS", 0.5, width - 0.5, y_g)
-    tail_lanes = ["tail", "na", "nb"]
+    tail_lanes = ["tail"]
     y_f = y_g + 1.0 + 0.45 + TRACK * (len(tail_lanes) - 1) + 0.45
     p_tail = centred(block, xc, y_f, -1, tails, "tail", tail_lanes, ("VSS", tap_g))
     y_e = y_f + fw(tails) + 0.45 + TRACK * (len(QUAD_LANES) - 1) + 1.05
@@ -542,16 +598,21 @@ def pdsw(width, unit_bus_y):
     p_gate = [part("pdsw.xtp%d" % k, 1, local[line], line, "enb") for k, line in enumerate(LINES)]
     p_gate[0].before = row_width(n_inv + n_park) - row_width(p_inv)
 
-    lanes = ["enb", "ent", tuple(LINES)] + [local[line] for line in LINES]
-    x0 = 13.0
+    # share of the vcmfb load
+    n_share = [part("pdsw.xsn", 1, "VSS", "sn", local["vbn"]), part("pdsw.xsk", 1, "sn", "sg", local["vbnc"]),
+               part("pdsw.xsd", 1, "VSS", local["vcmfb"], local["vcmfb"])]
+    p_share = [part("pdsw.xsp", 1, "VDD", "sg", "sg"), part("pdsw.xsc", 1, "VDD", local["vcmfb"], "sg")]
+
+    lanes = ["enb", "ent", tuple(LINES)] + [local[line] for line in LINES] + ["sn", "sg"]
+    x0 = 7.0
     y_tap = block.tap("ptap1", "VSS", 0.5, width - 0.5, 0.0)
     y_n = 0.45 + TRACK * (len(lanes) - 1) + 0.15 + 1.2 + 0.35
-    rows_n = block.row(x0, y_n, -1, n_inv + n_park + n_gate, "n", lanes, ("VSS", y_tap))
-    fw_n = max(d.w / d.ng for d in n_inv + n_park + n_gate)
+    rows_n = block.row(x0, y_n, -1, n_inv + n_park + n_gate + n_share, "n", lanes, ("VSS", y_tap))
+    fw_n = max(d.w / d.ng for d in n_inv + n_park + n_gate + n_share)
     y_p = y_n + fw_n + 1.6
-    fw_p = max(d.w / d.ng for d in p_inv + p_park + p_gate)
+    fw_p = max(d.w / d.ng for d in p_inv + p_park + p_gate + p_share)
     y_t = y_p + fw_p + 0.45 + TRACK * (len(lanes) - 1) + 0.6
-    rows_p = block.row(x0, y_p, +1, p_inv + p_gate + p_park, "p", lanes, ("VDD", y_t + 0.5))
+    rows_p = block.row(x0, y_p, +1, p_inv + p_gate + p_park + p_share, "p", lanes[:-2] + ["sg"], ("VDD", y_t + 0.5))
     y_vdd = block.tap("ntap1", "VDD", 0.0, width, y_t)
     height = y_t + 1.5
 
@@ -564,7 +625,11 @@ def pdsw(width, unit_bus_y):
     block.column("EN", span(rows_n, 0))
     block.column("enb", span(rows_n, 1))
     block.column("ent", rows_n[6][1] + 0.5)
-    block.column("ent", span(rows_p, len(rows_p) - 1))
+    block.column("ent", span(rows_p, len(rows_p) - 3))
+    block.column(local["vbn"], span(rows_n, 12))
+    block.column(local["vbnc"], span(rows_n, 13))
+    block.column(local["vcmfb"], span(rows_n, 14))
+    block.column("sg", (span(rows_p, len(rows_p) - 2) + span(rows_p, len(rows_p) - 1)) / 2)
     for k, line in enumerate(LINES):
         strips = rows_n[6 + k][3]
         block.column(line, strips[1], (GLOBAL_Y[line], "m5"))
@@ -590,145 +655,190 @@ def jumper(unit_bus_y, band_rails, unit_rails):
 
 
 # ------------------------------------------------------------------------------
-# Common-mode feedback amplifier, centred on x = 0
+# Common-mode feedback amplifier
 # ------------------------------------------------------------------------------
 
-CMFB_BUSES = ["OUTP", "VCM", "OUTN"]
-
-# Columns toward the units climb in the right edge strip of unit 1. OUTP, VCM
-# and OUTN continue gate columns of the left half of the sensing row, vbn
-# passes between two of them, and VDD and VSS start at their taps clear of
-# the sensing row.
-CMFB_UP = {"OUTP": 2, "VCM": 3, "OUTN": 4}
+PITCH = 0.7      # M3 column pitch inside the CMFB
 
 
-def cmfb(half_width):
+def cm(key, parts, s, d, g):
+    return [part("cmfb." + key, parts, s, d, g) for _ in range(parts)]
+
+
+def cmfb_rows():
+    end_n = lambda: short_dummy("nmos", 1.0, 1.0, "VSS")
+    end_w = lambda: short_dummy("nmos", 4.0, 1.0, "VSS")
+    end_p = lambda: short_dummy("pmos", 4.0, 1.0, "VDD")
+    tq = [cm("xtq%d" % k, 2, "VSS", "q" + "abcd"[k - 1], "vbn") for k in range(1, 5)]
+    tp = [cm("xtp%d" % k, 2, "VSS", "p" + "abcd"[k - 1], "vbn") for k in range(1, 5)]
+    xp = [cm("xp1", 2, "pa", "ps", "OUTP"), cm("xp2", 2, "pb", "pr", "VCM"),
+          cm("xp3", 2, "pc", "ps", "OUTN"), cm("xp4", 2, "pd", "pr", "VCM")]
+    xq = [cm("xq1", 2, "qa", "qsi", "OUTP"), cm("xq2", 2, "qb", "qyi", "VCM"),
+          cm("xq3", 2, "qc", "qsi", "OUTN"), cm("xq4", 2, "qd", "qyi", "VCM")]
+    cs, cr = cm("xcs", 2, "qsi", "qs", "vcas"), cm("xcr", 2, "qyi", "qy", "vcas")
+    fl, rf = cm("xfl", 4, "gl", "VDD", "qs"), cm("xrf", 2, "qg", "VDD", "qr")
+    lq1, lq2 = cm("xlq1", 2, "VDD", "qs", "gl"), cm("xlq2", 2, "VDD", "qy", "gl")
+
+    # tails crossed over two rows, sensing pairs ABCD DCBA
+    sinks_low = [end_n()] + [tq[k][0] for k in range(4)] + [tp[k][0] for k in range(4)] + \
+        [part("cmfb.xrt", 1, "VSS", "qr", "vbn"), part("cmfb.xsl", 1, "VSS", "gl", "vbn"),
+         part("cmfb.xrs", 1, "VSS", "qg", "vbn"), end_n()]
+    sinks_high = [end_n()] + [tq[k][1] for k in (3, 2, 1, 0)] + [tp[k][1] for k in (3, 2, 1, 0)] + \
+        [part("cmfb.xti1", 1, "VSS", "ia", "vbn"), part("cmfb.xti2", 1, "VSS", "ib", "vbn"),
+         part("cmfb.xsi", 1, "VSS", "vcmfb_out", "vbn"), part("cmfb.xsn", 1, "VSS", "sn", "vbn"),
+         part("cmfb.xwu", 1, "qy", "VDD", "qr"), end_n()]
+    pairs = [end_n()] + [xp[k][0] for k in range(4)] + [xp[k][1] for k in (3, 2, 1, 0)] + [end_n()] + \
+        [end_w()] + [xq[k][0] for k in range(4)] + [xq[k][1] for k in (3, 2, 1, 0)] + [end_w()] + \
+        [cs[0], cr[0], cr[1], cs[1], end_w()] + \
+        [fl[0], fl[1], rf[0], rf[1], fl[2], fl[3], end_w()] + \
+        [part("cmfb.xi1", 1, "ia", "gi", "qy"), part("cmfb.xi2", 1, "ib", "VDD", "qr"), end_w(),
+         part("cmfb.xdr", 1, "VSS", "gr", "gr"), part("cmfb.xmr", 1, "VSS", "vcmfb_out", "gr"),
+         part("cmfb.xsk", 1, "sn", "sg", "vbnc"), part("cmfb.xsd", 1, "VSS", "vcmfb_out", "vcmfb_out"), end_w()]
+    loads = [end_p(), part("cmfb.xlp1", 1, "VDD", "ps", "ps"), part("cmfb.xlp2", 1, "VDD", "pr", "pr"),
+             part("cmfb.xlp3", 1, "VDD", "vcmfb_out", "ps"), part("cmfb.xlp4", 1, "VDD", "gr", "pr"), end_p(),
+             part("cmfb.xvf", 1, "vcas", "VSS", "VCM"), end_p(),
+             lq1[0], lq2[0], part("cmfb.xrl", 1, "VDD", "qr", "qg"), lq2[1], lq1[1], end_p(),
+             part("cmfb.xdi", 1, "VDD", "gi", "gi"), part("cmfb.xpi", 1, "VDD", "vcmfb_out", "gi"), end_p(),
+             part("cmfb.xsp", 1, "VDD", "sg", "sg"), part("cmfb.xsc", 1, "VDD", "vcmfb_out", "sg"), end_p()]
+    return sinks_low, sinks_high, pairs, loads
+
+
+def strip_nets(devices, tap):
+    nets = []
+    for device in devices:
+        for index in range(device.ng + 1):
+            net = device.strip_net(index)
+            if net != tap and net not in nets:
+                nets.append(net)
+    return nets
+
+
+# Nets whose tracks never overlap share a lane; the extents come from a first
+# pass with one lane per net.
+def pack(extents):
+    lanes = []
+    for net, (a, b) in sorted(extents.items(), key=lambda item: item[1][0]):
+        for lane in lanes:
+            if lane[-1][1][1] + 0.6 < a:
+                lane.append((net, (a, b)))
+                break
+        else:
+            lanes.append([(net, (a, b))])
+    return [tuple(net for net, span in lane) for lane in lanes]
+
+
+class Columns:
+    def __init__(self, block):
+        self.block, self.used = block, []
+
+    def free(self, x):
+        return all(abs(x - u) >= PITCH - 1e-6 for u in self.used)
+
+    def take(self, net, lo, hi, prefer=None, *points):
+        prefer = (lo + hi) / 2 if prefer is None else prefer
+        for step in range(400):
+            for x in (prefer + step * 0.05, prefer - step * 0.05):
+                x = snap(x)
+                if lo <= x <= hi and self.free(x):
+                    self.used.append(x)
+                    self.block.column(net, x, *points)
+                    return x
+        raise ValueError("no room for a %s column in %.2f..%.2f" % (net, lo, hi))
+
+    def fixed(self, net, x, *points):
+        assert self.free(x), (net, x)
+        self.used.append(x)
+        self.block.column(net, x, *points)
+
+
+def cmfb(width, up, mims, lanes=None):
     block = Block("karto_cmfb")
     cell = block.cell
-
-    # devices
-    m1a, m1b = part("cmfb.xm1", 2, "sa", "sense", "OUTP"), part("cmfb.xm1", 2, "sa", "sense", "OUTP")
-    m2a, m2b = part("cmfb.xm2", 2, "sb", "ref", "VCM"), part("cmfb.xm2", 2, "sb", "ref", "VCM")
-    m3a, m3b = part("cmfb.xm3", 2, "sc", "sense", "OUTN"), part("cmfb.xm3", 2, "sc", "sense", "OUTN")
-    m4a, m4b = part("cmfb.xm4", 2, "sd", "ref", "VCM"), part("cmfb.xm4", 2, "sd", "ref", "VCM")
-    m13a, m13b = part("cmfb.xm13", 2, "nd", "nx", "VCM"), part("cmfb.xm13", 2, "nd", "nx", "VCM")
-    sensing = [dummy_like(m1a, "VSS"), m13a, m1a, m2a, m3a, m4a, m4b, m3b, m2b, m1b, m13b, dummy_like(m1a, "VSS")]
-    sinks = [part("cmfb.xm%d" % k, 1, "VSS", net, "vbn") for k, net in zip((5, 6, 7, 8), ("sa", "sb", "sc", "sd"))]
-    tails = [dummy_like(sinks[0], "VSS")] + sinks + [dummy_like(sinks[-1], "VSS")]
-    m12 = part("cmfb.xm12", 1, "VSS", "nd", "vcmfb_out")
-    m15 = part("cmfb.xm15", 1, "VSS", "vcmfb_out", "vbn")
-    # The follower drain climbs to the VDD tap on a column of its own, so that
-    # the VDD column toward the units starts at the tap.
-    m14 = part("cmfb.xm14", 1, "vcmfb_out", "follower_drain", "nx")
-    output = [dummy_like(m12, "VSS"), m12, m15, m14, dummy_like(m12, "VSS")]
-    m9 = part("cmfb.xm9", 1, "VDD", "sense", "sense")
-    m11 = part("cmfb.xm11", 1, "VDD", "nx", "sense")
-    m10 = part("cmfb.xm10", 1, "VDD", "ref", "ref")
-    loads = [dummy_like(m9, "VDD"), m9, m11, m10, dummy_like(m10, "VDD")]
+    sinks_low, sinks_high, pairs, loads = cmfb_rows()
+    rows = {"low": (sinks_low, "VSS"), "high": (sinks_high, "VSS"), "pairs": (pairs, "VSS"), "loads": (loads, "VDD")}
+    if lanes is None:
+        lanes = {zone: strip_nets(devices, tap) for zone, (devices, tap) in rows.items()}
     fw = lambda devices: max(d.w / d.ng for d in devices)
+    zone_height = lambda zone: 0.45 + TRACK * (len(lanes[zone]) - 1)
+    columns = Columns(block)
 
-    rw, rl, bends = SIZES["cmfb.xr1"]
-    resistor = pcell("rppd", {"w": um(rw), "l": um(rl), "b": bends})
-    cw, cl = SIZES["cmfb.xcc"]
-    capacitor = pcell("cmim", {"w": um(cw), "l": um(cl)})
-    half = row_width(tails) / 2
-    half_sense = row_width(sensing) / 2
+    # resistors along the bottom, terminals on the right
+    resistors = [[("xrv", "VDD", "vcas", 0.5), ("xri", "ia", "ib", 1.6)],
+                 [("xrp1", "pa", "pb", 0.5), ("xrp2", "pc", "pd", 1.2), ("xrq1", "qa", "qb", 1.2),
+                  ("xrq2", "qc", "qd", 1.2)]]
+    y = 0.4
+    for lane in resistors:
+        x, tall = 0.0, 0.0
+        for name, first, second, gap in lane:
+            rw, rl, bends = SIZES["cmfb." + name]
+            body = pcell("rhigh", {"w": um(rw), "l": um(rl), "b": bends})
+            box = body.dbbox()
+            x += gap + box.height()
+            place = db.DTrans(db.DTrans.R90, db.DVector(x - 0.61, y - box.left))
+            cell.insert(db.DCellInstArray(body.cell_index(), place))
+            pins = sorted(((place * s.dbbox().center()) for s in body.shapes(layer["m1"]).each()),
+                          key=lambda p: (-p.x, p.y))
+            low, high = pins[0], pins[1]
+            if abs(high.x - low.x) < 0.5:
+                rect(cell, "m1", high.x + 0.23, high.y - 0.13, high.x - 0.8, high.y + 0.13)
+                high = db.DPoint(high.x - 0.8, high.y)
+            for pin in (low, high):
+                square(cell, "m1", pin.x, pin.y, 0.4)
+            columns.fixed(first, snap(low.x), (low.y, "m1"))
+            columns.fixed(second, snap(high.x), (high.y, "m1"))
+            tall = max(tall, box.width())
+        y += tall + 0.8
 
-    # tails and output row face one tap along the bottom
-    y_vss = block.tap("ptap1", "VSS", -half - 0.5, half_width - 0.5, 0.0)
-    tail_lanes = ["sa", "sb", "sc", "sd"]
-    y_t = 1.0 + 0.45 + TRACK * (len(tail_lanes) - 1) + 0.45
-    centred(block, 0.0, y_t, -1, tails, "tail", tail_lanes, ("VSS", y_vss))
-    out_lanes = ["nd", "vcmfb_out", "follower_drain"]
-    p_out = block.row(half + 1.0, y_t, -1, output, "out", out_lanes, ("VSS", y_vss))
-    rect(cell, "m1", -half, y_vss - 0.3, half_width - 0.5, y_vss + 0.3)
+    # sinks around the lower tap, pairs above the middle tap, loads on top
+    y_tap0 = y + 0.2
+    block.tap("ptap1", "VSS", 0.5, width - 0.5, y_tap0)
+    x0 = 1.0
+    y_low = y_tap0 + 1.0 + zone_height("low") + 0.45
+    block.row(x0, y_low, -1, sinks_low, "low", lanes["low"], ("VSS", y_tap0 + 0.5))
+    y_high = y_low + fw(sinks_low) + 1.5
+    y_tap1 = y_high + fw(sinks_high) + zone_height("high") + 0.5
+    block.row(x0, y_high, +1, sinks_high, "high", lanes["high"], ("VSS", y_tap1 + 0.5))
+    block.tap("ptap1", "VSS", 0.5, width - 0.5, y_tap1)
+    y_pairs = y_tap1 + 1.0 + zone_height("pairs") + 0.45
+    placed_pairs = block.row(x0, y_pairs, -1, pairs, "pairs", lanes["pairs"], ("VSS", y_tap1 + 0.5))
+    y_loads = y_pairs + fw(pairs) + 1.6
+    y_ntap = y_loads + fw(loads) + zone_height("loads") + 0.6
+    placed_loads = block.row(x0, y_loads, +1, loads, "loads", lanes["loads"], ("VDD", y_ntap + 0.5))
+    block.tap("ntap1", "VDD", 0.0, width, y_ntap)
+    height = y_ntap + 1.5
+    rect(cell, "nwell", 0, y_loads - 0.9, width, height - 0.2)
+    rect(cell, "psd", placed_loads[0][1] - 0.18, y_loads - 0.6, placed_loads[-1][2] + 0.18, y_loads + fw(loads) + 0.3)
+    for tap_y in (y_tap0, y_tap1, y_ntap):
+        rect(cell, "m1", 0.5 if tap_y != y_ntap else 0, tap_y + 0.2, width - (0.5 if tap_y != y_ntap else 0), tap_y + 0.8)
 
-    # sensing row in the middle, loads to its left on the same tracks
-    y_s = y_t + fw(tails) + 1.6
-    sense_lanes = ["sa", "sb", "sc", "sd", "sense", "ref", "nx", "nd", "VSS"]
-    p_sense = centred(block, 0.0, y_s, +1, sensing, "sense", sense_lanes)
-    y_n = y_s + fw(sensing) + 0.45 + TRACK * (len(sense_lanes) - 1) + 0.6
-    # The terminal columns of the left resistor pass between the sensing row
-    # and the loads.
-    load_right = -half - 3.7
-    p_load = block.row(load_right - row_width(loads), y_s, +1, loads, "sense", sense_lanes, ("VDD", y_n + 0.5))
-    x_drain = span(p_out, 3) + 2.0
-    load_left = p_load[0][1] - 1.5
-    y_vdd = block.tap("ntap1", "VDD", load_left + 0.3, x_drain + 1.5, y_n)
+    # columns toward the units and the capacitor plates
+    for net, (x, points) in up.items():
+        columns.fixed(net, x, *[(yy + 0.0, via) for yy, via in points])
+    y_stack = y_ntap + 0.5
+    block.mim_y = y_stack
+    for net, prefer in mims.items():
+        columns.take(net, 1.0, width - 1.0, prefer, (y_stack, "m5"))
 
-    rect(cell, "nwell", load_left, y_s - 0.9, load_right + 1.5, y_n + 1.3)
-    rect(cell, "psd", p_load[0][1] - 0.18, y_s - 0.6, p_load[-1][2] + 0.18, y_s + fw(loads) + 0.3)
+    # a column over every gate bar
+    bars = sorted(block.bars, key=lambda bar: bar[2] - bar[1])
+    for net, b1, b2, cy in bars:
+        if not any(n == net and b1 + 0.15 <= x <= b2 - 0.15 for n, x in block.columns):
+            columns.take(net, b1 + 0.15, b2 - 0.15)
 
-    # Degeneration resistors, terminals toward the rows. The left one lies
-    # below the load well, the right one beside the sensing row and above the
-    # output row. Their heights keep each terminal pad clear of the tracks of
-    # the other nets.
-    pins = sorted(s.dbbox().center() for s in resistor.shapes(layer["m1"]).each())
-    terminals = {}
-    for nets, side, rotation, inner, base in ((("sa", "sb"), -1, db.DTrans.R90, half + 2.0, 1.6),
-                                              (("sc", "sd"), +1, db.DTrans.R270, half_sense + 2.0, y_s + 0.7)):
-        turned = db.DTrans(rotation)
-        end = (turned * pins[0]).x
-        lift = base - min((turned * pin).y for pin in pins)
-        place = db.DTrans(rotation, db.DVector(side * inner - end, lift))
-        cell.insert(db.DCellInstArray(resistor.cell_index(), place))
-        for k, (net, pin) in enumerate(zip(nets, pins)):
-            x, y = (place * pin).x, (place * pin).y
-            if k:
-                rect(cell, "m1", x, y - 0.15, x - side * 1.0, y + 0.15)
-                x -= side * 0.8
-            terminals[net] = (x, y)
+    # a column for nets whose tracks are otherwise unjoined
+    for (zone, net), (ty, t1, t2) in list(block.tracks.items()):
+        if t1 is None or any(n == net for n, x in block.columns):
+            continue
+        if sum(1 for z, n in block.tracks if n == net) > 1:
+            columns.take(net, t1, t2)
 
-    # MIM capacitor at the right end, bottom plate (Metal5) to VSS and top
-    # plate through TopMetal1 to a Metal5 island beside it
-    cap_x, cap_y = half_width - cw - 2.0, y_n + 0.7 - cl
-    cell.insert(db.DCellInstArray(capacitor.cell_index(), db.DTrans(cap_x, cap_y)))
-    top_y = cap_y + cl / 2
-    island = cap_x - 0.6 - 0.3 - 0.31
-    rect(cell, "tm1", island - 0.63, top_y - 0.82, cap_x + 1.0, top_y + 0.82)
-    square(cell, "tv1", island, top_y, 0.42)
-    square(cell, "m5", island, top_y, 0.62)
-    square(cell, "v4", island, top_y, VIA)
-    square(cell, "m4", island, top_y, PAD)
-    x_plate = cap_x + cw + 0.3
-    for y in (cap_y + 1.0, cap_y + cl - 1.0):
-        square(cell, "v4", x_plate, y, VIA)
-        square(cell, "m4", x_plate, y, PAD)
-    block.column("VSS", x_plate, (cap_y + 1.0, "m4"), (cap_y + cl - 1.0, "m4"))
-
-    # columns inside
-    for net in ("sa", "sb", "sc", "sd"):
-        block.column(net, terminals[net][0], (terminals[net][1], "m1"))
-    gates = [span(p_sense, k) for k in range(len(sensing))]
-    for index in (-3, -4, -5):
-        block.column(sensing[index].nets[2], gates[index])
-    block.column("VCM", 0.0)
-    block.column("VCM", gates[1])
-    block.column("VCM", gates[-2])
-    block.column("sense", span(p_load, 1) - 2.0)
-    block.column("ref", span(p_load, 3) + 2.0)
-    block.column("nd", span(p_out, 1) + 2.0)
-    block.column("follower_drain", x_drain, (y_vdd, "m1"))
-    block.column("vcmfb_out", span(p_out, 1))
-    block.column("vbn", span(p_out, 2))
-    x_nx = span(p_out, 3)
-    block.column("nx", x_nx, (top_y, "m4"))
-    rect(cell, "m4", x_nx, top_y - WIRE / 2, island, top_y + WIRE / 2)
-    square(cell, "m4", x_nx, top_y, PAD)
-
-    # columns toward the units
-    block.up = {net: gates[k] for net, k in CMFB_UP.items()}
-    block.up["vbn"] = (gates[2] + gates[3]) / 2
-    block.up["VDD"] = -0.6
-    block.up["VSS"] = gates[0] - 2.5
-
-    # short buses joining the gate columns of each net, and vbn out to the
-    # follower bias at the right
-    for k, net in enumerate(CMFB_BUSES + ["vbn"]):
-        xs = [x for n, x in block.columns if n == net] + [block.up[net]]
-        block.bus(net, y_s + 0.6 + 0.8 * k, min(xs) - 0.3, max(xs) + 0.3)
-    block.rails = {"VSS": y_vss, "VDD": y_vdd}
-    block.height = y_n + 1.5
+    # buses for the gate nets of the sensing pairs
+    for k, net in enumerate(("OUTP", "VCM", "OUTN", "vbnc", "vbn")):
+        xs = [x for n, x in block.columns if n == net]
+        block.bus(net, y_loads + 0.6 + 0.8 * k, min(xs) - 0.3, max(xs) + 0.3)
+    block.wire()
+    block.rails = {"VSS": y_tap0 + 0.5, "VDD": y_ntap + 0.5}
+    block.height = height
     return block
 
 
@@ -737,6 +847,31 @@ def cmfb(half_width):
 # ------------------------------------------------------------------------------
 
 ORDER = [3, 1, 2, 4]
+
+# Columns from the CMFB climb in the right edge strip of unit 1, clear of the
+# unit's own vcmfb column.
+CMFB_UP = ["OUTP", "OUTN", "VCM", "vbn", "vbnc", "VDD", "VSS"]
+UP_X = 39.0
+
+# capacitors over the units: (net, w, x, y) with the lower left corner in core um
+CAPACITORS = [("xci", "qy", 3.0, 4.0), ("xcq", "qs", 108.0, 34.0), ("xrc", "qr", 158.0, 40.0)]
+
+
+def capacitor(top, name, net, x, y, column_x, y_stack, vdd_x, vdd_y):
+    w, l = SIZES["cmfb." + name]
+    plate = pcell("cmim", {"w": um(w), "l": um(l)})
+    top.insert(db.DCellInstArray(plate.cell_index(), db.DTrans(x, y)))
+
+    # top plate down to the CMFB on TopMetal1
+    rect(top, "tm1", column_x - 1.0, y_stack - 1.0, column_x + 1.0, y + 1.0)
+    square(top, "tv1", column_x, y_stack, 0.42)
+    square(top, "m5", column_x, y_stack, 0.62)
+
+    # bottom plate to the VDD column of the unit below, outside the MIM
+    rect(top, "m5", vdd_x - 0.5, y + l, vdd_x + 0.5, vdd_y + 0.5)
+    square(top, "v4", vdd_x, vdd_y, VIA)
+    square(top, "m4", vdd_x, vdd_y, PAD)
+    square(top, "v3", vdd_x, vdd_y, VIA)
 
 
 def core():
@@ -766,23 +901,47 @@ def core():
         rect(top, "m5", 0, y_band + y - BUS / 2, total, y_band + y + BUS / 2)
         label(top, net, 1.0, y_band + y, "m5")
 
-    # CMFB under units 1 and 2
-    # Unit 1 carries the global lines on its own buses, so the CMFB takes vbn
-    # there and only VCM climbs to the M5 lines.
-    cm = cmfb(2 * width)
-    y_cm = -cm.height - 0.6
-    for net in ("OUTP", "VCM", "OUTN", "vbn"):
-        target = (u.bus_y[net] - y_cm, "m4") if net in u.bus_y else (y_band + GLOBAL_Y[net] - y_cm, "m5")
-        cm.column(net, cm.up[net], target)
-    cm.column("VDD", cm.up["VDD"], (cm.rails["VDD"], "m1"), (u.rails["VDD"][0] - y_cm, "m1"))
-    cm.column("VSS", cm.up["VSS"], (cm.rails["VSS"], "m1"), (u.rails["VSS"][0] - y_cm, "m1"))
-    cm.wire()
-    top.insert(db.DCellInstArray(cm.cell.cell_index(), db.DTrans(2 * width, y_cm)))
+    # CMFB under the whole row, drawn twice so that its lanes can be packed
+    slot_one = ORDER.index(1) * width
+    mims = {net: x + 4.0 for name, net, x, y in CAPACITORS}
+
+    def up(y_cm):
+        targets = {}
+        for k, net in enumerate(CMFB_UP):
+            if net == "VCM":
+                target = [(y_band + GLOBAL_Y[net] - y_cm, "m5")]
+            elif net in ("VDD", "VSS"):
+                target = [(u.rails[net][0] - y_cm, "m1")]
+            else:
+                target = [(u.bus_y[net] - y_cm, "m4")]
+            targets[net] = (snap(slot_one + UP_X + PITCH * k), target)
+        return targets
+
+    draft = cmfb(total, up(-40.0), mims)
+    lanes = {}
+    for zone in ("low", "high", "pairs", "loads"):
+        lanes[zone] = pack({net: span for (z, net), span in draft.extents.items() if z == zone})
+    ly.prune_cell(draft.cell.cell_index(), -1)
+    height_cm = None
+    for attempt in range(2):
+        y_cm = -(height_cm or 40.0) - 0.6
+        cm_block = cmfb(total, up(y_cm), mims, lanes)
+        if height_cm is not None and abs(cm_block.height - height_cm) < 1e-6:
+            break
+        height_cm = cm_block.height
+        ly.prune_cell(cm_block.cell.cell_index(), -1)
+    top.insert(db.DCellInstArray(cm_block.cell.cell_index(), db.DTrans(0, y_cm)))
+
+    # capacitors over the units
+    for name, net, x, y in CAPACITORS:
+        column_x = next(cx for n, cx in cm_block.columns if n == net)
+        slot = int((x + 10.0) // width)
+        vdd_x = slot * width + width / 2 + 12.0
+        capacitor(top, name, net, x, y, column_x, y_cm + cm_block.mim_y, vdd_x, u.rails["VDD"][0] - 5.0)
 
     # ports
-    x_out = 2 * width + next(x for net, x in cm.columns if net == "vcmfb_out")
-    y_out = y_cm + cm.tracks[("out", "vcmfb_out")][0]
-    rect(top, "m3", x_out - WIRE / 2, y_out - 0.3, x_out + WIRE / 2, y_out + 0.3)
+    x_out = next(x for net, x in cm_block.columns if net == "vcmfb_out")
+    y_out = y_cm + cm_block.tracks[("loads", "vcmfb_out")][0]
     label(top, "vcmfb_out", x_out, y_out, "m3")
     for net in ("INP", "INN", "OUTP", "OUTN"):
         label(top, net, 0.2, u.bus_y[net])
