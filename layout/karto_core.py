@@ -411,9 +411,10 @@ class Block:
 COLUMN_REACH = 12.0
 EDGE = 10.0
 
-# The dummy tie stays one track away, so that both folding nodes see the same
-# neighbours under the input quad.
-QUAD_LANES = ["fa", "tail", "fb", None, "VSS"]
+# The folding nodes keep the tail track between them, and the outputs stay
+# one track away from both.
+MIDDLE_LANES = [("OUTN", "OUTP"), "VDD", "fa", "tail", "fb", "VSS"]
+WELL_GAP = 2.4   # PMOS cascode active to input quad active, across the well edge
 
 # The outputs keep 1.6 um to their neighbours and 2.1 um to each other, because
 # every femtofarad between them loads each side twice in differential mode.
@@ -470,15 +471,18 @@ def unit():
     cascodes_n = [edge, drives[1][1]] + cascodes_n + [drives[1][0], edge]
     m1a, m1b = part("unit.xm1", 2, "tail", "fa", "INP"), part("unit.xm1", 2, "tail", "fa", "INP")
     m2a, m2b = part("unit.xm2", 2, "tail", "fb", "INN"), part("unit.xm2", 2, "tail", "fb", "INN")
-    quad_low = [dummy_like(m1a, "VSS"), m2a, m1b, dummy_like(m1a, "VSS")]
-    quad_high = [dummy_like(m1a, "VSS"), m1a, m2b, dummy_like(m1a, "VSS")]
+    quad = [dummy_like(m1a, "VSS"), m2a, m1a, m1b, m2b, dummy_like(m1a, "VSS")]
     m5 = part("unit.xm5", 1, "fa", "OUTN", "vbpc")
     m6 = part("unit.xm6", 1, "fb", "OUTP", "vbpc")
-    cascodes_p = [dummy_like(m5, "VDD"), m5, m6, dummy_like(m6, "VDD")]
     source_rows = interleaved("unit.xm3", "unit.xm4", SOURCE_ROWS, ("VDD", "fa", "vbp"), ("VDD", "fb", "vbp"), "VDD",
                               {SOURCE_ROWS - 1})
 
-    rows = sink_rows + source_rows + [cascodes_n, tails, quad_low, cascodes_p]
+    # input quad BAAB between the PMOS cascode halves, one row in two wells
+    quad[0].before = WELL_GAP - GAP
+    m6.before = WELL_GAP - GAP
+    middle = [dummy_like(m5, "VDD"), m5] + quad + [m6, dummy_like(m6, "VDD")]
+
+    rows = sink_rows + source_rows + [cascodes_n, tails, middle]
     width = max(max(row_width(r) for r in rows) + 1.0, 2 * (COLUMN_REACH + EDGE))
     xc = width / 2
     fw = lambda devices: max(d.w / d.ng for d in devices)
@@ -504,21 +508,14 @@ def unit():
     tail_lanes = ["tail"]
     y_f = y_g + 1.0 + 0.45 + TRACK * (len(tail_lanes) - 1) + 0.45
     p_tail = centred(block, xc, y_f, -1, tails, "tail", tail_lanes, ("VSS", tap_g))
-    y_e = y_f + fw(tails) + 0.45 + TRACK * (len(QUAD_LANES) - 1) + 1.05
-    centred(block, xc, y_e, -1, quad_low, "qlow", QUAD_LANES)
-    y_d = y_e + fw(quad_low) + 1.6
-    p_qhigh = centred(block, xc, y_d, +1, quad_high, "qhigh", QUAD_LANES)
-    y_w = y_d + fw(quad_high) + 0.45 + TRACK * (len(QUAD_LANES) - 1) + 0.35
+    y_m = y_f + fw(tails) + 1.6
+    p_mid = centred(block, xc, y_m, +1, middle, "mid", MIDDLE_LANES)
+    y_w = y_m + fw(middle) + 0.45 + TRACK * (len(MIDDLE_LANES) - 1) + 0.35
     tap_w = block.tap("ntap1", "VDD", 0.0, width, y_w)
+    pmos_rows = [(p_mid[:2], y_m, fw(middle)), (p_mid[-2:], y_m, fw(middle))]
 
-    # PMOS cascodes and folding sources
-    y_c = y_w + 1.7
-    # Each lane holds a mirrored pair of nets that never overlap, so the drain
-    # strips of both cascodes run equally far past their sources.
-    casp_lanes = [("fa", "fb"), None, ("OUTN", "OUTP"), None, "VDD"]
-    p_casp = centred(block, xc, y_c, +1, cascodes_p, "casp", casp_lanes)
-    pmos_rows = [(p_casp, y_c, fw(cascodes_p))]
-    y_b = y_c + fw(cascodes_p) + 0.45 + 4 * TRACK + 1.05
+    # folding sources
+    y_b = y_w + 1.7
     # empty lanes keep the folding nodes off the VDD track
     source_lanes = ["fa", None, "VDD", None, "fb"]
     for k in range(0, SOURCE_ROWS - 1, 2):
@@ -538,6 +535,8 @@ def unit():
 
     # wells and implant
     rect(cell, "nwell", 0, y_w - 0.24, width, height - 0.2)
+    rect(cell, "nwell", 0, y_m - 0.6, p_mid[1][2] + WELL_GAP / 2, y_w)
+    rect(cell, "nwell", p_mid[-2][1] - WELL_GAP / 2, y_m - 0.6, width, y_w)
     for placed, y_row, h in pmos_rows:
         rect(cell, "psd", placed[0][1] - 0.18, y_row - 0.6, placed[-1][2] + 0.18, y_row + h + 0.3)
 
@@ -551,18 +550,17 @@ def unit():
     for net, by in bus_y.items():
         inset = 0.0 if net in SHARED else 0.4
         block.bus(net, by, inset, width - inset)
-    input_high = y_d + fw(quad_high) / 2
-    input_low = y_e + fw(quad_low) / 2
+    input_high = y_m + 1.2
+    input_low = y_m + 2.8
     block.bus("INP", input_high, 0.0, width)
     block.bus("INN", input_low, 0.0, width)
 
     # columns
-    x_qa = span(p_qhigh, 1)
-    x_qb = span(p_qhigh, 2)
     columns = [
         ("fa", xc - 6.0), ("fb", xc + 6.0), ("tail", xc - 5.0), ("VSS", xc + 5.0),
-        ("INP", x_qa - 0.3), ("INN", x_qa + 0.3), ("INP", x_qb - 0.3), ("INN", x_qb + 0.3),
-        ("vbp", xc - 8.5), ("vbpc", xc - 3.5), ("OUTN", xc - 10.0), ("OUTP", xc + 10.0),
+        ("INP", xc), ("INN", span(p_mid, 3)), ("INN", span(p_mid, 6)),
+        ("vbp", xc - 8.5), ("vbpc", span(p_mid, 1) - 1.0), ("vbpc", span(p_mid, -2) + 1.0),
+        ("OUTN", xc - 10.0), ("OUTP", xc + 10.0),
         ("VDD", xc + 12.0), ("vbt", xc + 2.0), ("vbnc", xc - 2.0), ("vbn", xc + 1.0),
         ("vcmfb", xc - VCMFB_X), ("vcmfb", xc + VCMFB_X), ("na", xc - 7.0), ("nb", xc + 7.0),
         ("VSS", xc - 12.0),
@@ -854,7 +852,7 @@ CMFB_UP = ["OUTP", "OUTN", "VCM", "vbn", "vbnc", "VDD", "VSS"]
 UP_X = 39.0
 
 # capacitors over the units: (net, w, x, y) with the lower left corner in core um
-CAPACITORS = [("xci", "qy", 3.0, 4.0), ("xcq", "qs", 108.0, 34.0), ("xrc", "qr", 158.0, 40.0)]
+CAPACITORS = [("xci", "qy", 3.0, 0.3), ("xcq", "qs", 108.0, 34.0), ("xrc", "qr", 158.0, 40.0)]
 
 
 def capacitor(top, name, net, x, y, column_x, y_stack, vdd_x, vdd_y):
