@@ -232,6 +232,8 @@ class Block:
         self.taps = []         # (net, x1, x2, y1, y2) of tap metal
         self.extra = []        # (net, x, y, landing) ends that a column must reach
         self.extents = {}      # (zone, net) -> (x1, x2) of the drawn track
+        self.local = False     # columns join only the tracks they stand over
+        self.joins = set()     # (zone, net, x) of a column set beside its track
 
     # one row of devices, strips toward `side` (+1 up, -1 down)
     def row(self, x0, y0, side, devices, zone, track_nets, tap=None):
@@ -342,15 +344,22 @@ class Block:
             square(cell, "m4", x, y, PAD)
             square(cell, "v4", x, y, VIA)
 
+    def reaches(self, zone, net, x):
+        y, x1, x2 = self.tracks[(zone, net)]
+        if not self.local or (zone, net, x) in self.joins:
+            return True
+        return x1 is not None and x1 - 0.6 <= x <= x2 + 0.6
+
     # Every column lands on each bar, track, tap and bus of its own net that it
-    # crosses, and tracks stretch to every column of their net.
+    # crosses, and tracks stretch to every column of their net. In a local block
+    # a column takes only the tracks it stands over, and buses join the rest.
     def wire(self):
         cell = self.cell
         spans = []
         for net, x in self.columns:
             ys = []
             for (zone, tnet), (y, x1, x2) in self.tracks.items():
-                if tnet == net:
+                if tnet == net and self.reaches(zone, net, x):
                     ys.append(y)
                     square(cell, "v2", x, y, VIA)
             for bnet, b1, b2, y in self.bars:
@@ -390,7 +399,10 @@ class Block:
         # tracks reach every column of their net
         drawn = []
         for (zone, net), (y, x1, x2) in self.tracks.items():
-            xs = [x for n, x in self.columns if n == net] + [v for v in (x1, x2) if v is not None]
+            if self.local and x1 is None:
+                continue
+            xs = [x for n, x in self.columns if n == net and self.reaches(zone, net, x)]
+            xs += [v for v in (x1, x2) if v is not None]
             assert xs, (cell.name, zone, net)
             a, b = min(xs) - 0.15, max(xs) + 0.15
             if b - a < 0.6:
@@ -749,8 +761,35 @@ class Columns:
         self.block.column(net, x, *points)
 
 
+# pieces of a net that its columns leave apart
+def pieces(block, net):
+    xs = [x for n, x in block.columns if n == net]
+    root = {x: x for x in xs}
+
+    def find(x):
+        while root[x] != x:
+            x = root[x]
+        return x
+
+    groups = []
+    for zone, tnet in block.tracks:
+        if tnet == net:
+            groups.append([x for x in xs if block.reaches(zone, net, x)])
+    for bnet, b1, b2, y in block.bars:
+        if bnet == net:
+            groups.append([x for x in xs if b1 + 0.15 <= x <= b2 - 0.15])
+    for tnet, t1, t2, ty1, ty2 in block.taps:
+        if tnet == net:
+            groups.append([x for x in xs if t1 + 0.3 <= x <= t2 - 0.3])
+    for group in groups:
+        for x in group[1:]:
+            root[find(x)] = find(group[0])
+    return len({find(x) for x in xs})
+
+
 def cmfb(width, up, mims, lanes=None):
     block = Block("karto_cmfb")
+    block.local = True
     cell = block.cell
     sinks_low, sinks_high, pairs, loads = cmfb_rows()
     rows = {"low": (sinks_low, "VSS"), "high": (sinks_high, "VSS"), "pairs": (pairs, "VSS"), "loads": (loads, "VDD")}
@@ -823,17 +862,33 @@ def cmfb(width, up, mims, lanes=None):
         if not any(n == net and b1 + 0.15 <= x <= b2 - 0.15 for n, x in block.columns):
             columns.take(net, b1 + 0.15, b2 - 0.15)
 
-    # a column for nets whose tracks are otherwise unjoined
+    # a column on every track, over its own strips where there is room
     for (zone, net), (ty, t1, t2) in list(block.tracks.items()):
-        if t1 is None or any(n == net for n, x in block.columns):
+        if t1 is None or any(n == net and block.reaches(zone, net, x) for n, x in block.columns):
             continue
-        if sum(1 for z, n in block.tracks if n == net) > 1:
-            columns.take(net, t1, t2)
+        others = [z for z, n in block.tracks if n == net and z != zone] + [b for b in block.bars if b[0] == net]
+        if not others and not any(n == net for n, x in block.columns):
+            continue
+        for reach in (0.3, 3.0, 6.0, 12.0):
+            try:
+                block.joins.add((zone, net, columns.take(net, t1 - reach, t2 + reach)))
+                break
+            except ValueError:
+                continue
+        else:
+            raise ValueError("no room for a %s column over its %s track" % (net, zone))
 
-    # buses for the gate nets of the sensing pairs
-    for k, net in enumerate(("OUTP", "VCM", "OUTN", "vbnc", "vbn")):
-        xs = [x for n, x in block.columns if n == net]
-        block.bus(net, y_loads + 0.6 + 0.8 * k, min(xs) - 0.3, max(xs) + 0.3)
+    # M4 buses join the nets that the columns leave in pieces
+    spans = {}
+    for net in sorted({n for n, x in block.columns}):
+        if pieces(block, net) > 1:
+            xs = [x for n, x in block.columns if n == net]
+            spans[net] = (min(xs) - 0.3, max(xs) + 0.3)
+    y_bus = y_tap0 + 1.5
+    for k, lane in enumerate(pack(spans)):
+        assert y_bus + 0.8 * k < y_ntap - 0.5, "no room for the CMFB buses"
+        for net in lane:
+            block.bus(net, y_bus + 0.8 * k, *spans[net])
     block.wire()
     block.rails = {"VSS": y_tap0 + 0.5, "VDD": y_ntap + 0.5}
     block.height = height
@@ -938,7 +993,7 @@ def core():
         capacitor(top, name, net, x, y, column_x, y_cm + cm_block.mim_y, vdd_x, u.rails["VDD"][0] - 5.0)
 
     # ports
-    x_out = next(x for net, x in cm_block.columns if net == "vcmfb_out")
+    x_out = next(x for net, x in cm_block.columns if net == "vcmfb_out" and cm_block.reaches("loads", net, x))
     y_out = y_cm + cm_block.tracks[("loads", "vcmfb_out")][0]
     label(top, "vcmfb_out", x_out, y_out, "m3")
     for net in ("INP", "INN", "OUTP", "OUTN"):
