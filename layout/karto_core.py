@@ -613,7 +613,8 @@ def pdsw(width, unit_bus_y):
                part("pdsw.xsd", 1, "VSS", local["vcmfb"], local["vcmfb"])]
     p_share = [part("pdsw.xsp", 1, "VDD", "sg", "sg"), part("pdsw.xsc", 1, "VDD", local["vcmfb"], "sg")]
 
-    lanes = ["enb", "ent", tuple(LINES)] + [local[line] for line in LINES] + ["sn", "sg"]
+    # the short tracks of the inverter, the line ends and the load share ride one lane
+    lanes = [("enb",) + tuple(LINES) + ("sn", "sg"), "ent"] + [local[line] for line in LINES]
     x0 = 7.0
     y_tap = block.tap("ptap1", "VSS", 0.5, width - 0.5, 0.0)
     y_n = 0.45 + TRACK * (len(lanes) - 1) + 0.15 + 1.2 + 0.35
@@ -622,7 +623,8 @@ def pdsw(width, unit_bus_y):
     y_p = y_n + fw_n + 1.6
     fw_p = max(d.w / d.ng for d in p_inv + p_park + p_gate + p_share)
     y_t = y_p + fw_p + 0.45 + TRACK * (len(lanes) - 1) + 0.6
-    rows_p = block.row(x0, y_p, +1, p_inv + p_gate + p_park + p_share, "p", lanes[:-2] + ["sg"], ("VDD", y_t + 0.5))
+    lanes_p = [("enb",) + tuple(LINES) + ("sg",)] + lanes[1:]
+    rows_p = block.row(x0, y_p, +1, p_inv + p_gate + p_park + p_share, "p", lanes_p, ("VDD", y_t + 0.5))
     y_vdd = block.tap("ntap1", "VDD", 0.0, width, y_t)
     height = y_t + 1.5
 
