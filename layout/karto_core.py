@@ -763,6 +763,35 @@ class Columns:
         self.block.column(net, x, *points)
 
 
+def pcell_box(name):
+    rw, rl, bends = SIZES["cmfb." + name]
+    return pcell("rhigh", {"w": um(rw), "l": um(rl), "b": bends}).dbbox()
+
+
+# An rhigh laid along x from x0 (turn +1: x0 is the left end, terminals on the
+# right; turn -1: terminals on the left), with a column on each terminal.
+def resistor(block, columns, name, first, second, x0, y, turn):
+    rw, rl, bends = SIZES["cmfb." + name]
+    body = pcell("rhigh", {"w": um(rw), "l": um(rl), "b": bends})
+    box = body.dbbox()
+    if turn > 0:
+        place = db.DTrans(db.DTrans.R90, db.DVector(x0 + box.height() - 0.61, y - box.left))
+    else:
+        place = db.DTrans(db.DTrans.R270, db.DVector(x0 + 0.61, y + box.right))
+    block.cell.insert(db.DCellInstArray(body.cell_index(), place))
+    pins = sorted(((place * s.dbbox().center()) for s in body.shapes(layer["m1"]).each()),
+                  key=lambda p: (-turn * p.x, p.y))
+    low, high = pins[0], pins[1]
+    if abs(high.x - low.x) < 0.5:
+        rect(block.cell, "m1", high.x + turn * 0.23, high.y - 0.13, high.x - turn * 0.8, high.y + 0.13)
+        high = db.DPoint(high.x - turn * 0.8, high.y)
+    for pin in (low, high):
+        square(block.cell, "m1", pin.x, pin.y, 0.4)
+    columns.fixed(first, snap(low.x), (low.y, "m1"))
+    columns.fixed(second, snap(high.x), (high.y, "m1"))
+    return box.height()
+
+
 # pieces of a net that its columns leave apart
 def pieces(block, net):
     xs = [x for n, x in block.columns if n == net]
@@ -801,32 +830,11 @@ def cmfb(width, up, mims, lanes=None):
     zone_height = lambda zone: 0.45 + TRACK * (len(lanes[zone]) - 1)
     columns = Columns(block)
 
-    # resistors along the bottom, terminals on the right
-    resistors = [[("xrv", "VDD", "vcas", 0.5), ("xri", "ia", "ib", 1.6)],
-                 [("xrp1", "pa", "pb", 0.5), ("xrp2", "pc", "pd", 1.2), ("xrq1", "qa", "qb", 1.2),
-                  ("xrq2", "qc", "qd", 1.2)]]
-    y = 0.4
-    for lane in resistors:
-        x, tall = 0.0, 0.0
-        for name, first, second, gap in lane:
-            rw, rl, bends = SIZES["cmfb." + name]
-            body = pcell("rhigh", {"w": um(rw), "l": um(rl), "b": bends})
-            box = body.dbbox()
-            x += gap + box.height()
-            place = db.DTrans(db.DTrans.R90, db.DVector(x - 0.61, y - box.left))
-            cell.insert(db.DCellInstArray(body.cell_index(), place))
-            pins = sorted(((place * s.dbbox().center()) for s in body.shapes(layer["m1"]).each()),
-                          key=lambda p: (-p.x, p.y))
-            low, high = pins[0], pins[1]
-            if abs(high.x - low.x) < 0.5:
-                rect(cell, "m1", high.x + 0.23, high.y - 0.13, high.x - 0.8, high.y + 0.13)
-                high = db.DPoint(high.x - 0.8, high.y)
-            for pin in (low, high):
-                square(cell, "m1", pin.x, pin.y, 0.4)
-            columns.fixed(first, snap(low.x), (low.y, "m1"))
-            columns.fixed(second, snap(high.x), (high.y, "m1"))
-            tall = max(tall, box.width())
-        y += tall + 0.8
+    # the two longest resistors along the bottom, terminals on the right
+    x = 0.0
+    for name, first, second, gap in (("xrv", "VDD", "vcas", 0.5), ("xri", "ia", "ib", 1.6)):
+        x += gap + resistor(block, columns, name, first, second, x + gap, 0.4, +1)
+    y = 0.4 + max(pcell_box(name).width() for name in ("xrv", "xri")) + 0.8
 
     # sinks around the lower tap, pairs above the middle tap, loads on top
     y_tap0 = y + 0.2
@@ -845,7 +853,17 @@ def cmfb(width, up, mims, lanes=None):
     placed_loads = block.row(x0, y_loads, +1, loads, "loads", lanes["loads"], ("VDD", y_ntap + 0.5))
     block.tap("ntap1", "VDD", 0.0, width, y_ntap)
     height = y_ntap + 1.5
-    rect(cell, "nwell", 0, y_loads - 0.9, width, height - 0.2)
+    # pair resistors beside the ends of the pair and load rows, terminals inward
+    x_pairs = placed_pairs[-1][2] + 2.0
+    x_loads = placed_loads[-1][2] + 2.0
+    resistor(block, columns, "xrq1", "qa", "qb", x_pairs, y_pairs + 0.2, -1)
+    resistor(block, columns, "xrq2", "qc", "qd", x_pairs + 1.6, y_pairs + 2.3, -1)
+    resistor(block, columns, "xrp1", "pa", "pb", x_loads, y_loads + 0.2, -1)
+    resistor(block, columns, "xrp2", "pc", "pd", x_loads + 1.6, y_loads + 2.3, -1)
+
+    # The load well stops short of the resistors, which sit on the substrate.
+    rect(cell, "nwell", 0, y_loads - 0.9, x_loads - 1.2, height - 0.2)
+    rect(cell, "nwell", 0, y_ntap - 0.4, width, height - 0.2)
     rect(cell, "psd", placed_loads[0][1] - 0.18, y_loads - 0.6, placed_loads[-1][2] + 0.18, y_loads + fw(loads) + 0.3)
     for tap_y in (y_tap0, y_tap1, y_ntap):
         rect(cell, "m1", 0.5 if tap_y != y_ntap else 0, tap_y + 0.2, width - (0.5 if tap_y != y_ntap else 0), tap_y + 0.8)
