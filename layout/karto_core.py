@@ -927,6 +927,8 @@ CMFB_UP = ["OUTP", "OUTN", "VCM", "vbn", "vbnc", "VDD", "VSS"]
 UP_X = 39.0
 
 # capacitors over the units: (net, w, x, y) with the lower left corner in core um
+# The xci plate spans the whole unit height, so its M5 keeps clear of the CMFB
+# via stacks below and of the global M5 lines in the switch band above.
 CAPACITORS = [("xci", "qy", 3.0, 0.3), ("xcq", "qs", 108.0, 34.0), ("xrc", "qr", 158.0, 40.0)]
 
 
