@@ -99,6 +99,42 @@ read 51.8 dB of DC gain at the centre and a stack headroom of -120 mV at
 VCM +- 0.2 V, the same shortfall as at ss_hot (section 1.4). No fix is made
 yet, and the crossing stands in the pending list.
 
+1.7 Swing lost at ss_hot with the stacks biased over the box
+-------------------------------------------------------------
+
+With vbpc and vbnc placed over the five corners, the swing bench reads a
+gain drop at +-0.2 V per output of 1.87 dB at tt, 1.50 dB at ss_cold,
+2.72 dB at ff_hot, 18.3 dB at ss_hot and 0.85 dB at ff_cold (schematic,
+commit 0cc50b2). At ss_hot each crowded stack has 0.34 V, and the kit's
+VDS,sat of the unit devices adds to about 0.38 V there (source 0.233 V and
+PMOS cascode 0.158 V at the high output, sink 0.206 V and NMOS cascode
+0.186 V at the low output). Both cascodes sit in triode, xm5 and xm6 80 mV
+below VDS,sat and xm7 and xm8 83 mV below, with their output conductance
+raised 22 and 10 times. Three placements were run:
+
+.. list-table:: Cascode line placement at ss_hot
+   :header-rows: 1
+
+   * - Placement
+     - Swing gain drop
+     - Centre gain
+   * - Lines forced by sources in a copy of the swing deck, 45 points of
+       VDD - vbpc from 0.62 V to 0.86 V and vbnc from 0.50 V to 0.72 V
+     - 4.6 dB at best, 15.3 dB at best with the centre at 52 dB or more
+     - 45 dB to 46 dB at the best point
+   * - Diodes xp6 1.3 um and xn6 2.4 um wide
+     - 15.2 dB
+     - 51.8 dB
+   * - Diodes xp6 1.25 um and xn6 2.2 um wide
+     - 16.6 dB
+     - 52.4 dB
+
+Any bias branch only moves these two voltages, so the first row bounds every
+placement. The lines stay near the peak of the centre gain, and the swing
+row at ss_hot stands in the pending list with 18.3 dB. A fix needs lower
+VDS,sat in the stack devices (other W/L for xm3 to xm10) or less current,
+which changes the unit's offset and gain budgets, and it was not made.
+
 2. Common-mode loop
 ===================
 
@@ -236,6 +272,106 @@ its tail current, which falls as the range widens, so this costs about
 about 1.7 times, past the whole bench's 25 mV. The change was not made. A
 wider range at the same loop gain needs a larger vcmfb share of the unit
 sinks, which changes the units and the drawn core.
+
+2.8 Proportional CM loop short of gain
+--------------------------------------
+
+A proportional CMFB with the plan's g_cm of 32 uS per output and a crossover
+near 4.6 MHz in mode 00 must hold its range at +-0.2 V per output at
+ss_cold and keep 65 deg of margin, and a first cut with a follower into the
+vcmfb line had a local loop of only 26 deg to 34 deg at ff_hot in mode 11.
+The CMFB was therefore built as a PI loop. A fast degenerated DDA sets the
+crossover near 1 MHz with the output pole dominant, and a cascoded DDA
+integrates on a 5.8 pF MIM capacitor and adds a bounded current into
+vcmfb_out. Every unit that is on adds one diode slice to the vcmfb line
+(unit 1 in the CMFB, the others in their pdsw), so the line's conductance
+grows with the drive and the crossover stays between 0.67 MHz and 1.56 MHz
+over the modes and corners. The ac bench reads a CM margin of 76.0 deg to
+85.0 deg and a DC CM loop gain of 47.0 dB to 66.9 dB, and the offset bench
+reads an output CM sigma of 1.61 mV (-4.08 mV to +6.43 mV) over its 100
+samples (schematic, commit 0cc50b2). The highest crossover, 1.56 MHz at
+ff_hot, lies far below the NMOS cascode sources (about 180 MHz), the pdsw
+gate into the local line (about 240 MHz) and the DDA's diode nodes, so the
+non-dominant phase there is the 14 deg that the ac bench's 76.0 deg margin
+leaves, mostly from the integrator's zero.
+
+2.9 Integrator wound up at power-up
+-----------------------------------
+
+With the integrating capacitor from qy to VSS, the integrator wound up
+during the supply ramp, and the output CM was still off when the first mode
+was read. The capacitor now goes from qy to VDD, so qy moves with the supply
+during the ramp, and a clamp (xwu) holds qy near the replica level, so the
+integrator winds up little while the outputs are far from VCM.
+
+2.10 Replica reference oscillated
+---------------------------------
+
+The quarter-size replica that gives the integrator's output pair its
+reference level qr has its own level-shift loop. Without a capacitor on qr it
+oscillated in transient. The 0.3 pF MIM capacitor xrc holds it.
+
+2.11 Mode changes recovered late
+--------------------------------
+
+With the PI loop and the revised bias lines, the output CM came back within
+5 mV after a mode change in 2.36 us at ss_cold in mode 10 and 2.08 us at tt
+(whole bench, schematic, commit 306219b). Turning two units on joins their
+source gates, parked at VDD, to vbp, which rose 90 mV, and their sink gates,
+parked at VSS, to vbn, which fell 53 mV. The sink reference then followed
+the weak sources down, so vbn fell to 0.24 V, and the output CM swung from
+-248 mV to +434 mV. The tail of the recovery followed the last millivolt of
+vbp and vbn, which moves the output CM by tens of millivolts through the
+drives of four units. The CMFB itself was not the cause (with the
+integrator removed the recovery read 2.34 us). Scratch variants at ss_cold
+in mode 10:
+
+.. list-table:: Mode-change recovery at ss_cold, mode 10
+   :header-rows: 1
+
+   * - Variant of commit 306219b
+     - Recovery
+   * - None
+     - 2.36 us
+   * - CMFB tails on vbt instead of vbn
+     - 2.33 us
+   * - vbp decoupling 2.25 times larger
+     - 2.35 us
+   * - Integrating path removed
+     - 2.34 us
+   * - A: sink-reference zero at 0.8 MHz instead of 0.47 MHz
+     - 2.03 us
+   * - B: A with the integrating capacitor at 2.9 pF
+     - 2.02 us
+   * - B with the unit tail back at 16u/2u
+     - 1.93 us
+   * - B with the vbp branch at 2 Iref
+     - 1.61 us
+   * - B with the vbp branch at 2 Iref and a short pull-down mirror in the
+       sink reference
+     - 1.60 us
+   * - B with the vbp branch at 2 Iref and the sink reference's output
+       stage twice as strong
+     - 1.54 us, with the sink-reference margin down to 45 deg at ff_hot
+
+The vbp branch now runs at 2 Iref, the pull-down mirror of the sink
+reference is short so its pole stays high, and the sink-reference zero sits
+at 0.64 MHz (section 4.13). The whole bench then passes all four modes at
+the five corners with a worst recovery of 1.85 us at ss_cold (schematic,
+commit 5fe88b1).
+
+2.12 Sink-reference copies at four times the area
+-------------------------------------------------
+
+The tail copy of the sink reference grew to four times its area (8u/4u), but
+its source and sink copies did not. Twice the width and twice the length at
+the same current moved the output CM by 172 mV to 232 mV at ss_cold, because
+the kit's threshold depends on length. Two copies of the unit device in
+series kept the density but added gate area on vbp and vbn, and the
+sink-reference margin fell to 54.8 deg at ff_hot with the CM error at
+8.5 mV in mode 11 at ss_cold. At the landed area the integrating path holds
+the copy's share of the imbalance, which the offset bench reads as part of
+the 1.61 mV CM sigma of section 2.8.
 
 3. Register inside ngspice
 ==========================
@@ -394,6 +530,46 @@ At 0.80 on tt and ff, ITEST at code 0 is already 3.3% to 5.1% above the
 without a code. The trim was sized for the PDK's rppd corners of 0.90 and
 1.10 and 5% of MOS effects, which it covers. A wider range needs a fifth
 trim bit, or larger segments with a coarser step, and neither was made.
+
+4.12 Cascode lines over the corners
+-----------------------------------
+
+The vbpc diode at 4 Iref and 1.5 um length left the sources 50 mV above
+VDS,sat at -40 C and 105 mV at 85 C, so at ss_hot the high output pushed the
+PMOS cascode 126 mV into triode. The diode now has the cascode's length
+(0.5 um) and runs at 2 Iref, so VDD - fa follows the sources' VDS,sat over
+temperature, and the vbnc branch also runs at 2 Iref with a long diode. The
+shared blocks draw 102.1 uA and one unit 47.8 uA at tt, with I00/I11 of 0.507
+to 0.519 over the five corners (supply bench, schematic, commit 0cc50b2).
+
+4.13 Sink-reference margin against recovery
+-------------------------------------------
+
+The sink reference's zero trades its own margin against the settling of the
+output CM after a mode change (section 2.11). With 50 kOhm in series with the
+capacitor, the loops bench and the whole bench at ss_cold in mode 10 read:
+
+.. list-table:: Sink-reference compensation
+   :header-rows: 1
+
+   * - Capacitor
+     - Lowest margin (ff_cold, ff_hot)
+     - Recovery at ss_cold
+   * - 4 pF
+     - 60.7 deg, 63.4 deg
+     - 1.61 us
+   * - 5 pF
+     - 64.4 deg, 66.0 deg
+     - 1.85 us
+   * - 6.1 pF
+     - 67.4 deg, 67.6 deg
+     - 2.03 us
+   * - 9.1 pF with 38 kOhm
+     - 66.5 deg, 68.8 deg
+     - 2.16 us
+
+The 5 pF capacitor is used. Its margin is 0.6 deg short of the 65 deg
+design target at ff_cold and 4.4 deg above the row.
 
 5. Benches
 ==========

@@ -20,6 +20,7 @@ from karto import spice  # noqa: E402
 
 SUPPLY_CORNERS = ["tt_v108", "tt_v114", "tt", "tt_v126", "tt_v132"]
 TEMP_CORNERS   = ["tt_m40", "tt_t0", "tt", "tt_t55", "tt_t85"]
+PROCESS_TEMPS  = {"ss": ["ss_m40", "ss_t27", "ss_t85"], "ff": ["ff_m40", "ff_t27", "ff_t85"]}
 CROSSINGS      = ["ff_lowv_hot", "ss_lowv_cold_bcs", "ff_highv_hot_wcs", "sf", "fs"]
 SAMPLES        = 200
 
@@ -139,7 +140,7 @@ def banner(title, target):
 # ------------------------------------------------------------------------------
 
 def sweeps(out, cores, reuse=False):
-    corners = list(dict.fromkeys(SUPPLY_CORNERS + TEMP_CORNERS))
+    corners = list(dict.fromkeys(SUPPLY_CORNERS + TEMP_CORNERS + sum(PROCESS_TEMPS.values(), [])))
     simulate("sweeps/karto_sweeps.toml", ["itest", "gbw11"], corners, out, cores, reuse=reuse)
     spec = out / "spec"
     found = {}
@@ -164,9 +165,21 @@ def sweeps(out, cores, reuse=False):
                           f"{value['gbw']:.2f}", f"{100 * (value['gbw'] / centre['gbw'] - 1):+.2f}"])
         return lines
 
-    def spread(names, key):
-        values = [found[name][key] / centre[key] - 1 for name in names]
+    def spread(names, key, reference=None):
+        middle = found[reference] if reference else centre
+        values = [found[name][key] / middle[key] - 1 for name in names]
         return 100 * max(abs(v) for v in values)
+
+    def process_rows():
+        lines = []
+        for process, names in PROCESS_TEMPS.items():
+            middle = found[names[1]]
+            for name in names:
+                value = found[name]
+                lines.append([name, f"{where[name][0]:.2f}", f"{where[name][1]:g}", value["code"],
+                              f"{value['itest']:.4f}", f"{100 * (value['itest'] / middle['itest'] - 1):+.2f}",
+                              f"{value['gbw']:.2f}", f"{100 * (value['gbw'] / middle['gbw'] - 1):+.2f}"])
+        return lines
 
     header = ["Corner", "VDD (V)", "Temp (C)", "Code", "ITEST (uA)", "dI (%)", "GBW11 (MHz)", "dGBW (%)"]
     text = banner("Supply and temperature sweeps", "make sweeps")
@@ -196,6 +209,21 @@ The temperature sweep at 1.2 V is listed in the following table.
 
 The largest deviation from 27 C is {spread(TEMP_CORNERS, 'itest'):.2f}% in ITEST and
 {spread(TEMP_CORNERS, 'gbw'):.2f}% in GBW11 (budget 2%).
+
+3. Temperature at the process corners
+=====================================
+
+The temperature share of the GBW window applies to GBW with the code held,
+so the code is chosen at 27 C on each process corner and held from -40 C to
+85 C. The deviations are taken from that corner's own 27 C point, and they
+are listed in the following table.
+
+{table(header, process_rows())}
+
+The largest deviation of GBW11 from 27 C is
+{max(spread(names, 'gbw', names[1]) for names in PROCESS_TEMPS.values()):.2f}% over
+the slow and fast corners (budget 2%). ITEST is not held over temperature, because the beta
+multiplier keeps gm, and so GBW, flat by letting its current follow temperature.
 """
     return text
 
