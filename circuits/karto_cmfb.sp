@@ -14,8 +14,8 @@ xp1  ps    OUTP  pa   VSS sg13_lv_nmos w=8u   l=1u   ng=2            $ fast pair
 xp2  pr    VCM   pb   VSS sg13_lv_nmos w=8u   l=1u   ng=2
 xp3  ps    OUTN  pc   VSS sg13_lv_nmos w=8u   l=1u   ng=2
 xp4  pr    VCM   pd   VSS sg13_lv_nmos w=8u   l=1u   ng=2
-xrp1 pa    pb    VSS  rhigh w=0.5u l=53u b=1                         $ about 290 kOhm, holds the pair linear with each output 0.2 V off at ss_cold
-xrp2 pc    pd    VSS  rhigh w=0.5u l=53u b=1
+xrp1 pa    pb    VSS  rhigh w=0.5u l=26u b=1                         $ about 160 kOhm, pair linear with each output 0.2 V off at ss_cold
+xrp2 pc    pd    VSS  rhigh w=0.5u l=26u b=1
 xtp1 pa    vbn   VSS  VSS sg13_lv_nmos w=3u   l=4u   ng=3            $ 1.7 uA each side at tt, long to match across the split
 xtp2 pb    vbn   VSS  VSS sg13_lv_nmos w=3u   l=4u   ng=3
 xtp3 pc    vbn   VSS  VSS sg13_lv_nmos w=3u   l=4u   ng=3
@@ -53,23 +53,27 @@ xrv  VDD   vcas  VSS  rhigh w=0.5u l=100u b=3                        $ sets the 
 xlq1 qs    gl    VDD  VDD sg13_lv_pmos w=8u   l=8u   ng=2            $ long mirror, small offset share
 xlq2 qy    gl    VDD  VDD sg13_lv_pmos w=8u   l=8u   ng=2
 xfl  VDD   qs    gl   VSS sg13_lv_nmos w=16u  l=1u   ng=4            $ level shift, leaves the mirror headroom
-xsl  gl    vbn   VSS  VSS sg13_lv_nmos w=2u   l=4u   ng=2            $ shifter current
-xcq  qs    VDD   cap_cmim w=26u l=26u                                $ 0.6 pF, the shifter loop's pole below its zero
-xci  qy    VDD   cap_cmim w=62u l=62u                                $ integrating capacitor, to VDD so power-up does not wind it
+xsl  gl    vbn   VSS  VSS sg13_lv_nmos w=4u   l=4u   ng=4            $ shifter current, keeps the pole at gl above the local crossover
+xcq  qs    VDD   cap_cmim w=26u l=26u                                $ 1 pF, holds the shifter loop's margin
+xci  qy    qr    cap_cmim w=62u l=62u                                $ integrating capacitor across the output pair's inputs
 
 * quarter replica of the load at its standing current, a reference for qy
 * that the output swings leave alone
 xrl  qr    qg    VDD  VDD sg13_lv_pmos w=2u   l=8u   ng=1            $ quarter of the load at a quarter of its current
 xrf  VDD   qr    qg   VSS sg13_lv_nmos w=8u   l=1u   ng=2            $ quarter-size shifter
-xrs  qg    vbn   VSS  VSS sg13_lv_nmos w=1u   l=4u   ng=1            $ shifter current, a quarter
+xrs  qg    vbn   VSS  VSS sg13_lv_nmos w=2u   l=4u   ng=2            $ shifter current, half, as xrf is half of xfl
 xrt  qr    vbn   VSS  VSS sg13_lv_nmos w=2u   l=12u  ng=2            $ standing current of one load side, a quarter
 xrc  qr    VDD   cap_cmim w=14u l=14u                                $ 0.3 pF, holds the replica stable
 
 * integrator output: a degenerated pair compares qy with qr, so the current
 * into the output node is bounded by its tail
+* The integrating capacitor holds qy - qr, not qy alone. Both nodes then come
+* up together at power-up, and a dip of vbn at a mode change moves them
+* together, so neither winds the integrator. With the capacitor to VDD the
+* output CM took about 8 us to settle after power-up.
 xi1  gi    qy    ia   VSS sg13_lv_nmos w=4u   l=1u   ng=1            $ compares qy with the replica level
 xi2  VDD   qr    ib   VSS sg13_lv_nmos w=4u   l=1u   ng=1
-xri  ia    ib    VSS  rhigh w=0.5u l=64u b=0                         $ about 170 kOhm, bounds the gain
+xri  ia    ib    VSS  rhigh w=0.5u l=32u b=0                         $ about 90 kOhm, full output current within about 60 mV
 xti1 ia    vbn   VSS  VSS sg13_lv_nmos w=2u   l=4u   ng=2            $ 1.2 uA at tt, bounds the integrator's current into vcmfb
 xti2 ib    vbn   VSS  VSS sg13_lv_nmos w=2u   l=4u   ng=2
 xdi  gi    gi    VDD  VDD sg13_lv_pmos w=8u   l=2u   ng=2            $ mirror into vcmfb_out
