@@ -344,3 +344,124 @@ a kick in about 40 ns, and the output CM is back within 10 mV 1.63 us after
 three units switch on at once at ff_cold. The regulated cascode of the K
 device, the start-up bench, the ITEST steps, the mux and the drawn core were
 not part of this review.
+
+6. Review of the fourth-stage plan
+==================================
+
+The plan for the fourth stage was read against the specification and the
+landed design, and the cases F1 to F5 and W1 to W6 were each shown on the
+landed transistors or by hand calculation with the PDK's numbers. Their
+fixes and the tests or runs that cover them are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The core's own configuration stood open on a 'tool:' row, but the
+       sign-off tool refuses an analog configuration with no bench row by
+       its documented rules, so the core was never judged by a bench of its
+       own.
+     - medium
+     - The core's configuration has the five corners and a command bench
+       (core) that simulates the drawn core with the bias and sink
+       reference as schematics, with the row core_gain at 50 dB. The
+       'tool:' row is gone.
+     - ``signoff run signoff/karto_core.toml`` in CI
+   * - F2
+     - The plan asked ITEST to hold +-2% over temperature, which a
+       constant-gm bias cannot do (ITEST moves -28% to +28% from -40 C to
+       85 C while GBW in mode 11 moves 1.43% with the code held).
+     - low
+     - The temperature share applies to GBW with the code held, and the
+       datasheet states that the ITEST target holds at 27 C alone. The
+       itest_temperature row is gone.
+     - ``make sweeps``, which holds the code over temperature at tt and on
+       the slow and fast corners
+   * - F3
+     - The output CM of the 100 offset samples spanned -56 mV to +70 mV
+       (sigma 23.3 mV) at tt in mode 00, and the whole bench read 16 mV to
+       19 mV at ff_cold, ss_cold and ff_hot with the outputs apart.
+     - high
+     - A PI common-mode loop (design notes, section 2.8), reviewed in
+       section 7. The sink reference's tail copy grew to four times its
+       area. The source and sink copies kept their area, because the two
+       ways of growing them failed (design notes, section 2.12), and the
+       integrating path takes up their share.
+     - cm_error_mismatch row (100 samples within +-10 mV); the whole bench's
+       CM check at 10 mV in every mode at five corners; ``make mismatch``
+       (200 samples)
+   * - F4
+     - At ff, 1.08 V, 85 C the whole bench read a closed-loop gain of 1.935,
+       and the stacks sat 120 mV below VDS,sat at +-0.2 V per output.
+     - high
+     - vbpc and vbnc were placed over the five corners (design notes,
+       section 4.12). The crossing passes the whole bench. The swing row
+       holds at four corners, and at ss_hot it is out of reach by any
+       placement of the lines (design notes, section 1.7) and stands in the
+       pending list with its figure.
+     - swing_corners row at five corners; ``make crossings``; headroom
+       figure of the ac bench
+   * - F5
+     - The shared blocks drew about 103 uA, mostly in vbpc and vbnc
+       branches at 4 Iref, which left no current for a stronger CMFB.
+     - medium
+     - The vbpc and vbnc branches run at 2 Iref and pay for the CMFB and
+       for the vbp branch at 2 Iref. The shared budget is 110 uA at tt with
+       I00/I11 at 0.52 or less at every corner, and the supply bench prints
+       shared_ua and unit_ua.
+     - current_ratio row at five corners; supply bench figures
+   * - W1
+     - A DDA fast and linear enough for the plan's single loop needed 35 uA
+       to 100 uA, while the shared current could not grow.
+     - high
+     - The fast path of the PI loop needs no more than the proportional
+       gain that its margin allows, and the integrating path is slow and
+       draws about 4 uA.
+     - current_ratio row; supply bench figures
+   * - W2
+     - With the CM drive scaled with N, the CM crossover reached 37 MHz in
+       mode 11, where the NMOS cascode sources and the pdsw gate into the
+       local line cost phase that the first revision left out.
+     - high
+     - Each unit that is on adds its own load slice to the vcmfb line, so
+       the crossover stays near its mode 00 value (1.2 MHz to 2.7 MHz over
+       the modes and corners). Those two poles lie near 180 MHz and
+       240 MHz and cost under 2 degrees there.
+     - phase_margin_cm row in every mode and corner; ac bench prints the CM
+       crossover per mode
+   * - W3
+     - A CM drive of 30% of the sink in 4 um2 of gate would lower the sink
+       node's resistance and take the ss_hot gain from 52.1 dB to about
+       49.6 dB.
+     - high
+     - The drives stay at 1.5u/3u, about 10% of each sink, and their I/L is
+       under a fifth of the sink node's total.
+     - dc_gain row at ss_hot
+   * - W4
+     - The landed CMFB's gain fell 3.6 dB at +-0.2 V at ss_cold, because
+       the low input at 0.34 V left the sensing device and its tail no
+       headroom.
+     - medium
+     - The fast pair is degenerated over split tails, and its gain moves
+       by +1.6 dB at ss_cold with each output 0.2 V off (section 7).
+     - swing bench cm_shift_mv at five corners
+   * - W5
+     - Once the bias is drawn, a start-up fault in the schematic alone
+       either leaves the extracted bias working or stops the LVS match.
+     - medium
+     - Left for the fifth stage, which draws the bias.
+     - the startup_disabled fault in CI
+   * - W6
+     - The offset shares added to 2.53 mV against the 2.4 mV target before
+       the CM drive was counted.
+     - low
+     - The budget is restated from the measured figures: the offset bench
+       reads an input offset sigma of 2.2 mV over 100 samples.
+     - offset row; ``make mismatch``

@@ -78,10 +78,10 @@ SIZES = {
     "cmfb.xlq1": (8.0,  8.0, 2),
     "cmfb.xlq2": (8.0,  8.0, 2),
     "cmfb.xfl":  (16.0, 1.0, 4),
-    "cmfb.xsl":  (2.0,  4.0, 2),
+    "cmfb.xsl":  (4.0,  4.0, 4),
     "cmfb.xrl":  (2.0,  8.0, 1),
     "cmfb.xrf":  (8.0,  1.0, 2),
-    "cmfb.xrs":  (1.0,  4.0, 1),
+    "cmfb.xrs":  (2.0,  4.0, 2),
     "cmfb.xrt":  (2.0,  12.0, 2),
     "cmfb.xi1":  (4.0,  1.0, 1),
     "cmfb.xi2":  (4.0,  1.0, 1),
@@ -96,12 +96,12 @@ SIZES = {
     "cmfb.xsp":  (2.0,  2.0, 1),
     "cmfb.xsc":  (2.0,  2.0, 1),
     "cmfb.xsd":  (1.5,  3.0, 1),
-    "cmfb.xrp1": (0.5,  53.0, 1),
-    "cmfb.xrp2": (0.5,  53.0, 1),
+    "cmfb.xrp1": (0.5,  26.0, 1),
+    "cmfb.xrp2": (0.5,  26.0, 1),
     "cmfb.xrq1": (0.5,  30.0, 1),
     "cmfb.xrq2": (0.5,  30.0, 1),
     "cmfb.xrv":  (0.5,  100.0, 3),
-    "cmfb.xri":  (0.5,  64.0, 0),
+    "cmfb.xri":  (0.5,  32.0, 0),
     "cmfb.xcq":  (26.0, 26.0),
     "cmfb.xci":  (62.0, 62.0),
     "cmfb.xrc":  (14.0, 14.0),
@@ -690,22 +690,23 @@ def cmfb_rows():
     cs, cr = cm("xcs", 2, "qsi", "qs", "vcas"), cm("xcr", 2, "qyi", "qy", "vcas")
     fl, rf = cm("xfl", 4, "gl", "VDD", "qs"), cm("xrf", 2, "qg", "VDD", "qr")
     lq1, lq2 = cm("xlq1", 2, "VDD", "qs", "gl"), cm("xlq2", 2, "VDD", "qy", "gl")
+    sl = cm("xsl", 2, "VSS", "gl", "vbn")
 
     # tails crossed over two rows, sensing pairs ABCD DCBA
     sinks_low = [end_n()] + [tq[k][0] for k in range(4)] + [tp[k][0] for k in range(4)] + \
-        [part("cmfb.xrt", 1, "VSS", "qr", "vbn"), part("cmfb.xsl", 1, "VSS", "gl", "vbn"),
-         part("cmfb.xrs", 1, "VSS", "qg", "vbn"), end_n()]
+        [part("cmfb.xrt", 1, "VSS", "qr", "vbn"), sl[0], part("cmfb.xrs", 1, "VSS", "qg", "vbn"), end_n()]
     sinks_high = [end_n()] + [tq[k][1] for k in (3, 2, 1, 0)] + [tp[k][1] for k in (3, 2, 1, 0)] + \
         [part("cmfb.xti1", 1, "VSS", "ia", "vbn"), part("cmfb.xti2", 1, "VSS", "ib", "vbn"),
          part("cmfb.xsi", 1, "VSS", "vcmfb_out", "vbn"), part("cmfb.xsn", 1, "VSS", "sn", "vbn"),
-         part("cmfb.xwu", 1, "qy", "VDD", "qr"), end_n()]
+         sl[1], end_n()]
     pairs = [end_n()] + [xp[k][0] for k in range(4)] + [xp[k][1] for k in (3, 2, 1, 0)] + [end_n()] + \
         [end_w()] + [xq[k][0] for k in range(4)] + [xq[k][1] for k in (3, 2, 1, 0)] + [end_w()] + \
         [cs[0], cr[0], cr[1], cs[1], end_w()] + \
         [fl[0], fl[1], rf[0], rf[1], fl[2], fl[3], end_w()] + \
         [part("cmfb.xi1", 1, "ia", "gi", "qy"), part("cmfb.xi2", 1, "ib", "VDD", "qr"), end_w(),
          part("cmfb.xdr", 1, "VSS", "gr", "gr"), part("cmfb.xmr", 1, "VSS", "vcmfb_out", "gr"),
-         part("cmfb.xsk", 1, "sn", "sg", "vbnc"), part("cmfb.xsd", 1, "VSS", "vcmfb_out", "vcmfb_out"), end_w()]
+         part("cmfb.xsk", 1, "sn", "sg", "vbnc"), part("cmfb.xsd", 1, "VSS", "vcmfb_out", "vcmfb_out"), end_w(),
+         part("cmfb.xwu", 1, "qy", "VDD", "qr"), end_w()]
     loads = [end_p(), part("cmfb.xlp1", 1, "VDD", "ps", "ps"), part("cmfb.xlp2", 1, "VDD", "pr", "pr"),
              part("cmfb.xlp3", 1, "VDD", "vcmfb_out", "ps"), part("cmfb.xlp4", 1, "VDD", "gr", "pr"), end_p(),
              part("cmfb.xvf", 1, "vcas", "VSS", "VCM"), end_p(),
@@ -873,7 +874,7 @@ def cmfb(width, up, mims, lanes=None):
         columns.fixed(net, x, *[(yy + 0.0, via) for yy, via in points])
     y_stack = y_ntap + 0.5
     block.mim_y = y_stack
-    for net, prefer in mims.items():
+    for net, prefer in mims:
         columns.take(net, 1.0, width - 1.0, prefer, (y_stack, "m5"))
 
     # a column over every gate bar
@@ -926,13 +927,18 @@ ORDER = [3, 1, 2, 4]
 CMFB_UP = ["OUTP", "OUTN", "VCM", "vbn", "vbnc", "VDD", "VSS"]
 UP_X = 39.0
 
-# capacitors over the units: (net, w, x, y) with the lower left corner in core um
+# capacitors over the units: (name, top plate net, bottom plate net, x, y) with
+# the lower left corner in core um
 # The xci plate spans the whole unit height, so its M5 keeps clear of the CMFB
 # via stacks below and of the global M5 lines in the switch band above.
-CAPACITORS = [("xci", "qy", 3.0, 0.3), ("xcq", "qs", 108.0, 34.0), ("xrc", "qr", 158.0, 40.0)]
+CAPACITORS = [("xci", "qy", "qr", 3.0, 0.3), ("xcq", "qs", "VDD", 108.0, 34.0), ("xrc", "qr", "VDD", 158.0, 40.0)]
+
+# The xci bottom plate drops on M5 to a qr column of its own, clear of its top
+# plate's stack.
+BOTTOM_DROP = 30.0
 
 
-def capacitor(top, name, net, x, y, column_x, y_stack, vdd_x, vdd_y):
+def capacitor(top, name, x, y, column_x, y_stack, vdd_x, vdd_y, bottom_x=None):
     w, l = SIZES["cmfb." + name]
     plate = pcell("cmim", {"w": um(w), "l": um(l)})
     top.insert(db.DCellInstArray(plate.cell_index(), db.DTrans(x, y)))
@@ -941,6 +947,11 @@ def capacitor(top, name, net, x, y, column_x, y_stack, vdd_x, vdd_y):
     rect(top, "tm1", column_x - 1.0, y_stack - 1.0, column_x + 1.0, y + 1.0)
     square(top, "tv1", column_x, y_stack, 0.42)
     square(top, "m5", column_x, y_stack, 0.62)
+
+    # bottom plate down to its own CMFB column on M5
+    if bottom_x is not None:
+        rect(top, "m5", bottom_x - 0.5, y_stack - 0.31, bottom_x + 0.5, y + 1.0)
+        return
 
     # bottom plate to the VDD column of the unit below, outside the MIM
     rect(top, "m5", vdd_x - 0.5, y + l, vdd_x + 0.5, vdd_y + 0.5)
@@ -978,7 +989,8 @@ def core():
 
     # CMFB under the whole row, drawn twice so that its lanes can be packed
     slot_one = ORDER.index(1) * width
-    mims = {net: x + 4.0 for name, net, x, y in CAPACITORS}
+    mims = [(net, x + 4.0) for name, net, bottom, x, y in CAPACITORS]
+    mims += [(bottom, x + BOTTOM_DROP) for name, net, bottom, x, y in CAPACITORS if bottom != "VDD"]
 
     def up(y_cm):
         targets = {}
@@ -1008,11 +1020,15 @@ def core():
     top.insert(db.DCellInstArray(cm_block.cell.cell_index(), db.DTrans(0, y_cm)))
 
     # capacitors over the units
-    for name, net, x, y in CAPACITORS:
-        column_x = next(cx for n, cx in cm_block.columns if n == net)
+    def nearest(net, prefer):
+        return min((cx for n, cx in cm_block.columns if n == net), key=lambda cx: abs(cx - prefer))
+
+    for name, net, bottom, x, y in CAPACITORS:
         slot = int((x + 10.0) // width)
         vdd_x = slot * width + width / 2 + 12.0
-        capacitor(top, name, net, x, y, column_x, y_cm + cm_block.mim_y, vdd_x, u.rails["VDD"][0] - 5.0)
+        bottom_x = None if bottom == "VDD" else nearest(bottom, x + BOTTOM_DROP)
+        capacitor(top, name, x, y, nearest(net, x + 4.0), y_cm + cm_block.mim_y, vdd_x, u.rails["VDD"][0] - 5.0,
+                  bottom_x)
 
     # ports
     x_out = next(x for net, x in cm_block.columns if net == "vcmfb_out" and cm_block.reaches("loads", net, x))
