@@ -281,19 +281,46 @@ near 4.6 MHz in mode 00 must hold its range at +-0.2 V per output at
 ss_cold and keep 65 deg of margin, and a first cut with a follower into the
 vcmfb line had a local loop of only 26 deg to 34 deg at ff_hot in mode 11.
 The CMFB was therefore built as a PI loop. A fast degenerated DDA sets the
-crossover near 1 MHz with the output pole dominant, and a cascoded DDA
-integrates on a 5.8 pF MIM capacitor and adds a bounded current into
-vcmfb_out. Every unit that is on adds one diode slice to the vcmfb line
-(unit 1 in the CMFB, the others in their pdsw), so the line's conductance
-grows with the drive and the crossover stays between 0.67 MHz and 1.56 MHz
-over the modes and corners. The ac bench reads a CM margin of 76.0 deg to
-85.0 deg and a DC CM loop gain of 47.0 dB to 66.9 dB, and the offset bench
-reads an output CM sigma of 1.61 mV (-4.08 mV to +6.43 mV) over its 100
-samples (schematic, commit 0cc50b2). The highest crossover, 1.56 MHz at
-ff_hot, lies far below the NMOS cascode sources (about 180 MHz), the pdsw
-gate into the local line (about 240 MHz) and the DDA's diode nodes, so the
-non-dominant phase there is the 14 deg that the ac bench's 76.0 deg margin
-leaves, mostly from the integrator's zero.
+crossover with the output pole dominant, and a cascoded DDA integrates on a
+5.8 pF MIM capacitor and adds a bounded current into vcmfb_out. Every unit
+that is on adds one diode slice to the vcmfb line (unit 1 in the CMFB, the
+others in their pdsw), so the line's conductance grows with the drive and
+the crossover stays put over the modes. On the schematic of commit e4bd89a
+the ac bench reads a CM crossover of 2.50 MHz to 2.66 MHz over the modes at
+ff_hot, the highest corner, with 74.0 deg to 74.6 deg of margin, and the
+offset bench reads an output CM sigma of 1.41 mV (-3.92 mV to +3.65 mV) over
+its 100 samples.
+
+The non-dominant phase at 2.6 MHz in mode 11 at ff_hot was worked out pole
+by pole from the operating point of that run, and it is listed in the
+following table.
+
+.. list-table:: Non-dominant CM poles at ff_hot, mode 11
+   :header-rows: 1
+
+   * - Node
+     - Conductance and capacitance
+     - Pole
+     - Phase at 2.6 MHz
+   * - ps and pr, the DDA's diode loads (the pr path adds gr)
+     - 46 uS, 0.21 pF (gr 57 uS, 0.09 pF)
+     - 35 MHz (gr 99 MHz)
+     - 5.0 deg, averaged over the two paths
+   * - vcmfb line, four load slices
+     - 72 uS, 0.53 pF
+     - 22 MHz
+     - 6.9 deg
+   * - pdsw gate into the local line
+     - 8.4 kOhm, 0.11 pF
+     - 170 MHz
+     - 0.9 deg
+   * - NMOS cascode sources na and nb
+     - 0.22 mS, 0.25 pF
+     - 140 MHz
+     - 1.1 deg
+
+The sum is 13.9 deg, under the 25 deg budget, and the remaining 1.6 deg of
+the measured 15.5 deg comes from the integrator's zero.
 
 2.9 Integrator wound up at power-up
 -----------------------------------
@@ -356,9 +383,10 @@ in mode 10:
 
 The vbp branch now runs at 2 Iref, the pull-down mirror of the sink
 reference is short so its pole stays high, and the sink-reference zero sits
-at 0.64 MHz (section 4.13). The whole bench then passes all four modes at
-the five corners with a worst recovery of 1.85 us at ss_cold (schematic,
-commit 5fe88b1).
+at 0.64 MHz (section 4.13). With the CMFB of section 2.8 the whole bench on
+the extracted core then passes all four modes at the five corners, with a
+worst recovery of 1.79 us at ss_cold in mode 10 (``signoff sim`` of the whole
+bench, commit b8dd744).
 
 2.12 Sink-reference copies at four times the area
 -------------------------------------------------

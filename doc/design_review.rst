@@ -465,3 +465,106 @@ table.
      - The budget is restated from the measured figures: the offset bench
        reads an input offset sigma of 2.2 mV over 100 samples.
      - offset row; ``make mismatch``
+
+7. Review of the PI common-mode loop
+====================================
+
+The rebuilt CM loop (the PI CMFB, the vcmfb load slices in the CMFB and in
+each pdsw, and the smaller CM drives) was read against the specification and
+the plan by a reviewer with no part in it, at commit 0cc50b2 on the schematic.
+The reviewer ran the ac, swing, whole and offset benches at ss_cold and tt,
+240 mismatch operating points with mismatch switched on by device group,
+probe decks with the CM loop broken, double injection into the two local
+loops at four corners, and a transient of the whole deck with the CMFB's
+inner nodes probed. The loop was found stable with wide margins and with no
+state in which it latches (79 to 83 degrees and 31 to 33 dB of gain margin at
+ss_cold). The findings P1 to P9 and what was done about each are listed in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The integrator's own offset, with mismatch on the integrating path
+       alone, is 1.29 mV sigma of output CM (40 samples at tt), against the
+       1 mV that the plan allows a slow path. The tails (0.67 mV), the pairs
+       (0.57 mV) and the mirror and cascodes (0.48 mV) share it, because the
+       split-tail degeneration turns tail mismatch into input offset.
+     - high
+     - Open. The whole loop holds every one of the 100 offset samples
+       within 3.9 mV (section 9 of the datasheet). A common tail with the
+       degeneration split into the source legs would take the tails out of
+       the offset, at the cost of headroom at ss_cold, and was not tried.
+       The figure stands in the pending list.
+     - cm_error_mismatch row; ``make mismatch``
+   * - P2
+     - The integrator's range was set by the headroom of qy above the
+       replica level, not by its output tails. The worst offset sample
+       reached only +0.47 uA of its 1.2 uA and read 6.43 mV.
+     - high
+     - The output pair's degeneration was halved, so the whole output
+       current is reached within about 60 mV. The worst of the 100 samples
+       then read 3.9 mV. qr was not moved.
+     - cm_error_mismatch row (100 samples)
+   * - P3
+     - With the integrating capacitor to VDD, qy started at VDD at
+       power-up, and the output CM took about 8 us to settle, so the mode 00
+       reading of the whole bench was taken on the unwinding tail.
+     - medium
+     - The capacitor now lies across qy and qr, so both come up together.
+       At ss_hot the output CM then sits within 1.6 mV from 3 us on
+       (extracted core, commit b8dd744). At ss_cold the power-up still drives the outputs 0.5 V
+       high while vbn comes up, and the extracted core reads 23 mV at 4.6 us
+       and 11.7 mV at the mode 00 step, which the PI doublet takes some
+       microseconds to remove. No power-up recovery figure was added.
+     - whole bench cm_err in mode 00 at five corners
+   * - P4
+     - A vbn dip at a mode change moved the replica level under the held
+       qy, which wound the integrator and used 80% of the 2 us recovery.
+     - medium
+     - The capacitor across qy and qr moves both together. The vbp branch
+       now runs at 2 Iref (design notes, section 2.11).
+     - whole bench recover_us at five corners; ``make crossings``
+   * - P5
+     - The fast path's g_cm was 6 to 13 uS per output against the plan's
+       32 uS, with the crossover at 0.67 to 1.56 MHz against 4.6 MHz.
+     - medium
+     - The fast pair's degeneration was halved, which raises the crossover
+       to 1.2 to 2.7 MHz over the corners (ac bench). The static error is
+       held by the integrating path, so the plan's single-loop budget does
+       not apply. g_cm was not measured again.
+     - phase_margin_cm row; ac bench cm_ugf figures
+   * - P6
+     - With each output 0.2 V off, the fast path's gain moves by +1.6 dB at
+       ss_cold and +1.8 dB at ss_hot, within 3 dB, and the integrator's DC
+       gain falls 4 to 5 dB.
+     - low
+     - None needed.
+     - swing bench cm_shift_mv at five corners
+   * - P7
+     - The local loop through the level-shifted mirror diode had 61.7 to
+       66.4 degrees, below the 65 degree target at three corners, with its
+       second pole at gl.
+     - low
+     - The shifter currents were doubled (xsl, and xrs with it for the
+       replica). The local loops were not measured again, and no bench
+       breaks them, because the extracted core is flat.
+     - whole bench transients (no ringing seen); pending list
+   * - P8
+     - The layout still drew the previous CMFB, so every figure was
+       schematic only.
+     - medium
+     - The core was re-drawn with the MIM capacitors over the units
+       (19,703 um2, LVS clean).
+     - ``signoff run signoff/karto_core.toml``; extracted benches in CI
+   * - P9
+     - The reviewed worktree held uncommitted changes.
+     - low
+     - Committed before the runs that the documents name.
+     - CI on a clean clone

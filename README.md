@@ -46,8 +46,8 @@ and rtl/.
 | Block      | File                   | Contents |
 |------------|------------------------|----------|
 | karto_unit | circuits/karto_unit.sp | NMOS-input folded cascode, sinks split into a fixed part on vbn and a part on vcmfb |
-| karto_pdsw | circuits/karto_pdsw.sp | transmission gates on the six bias lines, parking devices, enable inverters |
-| karto_cmfb | circuits/karto_cmfb.sp | degenerated differential-difference amplifier in weak inversion, output diode held at the tails' drain voltage |
+| karto_pdsw | circuits/karto_pdsw.sp | transmission gates on the six bias lines, parking devices, enable inverters, the unit's slice of the vcmfb load |
+| karto_cmfb | circuits/karto_cmfb.sp | PI common-mode feedback: a fast degenerated differential-difference amplifier and a cascoded integrating one whose bounded output current joins it on vcmfb_out, and unit 1's slice of the vcmfb load |
 | karto_core | circuits/karto_core.sp, layout/karto_core.py | unit 1, three switches with units 2 to 4, the CMFB; drawn by a klayout.db script |
 | karto_bias | circuits/karto_bias.sp | beta multiplier with start-up, 4-bit rppd trim, tail replica on VCM, wide-swing bias branches, decoupling, ITEST |
 | karto_sinkref | circuits/karto_sinkref.sp | copy of one unit half that sets the fixed sinks to source less input current |
@@ -194,13 +194,15 @@ Two commands do all the set-up on a fresh machine, from the project's root.
 
 | Command      | What it does |
 |--------------|--------------|
-| `make`       | installs what is missing, builds the register for Icarus and the model with OpenVAF, and runs the whole-circuit bench at tt, printing its figures |
+| `make`       | installs what is missing, builds the register for Icarus and the model with OpenVAF, draws the core, and runs the whole-circuit bench at tt on its extraction, printing its figures |
 | `make check` | installs what is missing, runs the measurement tests (pytest), prints signoff/pending and runs `signoff run signoff/karto.toml` |
 
 Both start with scripts/setup, which installs the Debian packages patch,
 iverilog and ngspice where they are missing and the Python packages numpy,
 pytest, matplotlib and Pillow. CI runs `.ci/run`, which installs make where it is
-missing and calls `make check`. The last CI run, on a clean clone of commit
+missing, runs scripts/setup once, and then runs `make` in a clean clone of the
+commit beside `make check`, so that both commands are checked on every run.
+It fails when either fails. The last CI run, on a clean clone of commit
 f1cdecb with an empty HOME, took 22 min 39 s on an 8-core machine (make
 check) and ended in SIGNOFF OPEN for both configurations, against the 30
 minutes allowed. The commit after it changes only the README.
