@@ -615,9 +615,10 @@ sweeps`` on commit 068f1dd, tt, extracted core). From 1.08 V to 1.32 V at
 27 C, ITEST moves by at most 0.11% and GBW in mode 11 by at most 0.52%,
 within the design budget of 1%. From -40 C to 85 C at 1.2 V, GBW in mode 11
 moves by at most 1.43%, within its budget of 2%. ITEST moves by -27.9% and
-+28.2%, which misses the same budget. The beta multiplier holds gm and so GBW,
-and its current follows temperature to do so. The trim must therefore be
-read at 27 C.
++28.2%. The beta multiplier holds gm and so GBW, and its current follows
+temperature to do so, so the temperature share of the GBW window applies to
+GBW with the code held, not to ITEST. The ITEST target holds at 27 C alone,
+and the trim must be read at 27 C.
 
 8.1 Trim sweep on the model
 ---------------------------
