@@ -759,6 +759,43 @@ whole benches at tt read as before (GBW in mode 11 80.59 MHz, CM error 6.0 to
 wire than before.
 
 
+6.10 Core over its area bound with the PI CMFB
+----------------------------------------------
+
+The first drawing of the new unit tail, the pdsw load slices and the PI CMFB
+read 25,251 um2 (176.8 by 142.8 um) against the 20,000 um2 row, with LVS
+clean. The CMFB took four device rows and a resistor band, 46.7 um in all,
+with lanes of 11 to 13 tracks, and the unit's input quad and PMOS cascode rows
+were half empty. The MIM capacitors were already over the units, where
+Metal5 is free. The input quad now shares one row with the PMOS cascodes
+(BAAB between the cascode halves), the CMFB's columns join only the tracks
+they stand over with Metal4 buses for the rest, the pair resistors sit at
+the ends of the pair and load rows, and the switch band shares one lane for
+its short tracks. The core then read 19,455 um2, and 19,703 um2 after the
+CMFB revision of section 2.8 (``signoff run signoff/karto_core.toml``,
+commit b8dd744).
+
+6.11 Rows past the core edge
+----------------------------
+
+Each wider device pushed a row past the core's width. The 32u/4u tail no
+longer fitted its row, so short end dummies were used and the CM drives moved
+to the ends of the sink and cascode rows. With the CMFB's shifter sinks at
+four fingers, the lower tail row ran past the edge, and LVS found two more
+devices than the schematic, with their drains on nets of their own. The
+shifter sink is now split over the two tail rows, and the windup clamp moved
+to the pair row, whose nets it already uses.
+
+6.12 Landings and labels
+------------------------
+
+The rhigh terminals had too little Metal1 around Via1 (V1.c1), and each
+landing now has a 0.4 um pad. The vcmfb_out label sat on a column that no
+longer reached the load track, which split the net in LVS, and it now sits on
+the column over that track. The bottom-plate tab of xrc missed the plate, and
+xcq and xrc were moved so that each tab lands on the unit's VDD column. The
+xci bottom plate now drops on Metal5 to a qr column of its own in the CMFB.
+
 7. Model
 ========
 
