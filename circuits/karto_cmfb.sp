@@ -53,7 +53,7 @@ xrv  VDD   vcas  VSS  rhigh w=0.5u l=100u b=3                        $ sets the 
 xlq1 qs    gl    VDD  VDD sg13_lv_pmos w=8u   l=8u   ng=2            $ long mirror, small offset share
 xlq2 qy    gl    VDD  VDD sg13_lv_pmos w=8u   l=8u   ng=2
 xfl  VDD   qs    gl   VSS sg13_lv_nmos w=16u  l=1u   ng=4            $ level shift, leaves the mirror headroom
-xsl  gl    vbn   VSS  VSS sg13_lv_nmos w=4u   l=4u   ng=4            $ shifter current, keeps the pole at gl above the local crossover
+xsl  gl    vbn   VSS  VSS sg13_lv_nmos w=2u   l=4u   ng=2            $ shifter current
 xcq  qs    VDD   cap_cmim w=26u l=26u                                $ 1 pF, holds the shifter loop's margin
 xci  qy    qr    cap_cmim w=62u l=62u                                $ integrating capacitor across the output pair's inputs
 
@@ -61,7 +61,7 @@ xci  qy    qr    cap_cmim w=62u l=62u                                $ integrati
 * that the output swings leave alone
 xrl  qr    qg    VDD  VDD sg13_lv_pmos w=2u   l=8u   ng=1            $ quarter of the load at a quarter of its current
 xrf  VDD   qr    qg   VSS sg13_lv_nmos w=8u   l=1u   ng=2            $ quarter-size shifter
-xrs  qg    vbn   VSS  VSS sg13_lv_nmos w=2u   l=4u   ng=2            $ shifter current, half, as xrf is half of xfl
+xrs  qg    vbn   VSS  VSS sg13_lv_nmos w=1u   l=4u   ng=1            $ shifter current, half, as xrf is half of xfl
 xrt  qr    vbn   VSS  VSS sg13_lv_nmos w=2u   l=12u  ng=2            $ standing current of one load side, a quarter
 xrc  qr    VDD   cap_cmim w=14u l=14u                                $ 0.3 pF, holds the replica stable
 
