@@ -285,15 +285,14 @@ crossover with the output pole dominant, and a cascoded DDA integrates on a
 5.8 pF MIM capacitor and adds a bounded current into vcmfb_out. Every unit
 that is on adds one diode slice to the vcmfb line (unit 1 in the CMFB, the
 others in their pdsw), so the line's conductance grows with the drive and
-the crossover stays put over the modes. On the schematic of commit e4bd89a
-the ac bench reads a CM crossover of 2.50 MHz to 2.66 MHz over the modes at
-ff_hot, the highest corner, with 74.0 deg to 74.6 deg of margin, and the
-offset bench reads an output CM sigma of 1.41 mV (-3.92 mV to +3.65 mV) over
-its 100 samples.
+the crossover stays put over the modes. On the schematic of commit 04361e0
+the ac bench reads a CM crossover of 2.49 MHz to 2.65 MHz over the modes at
+ff_hot, the highest corner, with 73.9 deg to 74.6 deg of margin.
 
 The non-dominant phase at 2.6 MHz in mode 11 at ff_hot was worked out pole
-by pole from the operating point of that run, and it is listed in the
-following table.
+by pole from an operating point of the schematic at commit e4bd89a, whose
+CMFB differs from the final one only in the integrating path's shifter
+currents, and it is listed in the following table.
 
 .. list-table:: Non-dominant CM poles at ff_hot, mode 11
    :header-rows: 1

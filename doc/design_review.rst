@@ -552,10 +552,12 @@ the following table.
        66.4 degrees, below the 65 degree target at three corners, with its
        second pole at gl.
      - low
-     - The shifter currents were doubled (xsl, and xrs with it for the
-       replica). The local loops were not measured again, and no bench
-       breaks them, because the extracted core is flat.
-     - whole bench transients (no ringing seen); pending list
+     - Open. Twice the shifter current (xsl, and xrs with it for the
+       replica) costs 1.9 uA at tt and put I00/I11 at 0.522 at ff_cold,
+       over its 0.52 budget, so it was taken back. The local loops stay as
+       reviewed, above the 60 degree row and below the target at three
+       corners. No bench breaks them, because the extracted core is flat.
+     - whole bench transients at five corners
    * - P8
      - The layout still drew the previous CMFB, so every figure was
        schematic only.
