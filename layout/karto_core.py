@@ -428,10 +428,10 @@ EDGE = 10.0
 MIDDLE_LANES = [("OUTN", "OUTP"), "VDD", "fa", "tail", "fb", "VSS"]
 WELL_GAP = 2.4   # PMOS cascode active to input quad active, across the well edge
 
-# The outputs keep 1.6 um to their neighbours and 2.1 um to each other, because
-# every femtofarad between them loads each side twice in differential mode.
-UNIT_BUSES = {"vbp": 0.0, "vbpc": 0.7, "vbt": 1.4, "OUTN": 3.4, "OUTP": 5.9, "vbnc": 7.9, "vbn": 8.6, "vcmfb": 9.3}
-SHARED = {"OUTP", "OUTN", "INP", "INN"}
+# The outputs have no buses in the unit. Their columns drop into the CMFB,
+# where one line per output joins the four units and the sensing gates.
+UNIT_BUSES = {"vbp": 0.0, "vbpc": 0.7, "vbt": 1.4, "vbnc": 7.9, "vbn": 8.6, "vcmfb": 9.3}
+SHARED = {"INP", "INN"}
 
 # vcmfb gate columns over the drive halves at the row ends
 VCMFB_X = 16.0
@@ -692,15 +692,16 @@ def cmfb_rows():
     lq1, lq2 = cm("xlq1", 2, "VDD", "qs", "gl"), cm("xlq2", 2, "VDD", "qy", "gl")
     sl = cm("xsl", 2, "VSS", "gl", "vbn")
 
-    # tails crossed over two rows, sensing pairs ABCD DCBA
+    # tails crossed over two rows, sensing pairs common-centroid with their
+    # output gates in the middle, the integrating pair first
     sinks_low = [end_n()] + [tq[k][0] for k in range(4)] + [tp[k][0] for k in range(4)] + \
         [part("cmfb.xrt", 1, "VSS", "qr", "vbn"), sl[0], part("cmfb.xrs", 1, "VSS", "qg", "vbn"), end_n()]
     sinks_high = [end_n()] + [tq[k][1] for k in (3, 2, 1, 0)] + [tp[k][1] for k in (3, 2, 1, 0)] + \
         [part("cmfb.xti1", 1, "VSS", "ia", "vbn"), part("cmfb.xti2", 1, "VSS", "ib", "vbn"),
          part("cmfb.xsi", 1, "VSS", "vcmfb_out", "vbn"), part("cmfb.xsn", 1, "VSS", "sn", "vbn"),
          sl[1], end_n()]
-    pairs = [end_n()] + [xp[k][0] for k in range(4)] + [xp[k][1] for k in (3, 2, 1, 0)] + [end_n()] + \
-        [end_w()] + [xq[k][0] for k in range(4)] + [xq[k][1] for k in (3, 2, 1, 0)] + [end_w()] + \
+    pairs = [end_w()] + [xq[k][0] for k in (1, 3, 2, 0)] + [xq[k][1] for k in (0, 2, 3, 1)] + [end_w()] + \
+        [end_n()] + [xp[k][0] for k in (1, 3, 0, 2)] + [xp[k][1] for k in (2, 0, 3, 1)] + [end_n()] + \
         [cs[0], cr[0], cr[1], cs[1], end_w()] + \
         [fl[0], fl[1], rf[0], rf[1], fl[2], fl[3], end_w()] + \
         [part("cmfb.xi1", 1, "ia", "gi", "qy"), part("cmfb.xi2", 1, "ib", "VDD", "qr"), end_w(),
@@ -819,7 +820,7 @@ def pieces(block, net):
     return len({find(x) for x in xs})
 
 
-def cmfb(width, up, mims, lanes=None):
+def cmfb(width, up, mims, drops, lanes=None):
     block = Block("karto_cmfb")
     block.local = True
     cell = block.cell
@@ -855,8 +856,13 @@ def cmfb(width, up, mims, lanes=None):
     block.tap("ntap1", "VDD", 0.0, width, y_ntap)
     height = y_ntap + 1.5
     # pair resistors beside the ends of the pair and load rows, terminals inward
+    # The terminal columns step clear of the output drops from the units.
     x_pairs = placed_pairs[-1][2] + 2.0
     x_loads = placed_loads[-1][2] + 2.0
+    while any(x_loads - 0.6 < x < x_loads + 4.2 for net, x, y_top in drops):
+        x_loads += 0.5
+    while any(x_pairs - 0.6 < x < x_pairs + 4.2 for net, x, y_top in drops):
+        x_pairs += 0.5
     resistor(block, columns, "xrq1", "qa", "qb", x_pairs, y_pairs + 0.2, -1)
     resistor(block, columns, "xrq2", "qc", "qd", x_pairs + 1.6, y_pairs + 2.3, -1)
     resistor(block, columns, "xrp1", "pa", "pb", x_loads, y_loads + 0.2, -1)
@@ -872,7 +878,9 @@ def cmfb(width, up, mims, lanes=None):
     # columns toward the units and the capacitor plates
     for net, (x, points) in up.items():
         columns.fixed(net, x, *[(yy + 0.0, via) for yy, via in points])
-    y_stack = y_ntap + 0.5
+    for net, x, y_top in drops:
+        columns.fixed(net, x, (y_top, "none"))
+    y_stack = y_ntap + 0.2
     block.mim_y = y_stack
     for net, prefer in mims:
         columns.take(net, 1.0, width - 1.0, prefer, (y_stack, "m5"))
@@ -899,10 +907,17 @@ def cmfb(width, up, mims, lanes=None):
         else:
             raise ValueError("no room for a %s column over its %s track" % (net, zone))
 
+    # The output lines keep off the packed buses, OUTP over the load row and
+    # OUTN over the top tap, to hold their coupling to the CMFB nodes and to
+    # each other down.
+    for net, y_line in (("OUTP", y_loads + fw(loads) / 2), ("OUTN", y_ntap + 1.1)):
+        xs = [x for n, x in block.columns if n == net]
+        block.bus(net, y_line, min(xs) - 0.3, max(xs) + 0.3)
+
     # M4 buses join the nets that the columns leave in pieces
     spans = {}
     for net in sorted({n for n, x in block.columns}):
-        if pieces(block, net) > 1:
+        if net not in block.buses and pieces(block, net) > 1:
             xs = [x for n, x in block.columns if n == net]
             spans[net] = (min(xs) - 0.3, max(xs) + 0.3)
     y_bus = y_tap0 + 1.5
@@ -924,7 +939,7 @@ ORDER = [3, 1, 2, 4]
 
 # Columns from the CMFB climb in the right edge strip of unit 1, clear of the
 # unit's own vcmfb column.
-CMFB_UP = ["OUTP", "OUTN", "VCM", "vbn", "vbnc", "VDD", "VSS"]
+CMFB_UP = ["VCM", "vbn", "vbnc", "VDD", "VSS"]
 UP_X = 39.0
 
 # capacitors over the units: (name, top plate net, bottom plate net, x, y) with
@@ -1004,7 +1019,15 @@ def core():
             targets[net] = (snap(slot_one + UP_X + PITCH * k), target)
         return targets
 
-    draft = cmfb(total, up(-40.0), mims)
+    # output columns of every unit down to the CMFB lines
+    def drops(y_cm):
+        result = []
+        for slot in range(len(ORDER)):
+            for net, x in (("OUTN", u.width / 2 - 10.0), ("OUTP", u.width / 2 + 10.0)):
+                result.append((net, snap(slot * width + x), u.tracks[("casn", net)][0] - y_cm))
+        return result
+
+    draft = cmfb(total, up(-40.0), mims, drops(-40.0))
     lanes = {}
     for zone in ("low", "high", "pairs", "loads"):
         lanes[zone] = pack({net: span for (z, net), span in draft.extents.items() if z == zone})
@@ -1012,7 +1035,7 @@ def core():
     height_cm = None
     for attempt in range(2):
         y_cm = -(height_cm or 40.0) - 0.6
-        cm_block = cmfb(total, up(y_cm), mims, lanes)
+        cm_block = cmfb(total, up(y_cm), mims, drops(y_cm), lanes)
         if height_cm is not None and abs(cm_block.height - height_cm) < 1e-6:
             break
         height_cm = cm_block.height
@@ -1034,8 +1057,11 @@ def core():
     x_out = next(x for net, x in cm_block.columns if net == "vcmfb_out" and cm_block.reaches("loads", net, x))
     y_out = y_cm + cm_block.tracks[("loads", "vcmfb_out")][0]
     label(top, "vcmfb_out", x_out, y_out, "m3")
-    for net in ("INP", "INN", "OUTP", "OUTN"):
+    for net in ("INP", "INN"):
         label(top, net, 0.2, u.bus_y[net])
+    for net in ("OUTP", "OUTN"):
+        y_line, x1, x2 = cm_block.buses[net]
+        label(top, net, x1 + 0.3, y_cm + y_line)
     label(top, "VSS", 0.2, u.rails["VSS"][0], "m1")
     label(top, "VDD", 0.2, u.rails["VDD"][0], "m1")
     return top
