@@ -945,12 +945,13 @@ UP_X = 39.0
 # capacitors over the units: (name, top plate net, bottom plate net, x, y) with
 # the lower left corner in core um
 # The xci plate spans the whole unit height, so its M5 keeps clear of the CMFB
-# via stacks below and of the global M5 lines in the switch band above.
-CAPACITORS = [("xci", "qy", "qr", 3.0, 0.3), ("xcq", "qs", "VDD", 108.0, 34.0), ("xrc", "qr", "VDD", 158.0, 40.0)]
+# via stacks below and of the global M5 lines in the switch band above. It is
+# centred on unit 1, so that it covers the output columns of that unit alone.
+CAPACITORS = [("xci", "qy", "qr", 35.1, 0.6), ("xcq", "qs", "VDD", 108.0, 34.0), ("xrc", "qr", "VDD", 158.0, 40.0)]
 
 # The xci bottom plate drops on M5 to a qr column of its own, clear of its top
 # plate's stack.
-BOTTOM_DROP = 30.0
+BOTTOM_DROP = 24.0
 
 
 def capacitor(top, name, x, y, column_x, y_stack, vdd_x, vdd_y, bottom_x=None):
