@@ -23,6 +23,7 @@ TEMP_CORNERS   = ["tt_m40", "tt_t0", "tt", "tt_t55", "tt_t85"]
 PROCESS_TEMPS  = {"ss": ["ss_m40", "ss_t27", "ss_t85"], "ff": ["ff_m40", "ff_t27", "ff_t85"]}
 CROSSINGS      = ["ff_lowv_hot", "ss_lowv_cold_bcs", "ff_highv_hot_wcs", "sf", "fs"]
 SAMPLES        = 200
+GBW_SAMPLES    = 50
 
 
 class RecordError(RuntimeError):
@@ -290,36 +291,43 @@ The figures at each crossing are listed in the following table.
 # Mismatch
 # ------------------------------------------------------------------------------
 
-def mismatch(out, cores, reuse=False, samples=SAMPLES):
-    simulate("mismatch/karto_mismatch.toml", ["offset", "gbw11"], ["tt"], out, cores, samples=samples, reuse=reuse)
-    spec = out / "spec"
+def mismatch(out, cores, reuse=False, samples=SAMPLES, gbw_samples=GBW_SAMPLES):
+    # Each GBW sample runs a trim search of its own, so it takes about ten
+    # times an offset sample, and GBW is run on the first samples alone.
+    simulate("mismatch/karto_mismatch.toml", ["offset"], ["tt"], out / "offset", cores, samples=samples,
+             reuse=reuse)
+    simulate("mismatch/karto_mismatch.toml", ["gbw11"], ["tt"], out / "gbw11", cores, samples=gbw_samples,
+             reuse=reuse)
     offsets, cm_errors, gbws = [], [], []
     for index in range(1, samples + 1):
-        folder = spec / "offset" / f"tt_sample_{index}"
+        folder = out / "offset" / "spec" / "offset" / f"tt_sample_{index}"
         offsets.append(figure(figures(folder), "vos_mv", folder))
         cm_errors.append(figure(figures(folder), "cm_err_mv", folder))
-        gbws.append(figure(figures(spec / "gbw11" / f"tt_sample_{index}"), "gbw11_mhz",
-                           spec / "gbw11" / f"tt_sample_{index}"))
+    for index in range(1, gbw_samples + 1):
+        folder = out / "gbw11" / "spec" / "gbw11" / f"tt_sample_{index}"
+        gbws.append(figure(figures(folder), "gbw11_mhz", folder))
 
     def row(name, unit, values):
         worst = max(values, key=lambda v: abs(v - statistics.fmean(values)))
-        return [name, unit, f"{statistics.fmean(values):.4g}", f"{statistics.stdev(values):.4g}",
+        return [name, unit, len(values), f"{statistics.fmean(values):.4g}", f"{statistics.stdev(values):.4g}",
                 f"{min(values):.4g}", f"{max(values):.4g}", f"{worst:.4g}"]
 
-    header = ["Figure", "Unit", "Mean", "Sigma", "Least", "Greatest", "Worst sample"]
+    header = ["Figure", "Unit", "Samples", "Mean", "Sigma", "Least", "Greatest", "Worst sample"]
     text = banner("Mismatch", "make mismatch")
     text += f"""
-The untrimmed input offset and the output CM error in mode 00 and GBW in
-mode 11 after trim were run with {samples} mismatch samples at the typical
-corner, with the sign-off tool's fixed seeds. Each GBW sample runs its own trim search, as the tester would.
-The run was {run_name('mismatch', out)} ({netlist_note(out)}). The specification
-limits the offset sigma to 3 mV at 100 samples, and the design target is 2.4 mV.
-The output CM error is held to 10 mV in every sample.
+The untrimmed input offset and the output CM error in mode 00 were run with
+{samples} mismatch samples at the typical corner, and GBW in mode 11 after trim
+with the first {gbw_samples} of them, with the sign-off tool's fixed seeds. Each GBW
+sample runs its own trim search, as the tester would. The runs were
+{run_name('mismatch', out / 'offset')} ({netlist_note(out / 'offset')}) and
+{run_name('mismatch', out / 'gbw11')} for GBW ({netlist_note(out / 'gbw11')}).
+The specification limits the offset sigma to 3 mV at 100 samples, and the
+design target is 2.4 mV. The output CM error is held to 10 mV in every sample.
 
 1. Results
 ==========
 
-The statistics of the {samples} samples are listed in the following table.
+The statistics of the samples are listed in the following table.
 
 {table(header, [row('Input offset', 'mV', offsets), row('Output CM error', 'mV', cm_errors),
                row('GBW mode 11', 'MHz', gbws)])}

@@ -216,7 +216,7 @@ included. They are listed in the following table.
 | `make layout`    | draws the core into build/karto_core.gds (never committed) |
 | `make sweeps`    | ITEST and GBW in mode 11 over supply and temperature at tt, code held, into doc/sweeps.rst |
 | `make crossings` | ac, settle and whole at the crossings of the specification's ranges, into doc/crossings.rst |
-| `make mismatch`  | 200 mismatch samples of offset, output CM and GBW in mode 11 at tt, into doc/mismatch.rst |
+| `make mismatch`  | 200 mismatch samples of offset and output CM, and GBW in mode 11 after trim on the first 50, at tt, into doc/mismatch.rst |
 | `make trim_sweep` | the model bench at the five corners, then the tester's trim procedure on each corner's model over rppd sheet resistance from 0.8 to 1.2 of typical, into doc/trim_sweep.rst |
 | `make plots`     | runs the ac, settle and trim_curve benches at tt on the extracted core, and the runs of `make trim_sweep`, and draws the datasheet plots and the drawn core into doc/plots (PLOTS="open_loop step_mode11" makes a subset). The tt benches took 15 min 30 s with JOBS=2 on c72974c, and `make trim_sweep` about 9 min with JOBS=4 on 21ea0e8 |
 
