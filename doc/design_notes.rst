@@ -770,9 +770,9 @@ Metal5 is free. The input quad now shares one row with the PMOS cascodes
 (BAAB between the cascode halves), the CMFB's columns join only the tracks
 they stand over with Metal4 buses for the rest, the pair resistors sit at
 the ends of the pair and load rows, and the switch band shares one lane for
-its short tracks. The core then read 19,455 um2, and 19,703 um2 after the
-CMFB revision of section 2.8 (``signoff run signoff/karto_core.toml``,
-commit b8dd744).
+its short tracks. The core then read 19,455 um2, 19,703 um2 after the CMFB
+revision of section 2.8 and 19,883 um2 with the output lines of section 6.13
+(``signoff run signoff/karto_core.toml``, commit 8c29093).
 
 6.11 Rows past the core edge
 ----------------------------
@@ -794,6 +794,27 @@ longer reached the load track, which split the net in LVS, and it now sits on
 the column over that track. The bottom-plate tab of xrc missed the plate, and
 xcq and xrc were moved so that each tab lands on the unit's VDD column. The
 xci bottom plate now drops on Metal5 to a qr column of its own in the CMFB.
+
+6.13 GBW lost to output wiring
+------------------------------
+
+With the CMFB spread under the whole row, the extracted core read GBW in
+mode 11 of 72.6 MHz at tt against 79.4 MHz on the schematic, and GBW in mode
+00 of 18.9 MHz against 20.6 MHz, with the same operating point (ac bench,
+commit c032a76). Each output carried 90 fF to 104 fF of wiring against the
+1 pF load, from Metal4 output buses across the units and long runs to the
+CMFB's sensing gates beside its inner nodes (9.5 fF from OUTN to pd, 7 fF to
+qr, 6.5 fF to gr) and to each other (9.4 fF). Each unit's output columns now
+drop on Metal3 into two output lines of the CMFB, 5.6 um apart, and the
+sensing gates of both pairs sit in the middle of their rows. The wiring fell
+to 63 fF and 67 fF, the coupling between the outputs to 1.7 fF and to every
+CMFB node but qr to 1 fF or less, and GBW in mode 11 rose to 74.7 MHz at tt,
+5.9% below the schematic (commit 8c29093). About 35 fF of each output is the
+units' own drains, strips and columns, so a smaller loss needs the unit's
+output tracks re-drawn. The xci plate lies over one unit's output columns,
+which leaves about 3 fF from each output to qr. At ss_hot GBW in mode 11
+reads 72.6 MHz, 0.9% above the window's floor against the design margin of
+1%, and the margin stands in the pending list.
 
 7. Model
 ========

@@ -563,7 +563,7 @@ the following table.
        schematic only.
      - medium
      - The core was re-drawn with the MIM capacitors over the units
-       (19,703 um2, LVS clean).
+       (19,883 um2, LVS clean).
      - ``signoff run signoff/karto_core.toml``; extracted benches in CI
    * - P9
      - The reviewed worktree held uncommitted changes.
