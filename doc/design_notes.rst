@@ -814,7 +814,13 @@ units' own drains, strips and columns, so a smaller loss needs the unit's
 output tracks re-drawn. The xci plate lies over one unit's output columns,
 which leaves about 3 fF from each output to qr. At ss_hot GBW in mode 11
 reads 72.6 MHz, 0.9% above the window's floor against the design margin of
-1%, and the margin stands in the pending list.
+1%, and the margin stands in the pending list. The schematic lost GBW too,
+from 84.3 MHz at tt in the landed design to 79.4 MHz, because the sensing
+gates of the two DDAs load each output with about 110 fF of gate (xq1 85 fF
+and xp1 25 fF at ff_hot, operating point of the schematic at commit
+e4bd89a), which their degeneration bootstraps only in part. The trim target
+was not moved, because re-centring the window would take the shared current
+past its 110 uA budget.
 
 7. Model
 ========
