@@ -611,11 +611,12 @@ ff       4     5.052                   4.486 to 7.588       2.8 to 4.4
    ITEST and GBW in mode 11 against the trim code at tt, extracted core
 
 The code is then held over supply and temperature (doc/sweeps.rst, ``make
-sweeps`` on commit 068f1dd, tt, extracted core). From 1.08 V to 1.32 V at
-27 C, ITEST moves by at most 0.11% and GBW in mode 11 by at most 0.52%,
-within the design budget of 1%. From -40 C to 85 C at 1.2 V, GBW in mode 11
-moves by at most 1.43%, within its budget of 2%. ITEST moves by -27.9% and
-+28.2%. The beta multiplier holds gm and so GBW, and its current follows
+sweeps`` on commit 6515a16, extracted core). From 1.08 V to 1.32 V at 27 C on
+tt, ITEST moves by at most 0.11% and GBW in mode 11 by at most 0.56%, within
+the design budget of 1%. From -40 C to 85 C at 1.2 V, with the code chosen at
+27 C on each process, GBW in mode 11 moves by at most 1.64% on tt and 1.73%
+on the slow and fast corners, within its budget of 2%. ITEST moves by -27.9%
+and +28.2% on tt. The beta multiplier holds gm and so GBW, and its current follows
 temperature to do so, so the temperature share of the GBW window applies to
 GBW with the code held, not to ITEST. The ITEST target holds at 27 C alone,
 and the trim must be read at 27 C.
@@ -660,24 +661,25 @@ margin of at least 0.05 below and 0.10 above. The ss corners reach code 15 at
 9.1 Mismatch
 ------------
 
-Mismatch was run with 200 samples at tt with the sign-off tool's fixed seeds,
-each GBW sample running a separate trim search (doc/mismatch.rst, ``make
-mismatch`` on commit c3c66c4, extracted core). The statistics are listed in the following
-table.
+The offset and the output CM error were run with 200 mismatch samples at tt,
+and GBW in mode 11 after trim with the first 50 of them, each running its own
+trim search, with the sign-off tool's fixed seeds (doc/mismatch.rst, ``make
+mismatch`` on commit 6515a16, extracted core). The statistics are listed in
+the following table.
 
-===============  ====  =======  =====  ==================
-Figure           Unit  Mean     Sigma  Range
-===============  ====  =======  =====  ==================
-Input offset     mV    -0.002   2.30   -7.07 to +6.16
-Output CM error  mV    -2.41    24.9   -66.3 to +70.9
-GBW in mode 11   MHz   80.92    1.10   78.21 to 83.54
-===============  ====  =======  =====  ==================
+===============  ====  =======  =======  =====  ==================
+Figure           Unit  Samples  Mean     Sigma  Range
+===============  ====  =======  =======  =====  ==================
+Input offset     mV    200      -0.21    2.44   -6.41 to +6.60
+Output CM error  mV    200      -0.16    1.17   -3.26 to +3.21
+GBW in mode 11   MHz   50       75.13    0.73   73.57 to 76.92
+===============  ====  =======  =======  =====  ==================
 
-The offset sigma meets the specification's 3 mV, and GBW in mode 11 stays in
-its window in all samples. The output CM error misses its 10 mV. The fixed
-sinks are set open loop from a half-scale copy of one unit half, and the CM
-loop with its 28.7 dB of DC gain takes up the copy's mismatch only in part.
-The 100 samples of the CI run give a CM sigma of 23.3 mV (section 4.7).
+The offset sigma meets the specification's 3 mV and lies 0.04 mV above the
+2.4 mV design target. Every sample holds its output CM within 10 mV, because
+the integrating path of the CMFB removes what the sink reference's copy and
+the units' own mismatch leave. GBW in mode 11 stays in its window in every
+sample.
 
 9.2 Crossings
 -------------
