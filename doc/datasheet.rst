@@ -626,7 +626,7 @@ and the trim must be read at 27 C.
 
 The procedure was run on the model with the rppd sheet resistance of the
 trim resistor from 0.80 to 1.20 of the PDK's typical value, on the model of
-each corner (doc/trim_sweep.rst, ``make trim_sweep`` on commit 21ea0e8,
+each corner (doc/trim_sweep.rst, ``make trim_sweep`` on commit ab06927,
 parameters from the extracted core). At each point the model's ITEST was
 read at the 16 codes at 27 C and 1.2 V, select_trim chose the code, and GBW in
 mode 11 was read with it at the corner's supply and temperature. The codes
@@ -635,25 +635,20 @@ and GBW are listed in the following table for three sheet resistances.
 =======  ============  ============  ============  =============================
 Corner   0.85          1.00          1.20          GBW11 over the points trimmed
 =======  ============  ============  ============  =============================
-tt       2, 81.1 MHz   8, 80.0 MHz   15, 81.5 MHz  80.0 to 81.5 MHz
-ss_cold  2, 78.7 MHz   9, 79.4 MHz   15, 79.0 MHz  78.7 to 79.8 MHz
-ff_hot   1, 80.8 MHz   8, 81.3 MHz   14, 80.5 MHz  80.3 to 81.6 MHz
-ss_hot   2, 78.4 MHz   9, 79.0 MHz   15, 78.7 MHz  78.3 to 79.5 MHz
-ff_cold  1, 82.5 MHz   8, 83.0 MHz   14, 82.3 MHz  82.1 to 83.3 MHz
+tt       2, 75.8 MHz   8, 74.8 MHz   15, 76.2 MHz  74.8 to 76.2 MHz
+ss_cold  2, 73.9 MHz   9, 74.5 MHz   15, 74.1 MHz  73.8 to 74.9 MHz
+ff_hot   1, 75.3 MHz   8, 75.8 MHz   14, 75.1 MHz  75.0 to 76.2 MHz
+ss_hot   2, 73.3 MHz   9, 74.0 MHz   15, 73.6 MHz  73.3 to 74.4 MHz
+ff_cold  1, 77.2 MHz   8, 77.7 MHz   14, 77.0 MHz  76.9 to 78.1 MHz
 =======  ============  ============  ============  =============================
 
-Where a code was chosen, GBW in mode 11 stayed within 78.3 MHz to 83.3 MHz.
+Where a code was chosen, GBW in mode 11 stayed within 73.3 MHz to 78.1 MHz.
 The procedure failed at 0.80 on tt, ff_hot and ff_cold, where the current at
-code 0 is already 3.3% to 5.1% above the target, more than the one step that
+code 0 is already above the target by more than the one step that
 select_trim allows. The PDK's own rppd corners are 0.90 and 1.10, and the
-trim covers 0.85 to 1.20 on every process, so it holds those corners with a
-margin of at least 0.05 below and 0.10 above. The ss corners reach code 15 at
-1.20, with no margin left above.
-
-.. figure:: plots/trim_sweep.png
-
-   Trim code and GBW in mode 11 after trim against the rppd sheet resistance,
-   on the model of each corner
+trim covers 0.85 to 1.20 on every process. The ss corners reach code 15 at
+1.20, with no margin left above. The model reads GBW in mode 11 about 1.9%
+above the extracted core at ss_hot (section 4.8).
 
 9. Mismatch and crossings
 =========================
@@ -687,50 +682,53 @@ sample.
 The ac, settle and whole benches were run once at the crossings of process,
 supply, temperature and passives that the specification's ranges allow, with
 the trim chosen at 27 C and 1.2 V on each process (doc/crossings.rst, ``make
-crossings`` on commit f904d4f, extracted core). The figures are listed in the
+crossings`` on commit 6515a16, extracted core). The figures are listed in the
 following table.
 
 ======================  ===========  =========  ========  =============  ===========  ========  ===========
 Crossing                GBW11 (MHz)  Gain (dB)  PM (deg)  Headroom (mV)  Settle (ns)  Modes ok  CM err (mV)
 ======================  ===========  =========  ========  =============  ===========  ========  ===========
-ff, 1.08 V, 85 C        79.44        51.82      75.5      -119.9         64.68        0         15.8
-ss, 1.08 V, -40 C, bcs  80.39        59.01      73.1      27.2           59.71        4         12.3
-ff, 1.32 V, 85 C, wcs   82.36        54.56      75.4      -24.8          57.70        4         23.0
-sf, 1.20 V, 27 C        80.65        56.87      74.4      13.8           58.50        4         9.0
-fs, 1.20 V, 27 C        82.34        56.51      74.4      5.0            57.53        4         4.1
+ff, 1.08 V, 85 C        73.52        51.99      74.7      -78.9          69.56        4         4.53
+ss, 1.08 V, -40 C, bcs  74.82        58.94      72.5      25.4           65.27        4         3.08
+ff, 1.32 V, 85 C, wcs   76.07        54.30      74.6      32.6           62.61        4         3.86
+sf, 1.20 V, 27 C        74.79        56.61      73.7      30.9           63.15        4         1.01
+fs, 1.20 V, 27 C        76.34        56.29      73.7      30.0           62.00        4         2.74
 ======================  ===========  =========  ========  =============  ===========  ========  ===========
 
-At ff, 1.08 V and 85 C the closed-loop gain is 1.935 to 1.937 in all modes,
-outside the whole bench's 3%, so no mode counts. The DC gain there still
-meets 50 dB, and the stack headroom is -120 mV as at ss_hot. The CM error
-exceeds 10 mV at three crossings. These misses stand in signoff/pending.
+Every crossing passes the whole bench in all four modes. At ff, 1.08 V and
+85 C the closed-loop gain reads 1.954 to 1.958, within the bench's 3%, and
+the DC gain 51.99 dB, 0.01 dB under the 52 dB design target. The stack
+headroom is negative there, as at ss_hot.
 
 10. Layout
 ==========
 
 The core (four units with common-centroid input pairs, three power-down
-switches and the CMFB) is drawn by layout/karto_core.py and shown below.
+switches and the CMFB) is drawn by layout/karto_core.py and shown below. The
+CMFB lies under the whole row, and its three MIM capacitors sit over the
+units, where Metal5 is free.
 
 .. figure:: plots/karto_core_layout.png
 
-   Drawn karto_core, 176.8 um by 109.2 um
+   Drawn karto_core, 179.9 um by 110.5 um
 
 The layout figures are listed in the following table. They come from the core's
 configuration (``make layout`` and ``signoff run signoff/karto_core.toml``,
-CI run of commit 4160fe6).
+commit 8c29093).
 
 ===========  ================================  ============
 Check        Result                            Limit
 ===========  ================================  ============
-Size         176.8 um by 109.2 um
-Area         19,303 um2                        20,000 um2
+Size         179.9 um by 110.5 um
+Area         19,883 um2                        20,000 um2
 DRC          no violation (PDK decks)          0
-LVS          136 devices and 17 ports match    match
-Extraction   1,719 fF of wiring, no resistors
+LVS          188 devices and 17 ports match    match
+Extraction   wiring capacitance only, no
+             resistors
+Core bench   lowest gain 52.73 dB (ss_hot)     50 dB
 ===========  ================================  ============
 
-Density and antenna rules were not run. The configuration ends OPEN only
-because the tool's spec check refuses an analog configuration whose one row
-is the area, which no bench measures. The core's electrical rows are judged
-in signoff/karto.toml on its extraction. The bias and the mux are not drawn,
-and the register is routed separately by the OpenROAD flow (section 5).
+Density and antenna rules were not run. The core's electrical rows are
+judged in signoff/karto.toml on its extraction. The bias and the mux are not
+drawn, and the register is routed separately by the OpenROAD flow
+(section 5).
