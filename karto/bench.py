@@ -2,8 +2,10 @@
 # bench.py    Whole-circuit decks for the command benches
 # ------------------------------------------------------------------------------
 
+import hashlib
 import os
 import re
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -76,14 +78,33 @@ def header(where, temp=None, vdd=None):
     return text
 
 
+# ngspice lowercases the register image's path in the d_cosim model line, so
+# a project under a path with capitals is reached through a lowercase link.
+def lowercase_root():
+    if str(ROOT) == str(ROOT).lower():
+        return ROOT
+    link = Path(tempfile.gettempdir()) / f"karto-{hashlib.sha1(str(ROOT).encode()).hexdigest()[:12]}"
+    if str(link) != str(link).lower():
+        raise BenchError(f"no lowercase path for the register image: {link}")
+    if not link.is_symlink():
+        try:
+            link.symlink_to(ROOT, target_is_directory=True)
+        except FileExistsError:
+            pass
+    if link.resolve() != ROOT:
+        raise BenchError(f"{link} does not lead to {ROOT}")
+    return link
+
+
 def circuit(where, blocks=None):
     """Block netlists from the sign-off tool, then the top level with the register.
 
     Block text given in blocks is placed in the deck instead of the tool's file.
     """
     top = []
+    root = lowercase_root()
     for name in ("karto_ctrl.sp", "karto.sp"):
-        text = (ROOT / "circuits" / name).read_text().replace("$ROOT", str(ROOT))
+        text = (ROOT / "circuits" / name).read_text().replace("$ROOT", str(root))
         top.append(re.sub(r"(?m)^\.include .*$", "", text))
     first = f".include {where['netlist']}" if blocks is None else blocks
     return first + "\n" + "\n".join(top)

@@ -533,3 +533,13 @@ def test_core_figures_fail_on_a_missing_mode():
 def test_core_figures_fail_on_a_garbled_gain():
     with pytest.raises(MeasurementError):
         core.figures(mode_results((56.0, math.nan, 58.0, 59.0)))
+
+
+def test_register_image_path_lowercase(tmp_path, monkeypatch):
+    root = tmp_path / "Project"
+    root.mkdir()
+    monkeypatch.setattr(bench, "ROOT", root)
+    link = bench.lowercase_root()
+    assert str(link) == str(link).lower()
+    assert link.resolve() == root.resolve()
+    assert bench.lowercase_root() == link
