@@ -83,20 +83,20 @@ ATEST         analog     test pin, high impedance unless a channel is selected
 
 With test_en clear, the mode pins set the units that are on. The modes are
 listed in the following table with their unity-gain frequency and supply
-current at tt (extracted core, CI run of commit 4160fe6, see section 4.1).
+current at tt (extracted core, CI run of commit CIREF, see section 4.1).
 
 =====  =====  ==========  ==========  ====================
 MODE1  MODE0  Units on    GBW (MHz)   Supply current (uA)
 =====  =====  ==========  ==========  ====================
-0      0      1           20.75       149.9
-0      1      1, 2        41.17       196.5
-1      0      1, 3, 4     61.14       243.2
-1      1      1 to 4      80.59       289.8
+0      0      1           19.52       150.2
+0      1      1, 2        38.51       198.0
+1      0      1, 3, 4     56.92       245.8
+1      1      1 to 4      74.74       293.6
 =====  =====  ==========  ==========  ====================
 
-Over the five corners GBW ranges from 20.25 MHz to 21.70 MHz in mode 00 and
-from 78.07 MHz to 84.38 MHz in mode 11, and the supply current in mode 11
-from 193.9 uA to 394.8 uA. The open-loop response in the four modes is shown
+Over the five corners GBW ranges from 19.06 MHz to 20.45 MHz in mode 00 and
+from 72.62 MHz to 78.41 MHz in mode 11, and the supply current in mode 11
+from 189.9 uA to 408.5 uA. The open-loop response in the four modes is shown
 below.
 
 .. figure:: plots/open_loop.png
@@ -104,8 +104,8 @@ below.
    Open-loop gain and phase in the four modes at tt, extracted core
 
 A mode can be changed during operation. With the gain loop held in reset, the
-output common mode comes within 5 mV of its settled value in at most 1.85 us
-(whole bench, ss_cold, CI run of commit 4160fe6), and 2 us should be allowed
+output common mode comes within 5 mV of its settled value in at most 1.80 us
+(whole bench, ss_cold, CI run of commit CIREF), and 2 us should be allowed
 before the output is used.
 
 4. Electrical characteristics
@@ -133,28 +133,26 @@ Every bench loads each output with a fixed 1 pF capacitor and drives the
 inputs and pins through a source resistance. The ac, settle, supply, swing
 and loops benches set the trim code through the tester's procedure, while the
 whole, start-up and offset benches hold the nominal code 8. The figures come
-from the runs in the following table. Commit e9a8da7 changes only the README
-after 4160fe6, and 21ea0e8 adds the model and its bench, so all three runs
-simulate the same circuits.
+from the runs in the following table. The commits between 04361e0 and CIREF
+change only the layout, the records and the documents, so the schematic
+column simulates the same circuits as the other two.
 
 ==========  ===========================  ==========================================================  =======
 Column      Netlist                      Command                                                     Commit
 ==========  ===========================  ==========================================================  =======
-Schematic   core, bias and mux           ``signoff sim signoff/karto.toml ac supply --corner         e9a8da7
-            as schematics                tt,ss_cold,ff_hot,ss_hot,ff_cold --schematic -j 2 --out
+Schematic   core, bias and mux           ``signoff sim signoff/karto.toml ac supply --corner         04361e0
+            as schematics                tt,ss_cold,ff_hot,ss_hot,ff_cold --schematic -j 3 --out
                                          /tmp/runs/sheet/schematic``, and the same for settle
                                          with ``--out /tmp/runs/sheet/schematic_settle``
-Extracted   core extracted from the      ``signoff run signoff/karto.toml`` in CI                    4160fe6
+Extracted   core extracted from the      ``signoff run signoff/karto.toml`` in CI                    CIREF
             drawn layout by Magic,
             bias and mux as schematics
-Model       Verilog-A model, parameters  ``make trim_sweep``, whose first step is ``signoff sim       21ea0e8
-            from the extracted core and  signoff/karto.toml model`` at the five corners
+Model       Verilog-A model, parameters  the model bench (``signoff sim signoff/karto.toml model``)  CIREF
+            from the extracted core and  at the five corners, in the same CI run
             the schematic bias
 ==========  ===========================  ==========================================================  =======
 
-The CI run of commit dc54fea gave the same extracted figures as that of
-4160fe6 to the four digits of the README's results table, and the same model
-errors as the model column's run. The schematic runs cover the ac, supply
+The schematic runs cover the ac, supply
 and settle benches. The whole, loops, swing and offset benches were run on
 the extracted core only, and the start-up bench simulates the bias alone,
 which is not drawn. The model
@@ -172,27 +170,28 @@ figures are listed in the following table (ac bench).
 =======  ===============  ===============  ===========
 Corner   Schematic (MHz)  Extracted (MHz)  Model (MHz)
 =======  ===============  ===============  ===========
-tt       21.86            20.75            20.72
-ss_cold  21.63            20.53            20.49
-ff_hot   22.21            21.09            21.06
-ss_hot   21.34            20.25            20.22
-ff_cold  22.85            21.70            21.66
+tt       20.61            19.52            19.42
+ss_cold  20.46            19.37            19.27
+ff_hot   20.87            19.78            19.69
+ss_hot   20.13            19.06            18.96
+ff_cold  21.59            20.45            20.36
 =======  ===============  ===============  ===========
 
 The unity-gain frequency in mode 11 must lie within 10% of 80 MHz, from 72 MHz
 to 88 MHz (gbw_mode11). The figures are listed in the following table (ac
-bench). The schematic reads 88.29 MHz at ff_cold, above the window, because
-it lacks the wiring capacitance of the outputs. The row is met on the
-extracted core.
+bench). The extracted core reads about 6% below the schematic, because each
+output carries about 65 fF of wiring, and its lowest figure, 72.62 MHz at
+ss_hot, lies 0.86% above the window's floor against the design margin of 1%
+(section 4.9).
 
 =======  ===============  ===============  ===========
 Corner   Schematic (MHz)  Extracted (MHz)  Model (MHz)
 =======  ===============  ===============  ===========
-tt       84.34            80.59            80.03
-ss_cold  83.40            79.58            78.71
-ff_hot   85.85            82.13            81.62
-ss_hot   81.71            78.07            78.32
-ff_cold  88.29            84.38            83.33
+tt       79.41            74.74            74.83
+ss_cold  78.77            74.09            73.82
+ff_hot   80.52            75.82            76.13
+ss_hot   77.22            72.62            73.28
+ff_cold  83.28            78.41            78.03
 =======  ===============  ===============  ===========
 
 The ratio of GBW in mode 11 to GBW in mode 00 is a stretch row with a limit of
@@ -202,11 +201,11 @@ bench).
 =======  =========  =========  =====
 Corner   Schematic  Extracted  Model
 =======  =========  =========  =====
-tt       3.858      3.884      3.863
-ss_cold  3.857      3.877      3.842
-ff_hot   3.866      3.895      3.876
-ss_hot   3.828      3.854      3.873
-ff_cold  3.863      3.889      3.847
+tt       3.854      3.830      3.854
+ss_cold  3.850      3.825      3.830
+ff_hot   3.857      3.833      3.868
+ss_hot   3.835      3.809      3.865
+ff_cold  3.858      3.834      3.833
 =======  =========  =========  =====
 
 4.3 Gain and stability
@@ -218,11 +217,11 @@ The lowest differential DC gain over the four modes must be at least 50 dB
 =======  ==============  ==============  ==========
 Corner   Schematic (dB)  Extracted (dB)  Model (dB)
 =======  ==============  ==============  ==========
-tt       56.72           56.72           56.72
-ss_cold  59.03           59.03           59.03
-ff_hot   54.60           54.61           54.61
-ss_hot   52.14           52.14           52.14
-ff_cold  60.20           60.20           60.20
+tt       56.46           56.49           56.49
+ss_cold  58.94           58.96           58.96
+ff_hot   54.33           54.35           54.35
+ss_hot   52.71           52.73           52.73
+ff_cold  60.17           60.21           60.21
 =======  ==============  ==============  ==========
 
 The DC gains of the four modes must lie within 3 dB of each other
@@ -233,11 +232,11 @@ transconductance does, so its gain is the same in every mode.
 =======  ==============  ==============  ==========
 Corner   Schematic (dB)  Extracted (dB)  Model (dB)
 =======  ==============  ==============  ==========
-tt       0.062           0.060           0.000
-ss_cold  0.003           0.003           0.000
-ff_hot   0.861           0.856           0.000
-ss_hot   0.120           0.120           0.000
-ff_cold  0.026           0.022           0.000
+tt       0.058           0.057           0.000
+ss_cold  0.002           0.003           0.000
+ff_hot   0.833           0.838           0.000
+ss_hot   0.156           0.153           0.000
+ff_cold  0.025           0.020           0.000
 =======  ==============  ==============  ==========
 
 The lowest phase margin of the differential loop over the four modes must be
@@ -247,11 +246,11 @@ table (ac bench). The margin is lowest in mode 11.
 =======  ===============  ===============  ===========
 Corner   Schematic (deg)  Extracted (deg)  Model (deg)
 =======  ===============  ===============  ===========
-tt       74.7             74.5             74.5
-ss_cold  73.5             73.2             73.3
-ff_hot   75.5             75.3             75.3
-ss_hot   75.7             75.5             75.1
-ff_cold  73.5             73.3             73.6
+tt       74.3             73.8             74.0
+ss_cold  73.1             72.5             72.7
+ff_hot   75.2             74.6             74.8
+ss_hot   75.2             74.7             74.7
+ff_cold  73.0             72.5             72.9
 =======  ===============  ===============  ===========
 
 The lowest phase margin of the common-mode loop over the four modes must also
@@ -261,11 +260,11 @@ following table (ac bench).
 =======  ===============  ===============
 Corner   Schematic (deg)  Extracted (deg)
 =======  ===============  ===============
-tt       75.0             76.2
-ss_cold  72.8             73.8
-ff_hot   76.1             77.4
-ss_hot   76.3             77.5
-ff_cold  74.7             75.9
+tt       76.4             74.9
+ss_cold  77.7             76.5
+ff_hot   73.9             71.7
+ss_hot   77.3             76.1
+ff_cold  75.1             72.9
 =======  ===============  ===============
 
 The sink-reference loop in the bias is also a feedback amplifier and is
@@ -276,28 +275,27 @@ bench, extracted core, CI run).
 =======  ===============
 Corner   Extracted (deg)
 =======  ===============
-tt       61.5
-ss_cold  63.0
-ff_hot   60.2
-ss_hot   61.2
-ff_cold  60.4
+tt       69.2
+ss_cold  70.9
+ff_hot   67.8
+ss_hot   69.8
+ff_cold  67.8
 =======  ===============
 
 The output stacks are designed for 50 mV of VDS - VDS,sat at each device with
 the outputs at VCM +- 0.2 V. This margin is not met at any corner, and it is
-negative at ff_hot and ss_hot, where the PMOS cascode at the high output runs
-in triode. At 1.08 V and 85 C the PDK's VDS,sat near 0.13 V leaves no room
+negative at ss_hot, where the cascodes at both outputs run in triode. At 1.08 V and 85 C the PDK's VDS,sat near 0.13 V leaves no room
 for 50 mV on two devices. The smallest margin is listed in the following
 table (ac bench).
 
 =======  ==============  ==============
 Corner   Schematic (mV)  Extracted (mV)
 =======  ==============  ==============
-tt       11.2            11.2
-ss_cold  26.8            26.8
-ff_hot   -23.5           -23.5
-ss_hot   -126.0          -126.0
-ff_cold  19.5            19.5
+tt       31.7            31.7
+ss_cold  25.0            25.0
+ff_hot   35.5            36.1
+ss_hot   -82.5           -81.9
+ff_cold  23.9            23.9
 =======  ==============  ==============
 
 4.4 Settling
@@ -311,11 +309,11 @@ bench).
 =======  ==============  ==============
 Corner   Schematic (ns)  Extracted (ns)
 =======  ==============  ==============
-tt       54.6            58.6
-ss_cold  54.5            58.6
-ff_hot   55.4            59.6
-ss_hot   58.8            62.9
-ff_cold  52.5            56.7
+tt       57.2            63.3
+ss_cold  56.3            61.6
+ff_hot   58.4            64.3
+ss_hot   65.3            69.8
+ff_cold  54.7            62.5
 =======  ==============  ==============
 
 .. figure:: plots/step_mode11.png
@@ -326,32 +324,33 @@ ff_cold  52.5            56.7
 ----------
 
 The supply current in mode 11 is listed in the following table (supply
-bench). The two netlists agree within 0.02 uA.
+bench).
 
 =======  ==============  ==============  ==========
 Corner   Schematic (uA)  Extracted (uA)  Model (uA)
 =======  ==============  ==============  ==========
-tt       289.8           289.8           289.8
-ss_cold  193.9           193.9           193.9
-ff_hot   394.8           394.8           394.8
-ss_hot   374.7           374.7           374.7
-ff_cold  213.7           213.7           213.7
+tt       293.2           293.6           293.7
+ss_cold  189.0           189.9           189.9
+ff_hot   409.0           408.5           408.5
+ss_hot   381.5           382.5           382.5
+ff_cold  214.0           213.8           213.8
 =======  ==============  ==============  ==========
 
 The power in mode 11 must be at most 0.8 mW at tt (power_mode11). It is
-0.348 mW at tt on both netlists and 0.521 mW at ff_hot, the highest of the
-five corners. The supply current in mode 00 must be at most 55% of that in
+0.352 mW at tt on the extracted core and 0.539 mW at ff_hot, the highest of
+the five corners. At tt the shared blocks (bias, sink reference and CMFB)
+draw 102.4 uA and one unit 47.8 uA. The supply current in mode 00 must be at most 55% of that in
 mode 11 (current_ratio). The ratio is listed in the following table (supply
 bench).
 
 =======  =========  =========  =====
 Corner   Schematic  Extracted  Model
 =======  =========  =========  =====
-tt       0.517      0.517      0.517
-ss_cold  0.518      0.518      0.518
-ff_hot   0.517      0.517      0.517
-ss_hot   0.514      0.514      0.514
-ff_cold  0.522      0.522      0.522
+tt       0.511      0.512      0.511
+ss_cold  0.506      0.507      0.508
+ff_hot   0.514      0.514      0.513
+ss_hot   0.507      0.507      0.507
+ff_cold  0.519      0.519      0.519
 =======  =========  =========  =====
 
 4.6 Whole circuit
@@ -362,24 +361,24 @@ forces each unit on through the register and reads each voltage channel on
 ATEST. A mode counts when the closed-loop gain is within 3% of 2, the output
 common mode is within 10 mV of VCM and the output recovers within 2 us after
 the mode change. The bench holds code 8 at all corners. The main row asks
-for all four modes at each corner (main, and main_typical at tt). The output
-common-mode error is designed to stay within 10 mV. The figures are listed in the following table (extracted core,
-CI run of commit 4160fe6).
+for all four modes at each corner (main, and main_typical at tt). The figures
+are listed in the following table (extracted core, CI run of commit CIREF).
 
-=======  ========  ================  =============  =====================
-Corner   Modes ok  Closed-loop gain  CM error (mV)  CM error status
-=======  ========  ================  =============  =====================
-tt       4         1.983 to 1.985    6.0 to 6.3     within 10 mV
-ss_cold  4         1.988 to 1.990    11.6 to 15.2   unmet
-ff_hot   4         1.974 to 1.977    7.4 to 18.7    unmet in modes 00, 01
-ss_hot   4         1.948 to 1.951    1.9 to 3.4     within 10 mV
-ff_cold  4         1.986 to 1.989    15.7 to 16.7   unmet
-=======  ========  ================  =============  =====================
+=======  ========  ================  =============  ==============
+Corner   Modes ok  Closed-loop gain  CM error (mV)  Recovery (us)
+=======  ========  ================  =============  ==============
+tt       4         1.983 to 1.986    0.4 to 1.6     1.33
+ss_cold  4         1.989 to 1.990    0.9 to 7.4     1.80
+ff_hot   4         1.975 to 1.980    0.5 to 1.9     1.55
+ss_hot   4         1.964 to 1.967    1.5 to 9.1     1.51
+ff_cold  4         1.987 to 1.989    1.6 to 2.7     1.11
+=======  ========  ================  =============  ==============
 
-At ss_cold and ff_cold the error appears with the outputs 0.4 V apart, where
-the CMFB's degenerated pairs are past their range. At ff_hot the parked
-stacks of the off units leak about 46 nA from each output, which the one unit
-of mode 00 must take up.
+The largest CM errors are read in mode 00 at ss_cold and ss_hot, the first
+mode after power-up. At ss_hot the outputs 0.4 V apart push the stacks into
+triode, which moves the output CM by about 9 mV before the integrating path
+of the CMFB takes it back, and at ss_cold the integrating path is still
+removing the charge that the power-up left on it.
 
 4.7 Start-up, offset and swing
 ------------------------------
@@ -388,32 +387,48 @@ The bias must come within 5% of its final reference current within 20 us of
 VDD reaching 90% (startup), in the slowest of a 1 us ramp, a 100 us ramp and a
 run from the parked state. The bias is not drawn, so its figures are
 schematic. They are listed in the following table (startup bench, CI run of
-commit 4160fe6).
+commit CIREF).
 
 =======  ======================  ==================
 Corner   Reference current (uA)  Start-up time (us)
 =======  ======================  ==================
-tt       4.934                   0.235
-ss_cold  3.056                   0.363
-ff_hot   7.419                   0.259
-ss_hot   5.478                   0.191
-ff_cold  4.187                   0.268
+tt       4.934                   0.221
+ss_cold  3.056                   0.325
+ff_hot   7.419                   0.204
+ss_hot   5.478                   0.157
+ff_cold  4.187                   0.234
 =======  ======================  ==================
 
-The figures measured at one corner are listed in the following table
-(extracted core, CI run of commit 4160fe6).
+The gain drop at 0.8 Vpp differential in mode 11 is a stretch row of the
+specification at ss_cold and a row of the project at every corner
+(swing_corners). Its figures and the shift of the output CM are listed in
+the following table (swing bench, extracted core, CI run of commit CIREF).
 
-======================================  =======  =============  ============
-Figure                                  Corner   Limit          Value
-======================================  =======  =============  ============
-Input offset, sigma of 100 samples      tt       3 mV           2.07 mV
-Gain drop at 0.8 Vpp differential       ss_cold  3 dB, stretch  1.19 dB
-Output CM under mismatch, 100 samples   tt       +-10 mV        -56.3 mV to
-                                                                +69.7 mV
-======================================  =======  =============  ============
+=======  ===============  ==============
+Corner   Gain drop (dB)   CM shift (mV)
+=======  ===============  ==============
+tt       1.88             0.83
+ss_cold  1.52             1.74
+ff_hot   2.70             1.77
+ss_hot   18.38            2.42
+ff_cold  0.84             3.90
+=======  ===============  ==============
 
-The offset is not trimmed. The output CM under mismatch is unmet
-(section 9).
+At ss_hot, 1.08 V and 85 C, both cascodes sit in triode with the outputs
+0.2 V from VCM, and the row is missed (section 4.9). The offset and the output
+CM under mismatch are listed in the following table (offset bench, 100
+samples at tt, CI run of commit CIREF).
+
+======================================  =============  ==================
+Figure                                  Limit          Value
+======================================  =============  ==================
+Input offset, sigma                     3 mV           2.62 mV
+Output CM, every sample                 +-10 mV        -3.14 mV to
+                                                       +2.57 mV
+======================================  =============  ==================
+
+The offset is not trimmed. The 200 samples of section 9 give an offset sigma
+of 2.44 mV.
 
 4.8 Model agreement
 -------------------
@@ -426,25 +441,23 @@ off), the supply current in each mode, the trim resistor at code 0 and the
 CM loop's DC gain and crossover. It then runs in the ac bench's testbench,
 and its GBW must lie within 10% of the transistors' in every mode
 (model_gbw). The model bench's figures are listed in the following table
-(``signoff sim signoff/karto.toml model`` at each corner, first step of
-``make trim_sweep`` on commit 21ea0e8, extracted core).
+(``signoff sim signoff/karto.toml model`` at each corner, CI run of commit
+CIREF, extracted core).
 
 =======  ====  =====================  ==========================  ==================
 Corner   Code  Largest GBW error (%)  Mode of the largest error   ITEST error (%)
 =======  ====  =====================  ==========================  ==================
-tt       8     0.70                   11                          0.37
-ss_cold  12    1.09                   11                          0.30
-ff_hot   4     0.62                   11                          0.40
-ss_hot   12    0.41                   10                          0.30
-ff_cold  4     1.25                   11                          0.40
+tt       8     0.51                   00                          0.37
+ss_cold  12    0.51                   00                          0.30
+ff_hot   4     0.49                   00                          0.40
+ss_hot   12    0.91                   11                          0.30
+ff_cold  4     0.49                   11                          0.40
 =======  ====  =====================  ==========================  ==================
 
 The ITEST error is the largest difference between the model's ITEST and the
 tester's reading on the transistors over the 16 codes. The model reads GBW
-in mode 11 low by up to 1.25%, because the phase of the transconductance
-above 50 MHz falls faster than its magnitude, which a single folding pole
-cannot follow. The planted fault that wires unit 2 to EN3 moves the model's
-GBW error to 98% in mode 01 at tt, and the model_gbw row catches it.
+in mode 00 about 0.5% low at every corner. The planted fault that wires unit
+2 to EN3 is caught by the model_gbw row in the faults check of the same run.
 
 4.9 Unmet figures
 -----------------
@@ -452,18 +465,19 @@ GBW error to 98% in mode 01 at tt, and the model_gbw row catches it.
 The figures that miss a limit or a design margin are listed in the following
 table. Each stands in signoff/pending with its cause.
 
-========================  ==================================  ===========  ===============================
-Item                      Figure                              Limit        Run
-========================  ==================================  ===========  ===============================
-Output stack headroom     -126 mV (ss_hot) to 26.8 mV         50 mV        ac bench, CI run of 4160fe6
-                          (ss_cold)
-Output CM at the corners  up to 18.7 mV (ff_hot, mode 00)     10 mV        whole bench, CI run of 4160fe6
-Output CM under mismatch  sigma 23.3 mV, 63 of 100 samples    +-10 mV      offset bench, CI run of 4160fe6
-                          beyond 10 mV
-ITEST over temperature    -27.9% at -40 C, +28.2% at 85 C     +-2%         ``make sweeps``, commit 068f1dd
-ff, 1.08 V, 85 C          modes_ok 0, closed-loop gain 1.935  4 modes      ``make crossings``, commit
-                          to 1.937                                         f904d4f
-========================  ==================================  ===========  ===============================
+==========================  ====================================  ===========  ==============================
+Item                        Figure                                Limit        Run
+==========================  ====================================  ===========  ==============================
+Output stack headroom       -81.9 mV (ss_hot) to 36.1 mV          50 mV        ac bench, CI run of CIREF
+                            (ff_hot)
+Gain drop at 0.8 Vpp        18.38 dB at ss_hot, 2.70 dB or less   3 dB         swing bench, CI run of CIREF
+                            elsewhere
+GBW11 margin to the window  0.86% above 72 MHz at ss_hot          1%           ac bench, CI run of CIREF
+Offset, design target       sigma 2.44 mV over 200 samples        2.4 mV       ``make mismatch``, commit
+                                                                               6515a16
+Integrating path's own      sigma 1.29 mV of output CM            1 mV         design review, P1
+offset
+==========================  ====================================  ===========  ==============================
 
 5. Test register
 ================
@@ -486,16 +500,16 @@ following table. Each voltage channel reaches ATEST through about 200 kOhm of
 rppd, so it must be read with a high-impedance meter, and 2 pF on ATEST
 settles in about 2 us. The largest error on ATEST is the largest difference
 from the node over the five corners (whole bench, extracted core, CI run of
-commit 4160fe6).
+commit CIREF).
 
 =======  ======  ========  =========================  ==========================
 Channel  Node    Kind      Function                   Largest error on ATEST
 =======  ======  ========  =========================  ==========================
-1        vbn     voltage   sink gate line             2.2 mV
-2        vbp     voltage   PMOS source gate line      3.2 mV
+1        vbn     voltage   sink gate line             2.0 mV
+2        vbp     voltage   PMOS source gate line      2.8 mV
 3        vbpc    voltage   PMOS cascode gate line     1.1 mV
-4        vbnc    voltage   NMOS cascode gate line     3.4 mV
-5        vcmfb   voltage   CMFB output                1.5 mV
+4        vbnc    voltage   NMOS cascode gate line     3.2 mV
+5        vcmfb   voltage   CMFB output                1.3 mV
 6        ITEST   current   copy of the reference      section 8
 7        vbt     voltage   tail gate line             1.1 mV
 =======  ======  ========  =========================  ==========================
@@ -504,7 +518,7 @@ The register is timed with a 20 ns period on SCLK and SLE at the OpenROAD
 flow's slow and fast corners with a 5% derate. SDI is launched on the falling
 SCLK edge, and SLE must pulse with SCLK stopped. The routed register has a
 setup slack of 9.97 ns and a hold slack of 0.12 ns with no DRC violation (flow
-bench, CI run of commit 4160fe6). The benches shift at a 50 ns period.
+bench, CI run of commit CIREF). The benches shift at a 50 ns period.
 
 6. Power-up
 ===========
@@ -594,7 +608,7 @@ between 0 and 1, otherwise the procedure also fails.
 
 The codes chosen on each process are listed in the following table. The
 currents were read in the trim runs of the ac bench (extracted core, CI run
-of commit 4160fe6). The ss corners share one trim and the ff corners another,
+of commit CIREF). The ss corners share one trim and the ff corners another,
 because the trim runs at 27 C and 1.2 V.
 
 =======  ====  ======================  ===================  ============
@@ -603,7 +617,7 @@ Process  Code  ITEST at the code (uA)  ITEST, codes 0 to    Step per
 =======  ====  ======================  ===================  ============
 tt       8     4.934                   3.852 to 6.437       2.8 to 4.2
 ss       12    4.931                   3.350 to 5.546       2.7 to 4.1
-ff       4     5.052                   4.486 to 7.588       2.8 to 4.4
+ff       4     5.052                   4.486 to 7.589       2.8 to 4.4
 =======  ====  ======================  ===================  ============
 
 .. figure:: plots/trim_code.png
@@ -647,8 +661,7 @@ The procedure failed at 0.80 on tt, ff_hot and ff_cold, where the current at
 code 0 is already above the target by more than the one step that
 select_trim allows. The PDK's own rppd corners are 0.90 and 1.10, and the
 trim covers 0.85 to 1.20 on every process. The ss corners reach code 15 at
-1.20, with no margin left above. The model reads GBW in mode 11 about 1.9%
-above the extracted core at ss_hot (section 4.8).
+1.20, with no margin left above.
 
 9. Mismatch and crossings
 =========================
