@@ -83,7 +83,7 @@ ATEST         analog     test pin, high impedance unless a channel is selected
 
 With test_en clear, the mode pins set the units that are on. The modes are
 listed in the following table with their unity-gain frequency and supply
-current at tt (extracted core, CI run of commit CIREF, see section 4.1).
+current at tt (extracted core, CI run of commit e75650d, see section 4.1).
 
 =====  =====  ==========  ==========  ====================
 MODE1  MODE0  Units on    GBW (MHz)   Supply current (uA)
@@ -105,7 +105,7 @@ below.
 
 A mode can be changed during operation. With the gain loop held in reset, the
 output common mode comes within 5 mV of its settled value in at most 1.80 us
-(whole bench, ss_cold, CI run of commit CIREF), and 2 us should be allowed
+(whole bench, ss_cold, CI run of commit e75650d), and 2 us should be allowed
 before the output is used.
 
 4. Electrical characteristics
@@ -133,7 +133,7 @@ Every bench loads each output with a fixed 1 pF capacitor and drives the
 inputs and pins through a source resistance. The ac, settle, supply, swing
 and loops benches set the trim code through the tester's procedure, while the
 whole, start-up and offset benches hold the nominal code 8. The figures come
-from the runs in the following table. The commits between 04361e0 and CIREF
+from the runs in the following table. The commits between 04361e0 and e75650d
 change only the layout, the records and the documents, so the schematic
 column simulates the same circuits as the other two.
 
@@ -144,10 +144,10 @@ Schematic   core, bias and mux           ``signoff sim signoff/karto.toml ac sup
             as schematics                tt,ss_cold,ff_hot,ss_hot,ff_cold --schematic -j 3 --out
                                          /tmp/runs/sheet/schematic``, and the same for settle
                                          with ``--out /tmp/runs/sheet/schematic_settle``
-Extracted   core extracted from the      ``signoff run signoff/karto.toml`` in CI                    CIREF
+Extracted   core extracted from the      ``signoff run signoff/karto.toml`` in CI                    e75650d
             drawn layout by Magic,
             bias and mux as schematics
-Model       Verilog-A model, parameters  the model bench (``signoff sim signoff/karto.toml model``)  CIREF
+Model       Verilog-A model, parameters  the model bench (``signoff sim signoff/karto.toml model``)  e75650d
             from the extracted core and  at the five corners, in the same CI run
             the schematic bias
 ==========  ===========================  ==========================================================  =======
@@ -362,7 +362,7 @@ ATEST. A mode counts when the closed-loop gain is within 3% of 2, the output
 common mode is within 10 mV of VCM and the output recovers within 2 us after
 the mode change. The bench holds code 8 at all corners. The main row asks
 for all four modes at each corner (main, and main_typical at tt). The figures
-are listed in the following table (extracted core, CI run of commit CIREF).
+are listed in the following table (extracted core, CI run of commit e75650d).
 
 =======  ========  ================  =============  ==============
 Corner   Modes ok  Closed-loop gain  CM error (mV)  Recovery (us)
@@ -387,7 +387,7 @@ The bias must come within 5% of its final reference current within 20 us of
 VDD reaching 90% (startup), in the slowest of a 1 us ramp, a 100 us ramp and a
 run from the parked state. The bias is not drawn, so its figures are
 schematic. They are listed in the following table (startup bench, CI run of
-commit CIREF).
+commit e75650d).
 
 =======  ======================  ==================
 Corner   Reference current (uA)  Start-up time (us)
@@ -402,7 +402,7 @@ ff_cold  4.187                   0.234
 The gain drop at 0.8 Vpp differential in mode 11 is a stretch row of the
 specification at ss_cold and a row of the project at every corner
 (swing_corners). Its figures and the shift of the output CM are listed in
-the following table (swing bench, extracted core, CI run of commit CIREF).
+the following table (swing bench, extracted core, CI run of commit e75650d).
 
 =======  ===============  ==============
 Corner   Gain drop (dB)   CM shift (mV)
@@ -417,7 +417,7 @@ ff_cold  0.84             3.90
 At ss_hot, 1.08 V and 85 C, both cascodes sit in triode with the outputs
 0.2 V from VCM, and the row is missed (section 4.9). The offset and the output
 CM under mismatch are listed in the following table (offset bench, 100
-samples at tt, CI run of commit CIREF).
+samples at tt, CI run of commit e75650d).
 
 ======================================  =============  ==================
 Figure                                  Limit          Value
@@ -442,7 +442,7 @@ CM loop's DC gain and crossover. It then runs in the ac bench's testbench,
 and its GBW must lie within 10% of the transistors' in every mode
 (model_gbw). The model bench's figures are listed in the following table
 (``signoff sim signoff/karto.toml model`` at each corner, CI run of commit
-CIREF, extracted core).
+e75650d, extracted core).
 
 =======  ====  =====================  ==========================  ==================
 Corner   Code  Largest GBW error (%)  Mode of the largest error   ITEST error (%)
@@ -468,11 +468,11 @@ table. Each stands in signoff/pending with its cause.
 ==========================  ====================================  ===========  ==============================
 Item                        Figure                                Limit        Run
 ==========================  ====================================  ===========  ==============================
-Output stack headroom       -81.9 mV (ss_hot) to 36.1 mV          50 mV        ac bench, CI run of CIREF
+Output stack headroom       -81.9 mV (ss_hot) to 36.1 mV          50 mV        ac bench, CI run of e75650d
                             (ff_hot)
-Gain drop at 0.8 Vpp        18.38 dB at ss_hot, 2.70 dB or less   3 dB         swing bench, CI run of CIREF
+Gain drop at 0.8 Vpp        18.38 dB at ss_hot, 2.70 dB or less   3 dB         swing bench, CI run of e75650d
                             elsewhere
-GBW11 margin to the window  0.86% above 72 MHz at ss_hot          1%           ac bench, CI run of CIREF
+GBW11 margin to the window  0.86% above 72 MHz at ss_hot          1%           ac bench, CI run of e75650d
 Offset, design target       sigma 2.44 mV over 200 samples        2.4 mV       ``make mismatch``, commit
                                                                                6515a16
 Integrating path's own      sigma 1.29 mV of output CM            1 mV         design review, P1
@@ -500,7 +500,7 @@ following table. Each voltage channel reaches ATEST through about 200 kOhm of
 rppd, so it must be read with a high-impedance meter, and 2 pF on ATEST
 settles in about 2 us. The largest error on ATEST is the largest difference
 from the node over the five corners (whole bench, extracted core, CI run of
-commit CIREF).
+commit e75650d).
 
 =======  ======  ========  =========================  ==========================
 Channel  Node    Kind      Function                   Largest error on ATEST
@@ -518,7 +518,7 @@ The register is timed with a 20 ns period on SCLK and SLE at the OpenROAD
 flow's slow and fast corners with a 5% derate. SDI is launched on the falling
 SCLK edge, and SLE must pulse with SCLK stopped. The routed register has a
 setup slack of 9.97 ns and a hold slack of 0.12 ns with no DRC violation (flow
-bench, CI run of commit CIREF). The benches shift at a 50 ns period.
+bench, CI run of commit e75650d). The benches shift at a 50 ns period.
 
 6. Power-up
 ===========
@@ -608,7 +608,7 @@ between 0 and 1, otherwise the procedure also fails.
 
 The codes chosen on each process are listed in the following table. The
 currents were read in the trim runs of the ac bench (extracted core, CI run
-of commit CIREF). The ss corners share one trim and the ff corners another,
+of commit e75650d). The ss corners share one trim and the ff corners another,
 because the trim runs at 27 C and 1.2 V.
 
 =======  ====  ======================  ===================  ============
