@@ -137,7 +137,8 @@ karto_ota.model.
 
 Every row of the specification is listed below with its figure at each of
 the five corners, followed by the project's own rows (the sink-reference
-loop's phase margin and the output CM under mismatch). The rows that
+loop's phase margin, the gain drop at the swing edges at every corner and
+the output CM under mismatch). The rows that
 simulate the core (ac, settle, supply, swing, whole, offset, loops) run on
 its extraction from the drawn layout, with the bias and the mux as schematics
 (hand-written SPICE with junction areas and estimated wire loads), and the
@@ -195,7 +196,7 @@ Two commands do all the set-up on a fresh machine, from the project's root.
 | Command      | What it does |
 |--------------|--------------|
 | `make`       | installs what is missing, builds the register for Icarus and the model with OpenVAF, draws the core, and runs the whole-circuit bench at tt on its extraction, printing its figures |
-| `make check` | installs what is missing, runs the measurement tests (pytest), prints signoff/pending and runs `signoff run signoff/karto.toml` |
+| `make check` | installs what is missing, runs the measurement tests (pytest), prints signoff/pending, runs `signoff run signoff/karto_core.toml` (the drawn core's DRC, LVS, area, its own gain bench at five corners and the layout fault) and then `signoff run signoff/karto.toml` |
 
 Both start with scripts/setup, which installs the Debian packages patch,
 iverilog and ngspice where they are missing and the Python packages numpy,
