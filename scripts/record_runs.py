@@ -157,13 +157,14 @@ def sweeps(out, cores, reuse=False):
     settings = tomllib.loads((ROOT / "sweeps" / "corners.toml").read_text())["corner"]
     where = {c["name"]: (c["vdd"], c["temp"]) for c in settings} | {"tt": (1.2, 27)}
 
-    def rows(names):
+    def rows(names, middle=None):
+        middle = middle or centre
         lines = []
         for name in names:
             value = found[name]
             lines.append([name, f"{where[name][0]:.2f}", f"{where[name][1]:g}", value["code"],
-                          f"{value['itest']:.4f}", f"{100 * (value['itest'] / centre['itest'] - 1):+.2f}",
-                          f"{value['gbw']:.2f}", f"{100 * (value['gbw'] / centre['gbw'] - 1):+.2f}"])
+                          f"{value['itest']:.4f}", f"{100 * (value['itest'] / middle['itest'] - 1):+.2f}",
+                          f"{value['gbw']:.2f}", f"{100 * (value['gbw'] / middle['gbw'] - 1):+.2f}"])
         return lines
 
     def spread(names, key, reference=None):
@@ -172,15 +173,7 @@ def sweeps(out, cores, reuse=False):
         return 100 * max(abs(v) for v in values)
 
     def process_rows():
-        lines = []
-        for process, names in PROCESS_TEMPS.items():
-            middle = found[names[1]]
-            for name in names:
-                value = found[name]
-                lines.append([name, f"{where[name][0]:.2f}", f"{where[name][1]:g}", value["code"],
-                              f"{value['itest']:.4f}", f"{100 * (value['itest'] / middle['itest'] - 1):+.2f}",
-                              f"{value['gbw']:.2f}", f"{100 * (value['gbw'] / middle['gbw'] - 1):+.2f}"])
-        return lines
+        return sum((rows(names, found[names[1]]) for names in PROCESS_TEMPS.values()), [])
 
     header = ["Corner", "VDD (V)", "Temp (C)", "Code", "ITEST (uA)", "dI (%)", "GBW11 (MHz)", "dGBW (%)"]
     text = banner("Supply and temperature sweeps", "make sweeps")
