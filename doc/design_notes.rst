@@ -670,6 +670,17 @@ about two minutes at each corner. The trim run now caps the step at 25 ns.
 At tt the 16 readings moved by less than 0.1 ppm, and the trim run took
 67 s instead of 130 s (model bench, commit 23ca2ad with the change).
 
+5.8 Register image not found under a path with capitals
+-------------------------------------------------------
+
+The clean-clone ``make`` of CI failed in the whole bench with "karto_ctrl.vvp:
+Unable to open input file", because ngspice lowercases the d_cosim model
+line, and the temporary clone's path held capitals. The command benches now
+reach the register image through a lowercase link in the temporary folder
+when the project's path has capitals, and a clone under /tmp/KartoCheck ran
+``make`` through (commit 1c8adb7). The deck benches take their path from the
+sign-off tool and still need a lowercase project path.
+
 6. Drawn core
 =============
 
