@@ -203,7 +203,11 @@ iverilog and ngspice where they are missing and the Python packages numpy,
 pytest, matplotlib and Pillow. CI runs `.ci/run`, which installs make where it is
 missing, runs scripts/setup once, and then runs `make` in a clean clone of the
 commit beside `make check`, so that both commands are checked on every run.
-It fails when either fails. The last CI run, on a clean clone of commit
+It fails when either fails. ngspice lowercases the path of the register
+image that d_cosim loads, so the deck benches that the sign-off tool runs
+(offset, startup) need the project under a path without capitals. The
+command benches, and with them `make`, reach the image through a lowercase
+link where the path has capitals. The last CI run, on a clean clone of commit
 f1cdecb with an empty HOME, took 22 min 39 s on an 8-core machine (make
 check) and ended in SIGNOFF OPEN for both configurations, against the 30
 minutes allowed. The commit after it changes only the README.
