@@ -16,7 +16,7 @@ unit 2 and MODE1 adds units 3 and 4, so the unity-gain frequency steps from
 20 MHz to 80 MHz with 1 pF on each output while the DC gain stays within
 0.9 dB. The units share one common-mode feedback amplifier (CMFB) and one
 beta-multiplier bias with a 4-bit trim. The CMFB is a PI loop: a fast
-differential-difference amplifier sets the CM crossover near 1 MHz to 3 MHz,
+differential-difference amplifier sets the CM crossover between 0.9 MHz and 2.5 MHz,
 and a slow integrating one removes the static CM error that mismatch and the
 parked units' leakage leave. Each unit that is on adds its own slice of load
 to the CMFB output line, so the CM crossover stays put over the modes. An off unit has its bias and CMFB

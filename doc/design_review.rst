@@ -431,7 +431,7 @@ table.
        local line cost phase that the first revision left out.
      - high
      - Each unit that is on adds its own load slice to the vcmfb line, so
-       the crossover stays near its mode 00 value (1.2 MHz to 2.7 MHz over
+       the crossover stays near its mode 00 value (0.92 MHz to 2.51 MHz over
        the modes and corners). Those two poles lie near 180 MHz and
        240 MHz and cost under 2 degrees there.
      - phase_margin_cm row in every mode and corner; ac bench prints the CM
@@ -536,7 +536,7 @@ the following table.
        32 uS, with the crossover at 0.67 to 1.56 MHz against 4.6 MHz.
      - medium
      - The fast pair's degeneration was halved, which raises the crossover
-       to 1.2 to 2.7 MHz over the corners (ac bench). The static error is
+       to 0.92 to 2.51 MHz over the corners (ac bench, extracted core, CI run of 50f30c3). The static error is
        held by the integrating path, so the plan's single-loop budget does
        not apply. g_cm was not measured again.
      - phase_margin_cm row; ac bench cm_ugf figures

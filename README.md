@@ -149,33 +149,34 @@ parameters that its bench takes at the same corner, against the extracted
 core. A blank cell is a corner that the row does not name.
 
 <!-- results: begin -->
-Written by scripts/results_table.py from the CI run (.ci/run, signoff run signoff/karto.toml) of commit f1cdecb on 2026-12-24, extracted core with schematic bias and mux; edit the script, not this table.
+Written by scripts/results_table.py from the CI run (.ci/run, signoff run signoff/karto.toml) of commit 50f30c3 on 2026-12-25, extracted core with schematic bias and mux; edit the script, not this table.
 
 | Row | Figure | Limit | Unit | tt | ss_cold | ff_hot | ss_hot | ff_cold | From | Status |
 |-----|--------|-------|------|----|----|----|----|----|------|--------|
-| gbw_mode00 | ac.gbw00_mhz | ≥ 17 | MHz | 20.75 | 20.53 | 21.09 | 20.25 | 21.7 | extracted core | met |
-| gbw_mode11 | ac.gbw11_mhz | ≥ 72, ≤ 88 | MHz | 80.59 | 79.58 | 82.13 | 78.07 | 84.38 | extracted core | met |
-| gbw_ratio | ac.gbw_ratio | ≥ 3.6 (stretch) |  | 3.884 | 3.877 | 3.895 | 3.854 | 3.889 | extracted core | met |
-| dc_gain | ac.gain_min_db | ≥ 50 | dB | 56.72 | 59.03 | 54.61 | 52.14 | 60.2 | extracted core | met |
-| dc_gain_spread | ac.gain_spread_db | ≤ 3 | dB | 0.06047 | 0.002905 | 0.8556 | 0.1196 | 0.02187 | extracted core | met |
-| phase_margin | ac.pm_min_deg | ≥ 60 | deg | 74.48 | 73.15 | 75.34 | 75.46 | 73.28 | extracted core | met |
-| phase_margin_cm | ac.pm_cm_min_deg | ≥ 60 | deg | 76.2 | 73.84 | 77.37 | 77.51 | 75.94 | extracted core | met |
-| settling | settle.settle_ns | ≤ 90 | ns | 58.61 | 58.59 | 59.61 | 62.85 | 56.73 | extracted core | met |
-| power_mode11 | supply.p11_mw | ≤ 0.8 | mW | 0.3478 |  |  |  |  | extracted core | met |
-| current_ratio | supply.i00_ratio | ≤ 0.55 |  | 0.5171 | 0.5185 | 0.5166 | 0.5138 | 0.5217 | extracted core | met |
-| offset | offset.vos_mv | ≤ 3 | mV | 2.071 |  |  |  |  | extracted core | met |
-| swing | swing.gain_drop_db | ≤ 3 (stretch) | dB |  | 1.186 |  |  |  | extracted core | met |
+| gbw_mode00 | ac.gbw00_mhz | ≥ 17 | MHz | 19.52 | 19.37 | 19.78 | 19.06 | 20.45 | extracted core | met |
+| gbw_mode11 | ac.gbw11_mhz | ≥ 72, ≤ 88 | MHz | 74.74 | 74.09 | 75.82 | 72.62 | 78.41 | extracted core | met |
+| gbw_ratio | ac.gbw_ratio | ≥ 3.6 (stretch) |  | 3.83 | 3.825 | 3.833 | 3.809 | 3.834 | extracted core | met |
+| dc_gain | ac.gain_min_db | ≥ 50 | dB | 56.49 | 58.96 | 54.35 | 52.73 | 60.21 | extracted core | met |
+| dc_gain_spread | ac.gain_spread_db | ≤ 3 | dB | 0.05708 | 0.003113 | 0.8384 | 0.1535 | 0.01959 | extracted core | met |
+| phase_margin | ac.pm_min_deg | ≥ 60 | deg | 73.78 | 72.46 | 74.62 | 74.69 | 72.47 | extracted core | met |
+| phase_margin_cm | ac.pm_cm_min_deg | ≥ 60 | deg | 74.92 | 76.54 | 71.7 | 76.13 | 72.89 | extracted core | met |
+| settling | settle.settle_ns | ≤ 90 | ns | 63.3 | 61.56 | 64.29 | 69.77 | 62.55 | extracted core | met |
+| power_mode11 | supply.p11_mw | ≤ 0.8 | mW | 0.3523 |  |  |  |  | extracted core | met |
+| current_ratio | supply.i00_ratio | ≤ 0.55 |  | 0.5115 | 0.5067 | 0.5135 | 0.5072 | 0.5185 | extracted core | met |
+| offset | offset.vos_mv | ≤ 3 | mV | 2.619 |  |  |  |  | extracted core | met |
+| swing | swing.gain_drop_db | ≤ 3 (stretch) | dB |  | 1.515 |  |  |  | extracted core | met |
 | main_typical | whole.modes_ok | ≥ 4 |  | 4 |  |  |  |  | extracted core | met |
 | main | whole.modes_ok | ≥ 4 |  | 4 | 4 | 4 | 4 | 4 | extracted core | met |
-| startup | startup.t_start_us | ≤ 20 | us | 0.2354 | 0.3631 | 0.2592 | 0.1912 | 0.2684 | schematic | met |
-| model_gbw | model.gbw_err_pct | ≤ 10 | % | 0.6964 | 1.086 | 0.6199 | 0.4085 | 1.246 | model against extracted core | met |
+| startup | startup.t_start_us | ≤ 20 | us | 0.2214 | 0.3254 | 0.2039 | 0.157 | 0.2341 | schematic | met |
+| model_gbw | model.gbw_err_pct | ≤ 10 | % | 0.5067 | 0.5091 | 0.4941 | 0.9142 | 0.4896 | model against extracted core | met |
 | logic_bench | logic.failures | ≤ 0 |  | 0 |  |  |  |  | RTL in Icarus | met |
 | logic_reset | logic.x_outputs | ≤ 0 |  | 0 |  |  |  |  | RTL in Icarus | met |
 | flow_setup | flow.setup_slack_ns | ≥ 0 | ns | 9.972 |  |  |  |  | routed register | met |
 | flow_hold | flow.hold_slack_ns | ≥ 0 | ns | 0.1236 |  |  |  |  | routed register | met |
 | flow_drc | flow.drc_errors | ≤ 0 |  | 0 |  |  |  |  | routed register | met |
-| phase_margin_sinkref | loops.pm_min_deg | ≥ 60 | deg | 61.49 | 63.02 | 60.21 | 61.21 | 60.4 | extracted core | met |
-| cm_error_mismatch | offset.cm_err_mv | ≥ -10, ≤ 10 | mV | 69.67 |  |  |  |  | extracted core | missed |
+| phase_margin_sinkref | loops.pm_min_deg | ≥ 60 | deg | 69.25 | 70.94 | 67.77 | 69.76 | 67.8 | extracted core | met |
+| swing_corners | swing.gain_drop_db | ≤ 3 | dB | 1.879 | 1.515 | 2.702 | 18.38 | 0.8406 | extracted core | missed |
+| cm_error_mismatch | offset.cm_err_mv | ≥ -10, ≤ 10 | mV | -3.138 |  |  |  |  | extracted core | met |
 <!-- results: end -->
 
 The plots in doc/plots are drawn by `make plots` from runs of its own (at tt,
@@ -207,10 +208,15 @@ It fails when either fails. ngspice lowercases the path of the register
 image that d_cosim loads, so the deck benches that the sign-off tool runs
 (offset, startup) need the project under a path without capitals. The
 command benches, and with them `make`, reach the image through a lowercase
-link where the path has capitals. The last CI run, on a clean clone of commit
-f1cdecb with an empty HOME, took 22 min 39 s on an 8-core machine (make
-check) and ended in SIGNOFF OPEN for both configurations, against the 30
-minutes allowed. The commit after it changes only the README.
+link where the path has capitals.
+
+The last CI run, on a clean clone of commit 50f30c3 with an empty HOME, took
+24 min 34 s on an 8-core machine against the 30 minutes allowed. Its `make
+check` ended in SIGNOFF PASS for the core's configuration and SIGNOFF OPEN
+for signoff/karto.toml, whose one failing row (swing_corners at ss_hot)
+stands in signoff/pending, and the clean-clone `make` beside it took 283 s.
+The commits after it change only the documents, the pending list's wording
+and the sweep record's generator, whose output it reproduces.
 
 Longer runs are make targets whose results are recorded in doc/, misses
 included. They are listed in the following table.
