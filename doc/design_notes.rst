@@ -595,8 +595,9 @@ capacitor, the loops bench and the whole bench at ss_cold in mode 10 read:
      - 66.5 deg, 68.8 deg
      - 2.16 us
 
-The 5 pF capacitor is used. Its margin is 0.6 deg short of the 65 deg
-design target at ff_cold and 4.4 deg above the row.
+The 5 pF capacitor is used. On the schematic core its margin is 0.6 deg
+short of the 65 deg design target at ff_cold, and with the core extracted
+the loops bench reads 67.8 deg at worst (ff_hot, CI run of 50f30c3).
 
 5. Benches
 ==========
