@@ -215,8 +215,8 @@ The last CI run, on a clean clone of commit 50f30c3 with an empty HOME, took
 check` ended in SIGNOFF PASS for the core's configuration and SIGNOFF OPEN
 for signoff/karto.toml, whose one failing row (swing_corners at ss_hot)
 stands in signoff/pending, and the clean-clone `make` beside it took 283 s.
-The commits after it change only the documents, the pending list's wording
-and the sweep record's generator, whose output it reproduces.
+The commits after it change only the documents, the plots and the sweep
+record's generator, whose output it reproduces.
 
 Longer runs are make targets whose results are recorded in doc/, misses
 included. They are listed in the following table.
@@ -229,7 +229,7 @@ included. They are listed in the following table.
 | `make crossings` | ac, settle and whole at the crossings of the specification's ranges, into doc/crossings.rst |
 | `make mismatch`  | 200 mismatch samples of offset and output CM, and GBW in mode 11 after trim on the first 50, at tt, into doc/mismatch.rst |
 | `make trim_sweep` | the model bench at the five corners, then the tester's trim procedure on each corner's model over rppd sheet resistance from 0.8 to 1.2 of typical, into doc/trim_sweep.rst |
-| `make plots`     | runs the ac, settle and trim_curve benches at tt on the extracted core, and the runs of `make trim_sweep`, and draws the datasheet plots and the drawn core into doc/plots (PLOTS="open_loop step_mode11" makes a subset). The tt benches took 15 min 30 s with JOBS=2 on c72974c, and `make trim_sweep` about 9 min with JOBS=4 on 21ea0e8 |
+| `make plots`     | runs the ac, settle and trim_curve benches at tt on the extracted core, and the runs of `make trim_sweep`, and draws the datasheet plots and the drawn core into doc/plots (PLOTS="open_loop step_mode11" makes a subset). The tt benches took 11 min 50 s with JOBS=3 on 9de0105, and `make trim_sweep` about 5 min with JOBS=4 on ab06927 |
 
 The project needs these tools on the machine:
 
