@@ -153,12 +153,11 @@ def sweeps(out, cores, reuse=False):
             "itest": figure(itest, "itest_ua", spec / "itest" / corner),
             "gbw": figure(ac, "gbw11_mhz", spec / "gbw11" / corner),
         }
-    centre = found["tt"]
     settings = tomllib.loads((ROOT / "sweeps" / "corners.toml").read_text())["corner"]
     where = {c["name"]: (c["vdd"], c["temp"]) for c in settings} | {"tt": (1.2, 27)}
 
-    def rows(names, middle=None):
-        middle = middle or centre
+    def rows(names, reference="tt"):
+        middle = found[reference]
         lines = []
         for name in names:
             value = found[name]
@@ -167,13 +166,12 @@ def sweeps(out, cores, reuse=False):
                           f"{value['gbw']:.2f}", f"{100 * (value['gbw'] / middle['gbw'] - 1):+.2f}"])
         return lines
 
-    def spread(names, key, reference=None):
-        middle = found[reference] if reference else centre
-        values = [found[name][key] / middle[key] - 1 for name in names]
+    def spread(names, key, reference="tt"):
+        values = [found[name][key] / found[reference][key] - 1 for name in names]
         return 100 * max(abs(v) for v in values)
 
     def process_rows():
-        return sum((rows(names, found[names[1]]) for names in PROCESS_TEMPS.values()), [])
+        return sum((rows(names, names[1]) for names in PROCESS_TEMPS.values()), [])
 
     header = ["Corner", "VDD (V)", "Temp (C)", "Code", "ITEST (uA)", "dI (%)", "GBW11 (MHz)", "dGBW (%)"]
     text = banner("Supply and temperature sweeps", "make sweeps")
