@@ -857,12 +857,13 @@ def cmfb(width, up, mims, drops, lanes=None):
     height = y_ntap + 1.5
     # pair resistors beside the ends of the pair and load rows, terminals inward
     # The terminal columns step clear of the output drops from the units.
-    x_pairs = placed_pairs[-1][2] + 2.0
-    x_loads = placed_loads[-1][2] + 2.0
-    while any(x_loads - 0.6 < x < x_loads + 4.2 for net, x, y_top in drops):
-        x_loads += 0.5
-    while any(x_pairs - 0.6 < x < x_pairs + 4.2 for net, x, y_top in drops):
-        x_pairs += 0.5
+    def clear_of_drops(x0):
+        while any(x0 - 0.6 < x < x0 + 4.2 for net, x, y_top in drops):
+            x0 += 0.5
+        return x0
+
+    x_pairs = clear_of_drops(placed_pairs[-1][2] + 2.0)
+    x_loads = clear_of_drops(placed_loads[-1][2] + 2.0)
     resistor(block, columns, "xrq1", "qa", "qb", x_pairs, y_pairs + 0.2, -1)
     resistor(block, columns, "xrq2", "qc", "qd", x_pairs + 1.6, y_pairs + 2.3, -1)
     resistor(block, columns, "xrp1", "pa", "pb", x_loads, y_loads + 0.2, -1)
