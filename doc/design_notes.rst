@@ -599,6 +599,16 @@ The 5 pF capacitor is used. On the schematic core its margin is 0.6 deg
 short of the 65 deg design target at ff_cold, and with the core extracted
 the loops bench reads 67.8 deg at worst (ff_hot, CI run of 50f30c3).
 
+4.14 Current ratio over its budget at ff_cold
+---------------------------------------------
+
+Twice the shifter current in the CMFB's integrating path (xsl, and xrs with
+it), meant to raise the margin of its level-shift loop, added 1.9 uA at tt
+and put I00/I11 at 0.522 at ff_cold, over the 0.52 budget (supply bench,
+schematic, commit e4bd89a). The shifters went back to their first size, and
+the ratio read 0.519 (commit 04361e0). The level-shift loop keeps the 61.7
+to 66.4 deg that the review measured (design review P7).
+
 5. Benches
 ==========
 
