@@ -149,7 +149,7 @@ parameters that its bench takes at the same corner, against the extracted
 core. A blank cell is a corner that the row does not name.
 
 <!-- results: begin -->
-Written by scripts/results_table.py from the CI run (.ci/run, signoff run signoff/karto.toml) of commit 50f30c3 on 2026-12-25, extracted core with schematic bias and mux; edit the script, not this table.
+Written by scripts/results_table.py from the CI run (.ci/run, signoff run signoff/karto.toml) of commit 664251b on 2026-12-25, extracted core with schematic bias and mux; edit the script, not this table.
 
 | Row | Figure | Limit | Unit | tt | ss_cold | ff_hot | ss_hot | ff_cold | From | Status |
 |-----|--------|-------|------|----|----|----|----|----|------|--------|
@@ -210,13 +210,16 @@ image that d_cosim loads, so the deck benches that the sign-off tool runs
 command benches, and with them `make`, reach the image through a lowercase
 link where the path has capitals.
 
-The last CI run, on a clean clone of commit 50f30c3 with an empty HOME, took
-24 min 34 s on an 8-core machine against the 30 minutes allowed. Its `make
-check` ended in SIGNOFF PASS for the core's configuration and SIGNOFF OPEN
-for signoff/karto.toml, whose one failing row (swing_corners at ss_hot)
-stands in signoff/pending, and the clean-clone `make` beside it took 283 s.
-The commits after it change only the documents, the plots and the sweep
-record's generator, whose output it reproduces.
+The last CI run, on a clean clone of commit 664251b beside the project with
+an empty HOME and CI=true, ended in SIGNOFF PASS for the core's configuration
+and SIGNOFF OPEN for signoff/karto.toml, whose one failing row (swing_corners
+at ss_hot) stands in signoff/pending. It took 31 min 58 s on an 8-core
+machine, over the 30 minutes allowed. The run before it, of commit 50f30c3,
+took 24 min 34 s with the same figures to the last digit of values.csv. The
+second run spent about 30% more CPU time in every step (spec 1,333 s against
+1,001 s, faults 500 s against 418 s, the clean-clone `make` 403 s against
+283 s) for the same simulations, and its cause was not found. The commits
+after 664251b change only the documents.
 
 Longer runs are make targets whose results are recorded in doc/, misses
 included. They are listed in the following table.
