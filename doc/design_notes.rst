@@ -692,6 +692,26 @@ when the project's path has capitals, and a clone under /tmp/KartoCheck ran
 ``make`` through (commit 1c8adb7). The deck benches take their path from the
 sign-off tool and still need a lowercase project path.
 
+5.9 Settle bench read its final value too early
+-----------------------------------------------
+
+The settle bench took its final value at the end of a record that stopped
+1 us after the step, and asked only that the last 10% of the record move by
+less than a quarter of the band. At ff, 1.08 V, 85 C the differential output
+was still about 0.3 mV from its settled value at 1 us, but it moved by only
+about 0.025 mV in that window, so the crossing read 69.56 ns (``make
+crossings`` on commit 6515a16). The bench now records 6 us after the step,
+runs a rising and a falling step, and reports the slower one. At ff_hot with
+the supply at 1.08 V it then read 197.7 ns for the rising step and 65.1 ns
+for the falling one, with 0.102% and 0.099% of the step left 90 ns after it
+(``signoff sim signoff/karto.toml settle --corner ff_hot --at vdd=1.08`` on
+the tree of this change over commit 8cce33e). The row settling_low_supply
+holds that crossing to the settling limit. The time step is now capped at
+0.5 ns instead of 0.1 ns, so that the longer records cost less than the old
+one. In scratch transients of the schematic core at tt (commit 8cce33e) the
+settling time read 56.9 ns, 57.1 ns and 56.6 ns with caps of 0.1 ns, 0.5 ns
+and 2 ns.
+
 6. Drawn core
 =============
 

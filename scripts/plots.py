@@ -151,8 +151,8 @@ def read_open_loop(folder):
 
 
 def read_step(folder):
-    """Time from the step, output and input of the settle bench."""
-    time, waves = spice.read_wrdata(folder / "settle" / "settle.txt", ["out", "in"])
+    """Time from the step, output and input of the settle bench's rising step."""
+    time, waves = spice.read_wrdata(folder / "settle_pos" / "settle.txt", ["out", "in"])
     return time - settle.STEP_AT, waves["out"], waves["in"]
 
 
@@ -224,13 +224,13 @@ def plot_open_loop(run, png):
 def plot_step_mode11(run, png):
     folder = bench_folder(run, "settle")
     time, out, source = read_step(folder)
-    found = printed(folder, ["settle_ns"])
+    found = printed(folder, ["settle_pos_ns"])
 
     fig, (axis,) = figure()
     axis.plot(time * 1e9, out, label="output (OUTP - OUTN)")
     axis.plot(time * 1e9, source, label="source (srcp_dm - srcn_dm)")
-    axis.axvline(found["settle_ns"], color="0.4", linestyle="--", linewidth=0.8,
-                 label=f"settled to 0.1% at {found['settle_ns']:.1f} ns")
+    axis.axvline(found["settle_pos_ns"], color="0.4", linestyle="--", linewidth=0.8,
+                 label=f"settled to 0.1% at {found['settle_pos_ns']:.1f} ns")
     axis.set_xlim(-50, 300)
     axis.set_xlabel("time from the input step (ns)")
     axis.set_ylabel("differential voltage (V)")

@@ -238,6 +238,46 @@ def test_supply_currents_per_mode_and_sign():
 
 
 # ------------------------------------------------------------------------------
+# Settle bench
+# ------------------------------------------------------------------------------
+
+def step_record(tau, tail=0.0, tail_tau=1.7 * US, final=0.4):
+    """Step at STEP_AT with a fast settling and a slow tail of the given size."""
+    time = np.arange(settle.STEP_AT - 0.5 * US, settle.STEP_AT + settle.RECORD, 0.5e-9)
+    after = np.clip(time - settle.STEP_AT, 0, None)
+    out = np.where(time >= settle.STEP_AT,
+                   final * (1 - np.exp(-after / tau)) - tail * np.exp(-after / tail_tau), 0.0)
+    return time, out
+
+
+@pytest.mark.parametrize("slow", ["pos", "neg"])
+def test_settle_takes_the_slower_sign(slow):
+    fast, slower = step_record(8e-9), step_record(12e-9)
+    records = {name: (slower if name == slow else fast) for name in settle.STEPS}
+    found = settle.figures(records)
+    assert found[f"settle_{slow}_ns"] == pytest.approx(12 * np.log(1000), rel=2e-2)
+    assert found["settle_ns"] == found[f"settle_{slow}_ns"]
+    assert found["settle_ns"] > max(value for name, value in found.items()
+                                    if name.startswith("settle_") and name not in ("settle_ns", f"settle_{slow}_ns"))
+
+
+def test_settle_reads_a_slow_tail_against_the_settled_value():
+    # A tail of 0.15% of the step with a 1.7 us time constant keeps the output
+    # outside the band for about 0.6 us. What is left of it at the end of the
+    # record widens the band's reach.
+    tail, tail_tau = 0.6e-3, 1.7 * US
+    left = tail * np.exp(-settle.RECORD / tail_tau)
+    found = settle.figures({name: step_record(8e-9, tail=tail) for name in settle.STEPS})
+    assert found["settle_ns"] == pytest.approx(tail_tau * 1e9 * np.log(tail / (0.4e-3 + left)), rel=2e-2)
+    assert found["settle_ns"] > 500
+
+
+def test_settle_needs_both_signs():
+    with pytest.raises(MeasurementError, match="settle records"):
+        settle.figures({"pos": step_record(8e-9)})
+
+
+# ------------------------------------------------------------------------------
 # Start-up bench
 # ------------------------------------------------------------------------------
 
