@@ -46,8 +46,8 @@ xtq3 qc    vbn   VSS  VSS sg13_lv_nmos w=4u   l=12u  ng=4
 xtq4 qd    vbn   VSS  VSS sg13_lv_nmos w=4u   l=12u  ng=4
 xcs  qs    vcas  qsi  VSS sg13_lv_nmos w=16u  l=2u   ng=4            $ cascode, keeps the pair's drains still
 xcr  qy    vcas  qyi  VSS sg13_lv_nmos w=16u  l=2u   ng=4
-xvf  VSS   VCM   vcas VDD sg13_lv_pmos w=16u  l=1u   ng=4            $ follower, vcas one VGS above VCM
-xrv  VDD   vcas  VSS  rhigh w=0.5u l=100u b=3                        $ sets the follower's 0.2 uA
+xvf  VSS   VCM   vcas VDD sg13_lv_pmos w=2u   l=1u   ng=2            $ narrow follower, so the pair at the high output keeps its VDS at 85 C
+xrv  VDD   vcas  VSS  rhigh w=0.5u l=100u b=3                        $ follower current, about 0.16 uA at tt
 
 * mirror load, its diode level-shifted by a follower
 xlq1 qs    gl    VDD  VDD sg13_lv_pmos w=8u   l=8u   ng=2            $ long mirror, small offset share

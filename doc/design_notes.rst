@@ -400,6 +400,71 @@ sink-reference margin fell to 54.8 deg at ff_hot with the CM error at
 the copy's share of the imbalance, which the offset bench reads as part of
 the 1.61 mV CM sigma of section 2.8.
 
+2.13 Output CM walk after a differential step
+---------------------------------------------
+
+With the final value read 6 us after the step (section 5.9), the gain-of-2
+step at ff, 1.08 V, 85 C settled in 197.7 ns. After the step the output CM
+rose by about 7 mV over 4 us, and the differential output, whose stacks sit
+in triode at VCM +- 0.2 V there (section 1.6), followed it with a time
+constant near 1.7 us (scratch transients of the extracted core without the
+register, commit 8cce33e).
+
+With the outputs forced at VCM + c +- d and the CM loop broken, each path of
+the CMFB was read for the c at which its output current returns to its rest
+value. The readings at d = 0.2 V are listed in the following table (scratch
+operating points, schematic core, trim code of each process, commit 8cce33e).
+
+.. list-table:: CM read by each CMFB path with the outputs 0.4 V apart
+   :header-rows: 1
+
+   * - Corner
+     - Fast path
+     - Integrating path, follower 16u/1u
+     - Integrating path, follower 2u/1u
+   * - tt
+     - -0.13 mV
+     - -0.93 mV
+     - -0.95 mV
+   * - ss_cold
+     - -2.11 mV
+     - -2.27 mV
+     - -2.29 mV
+   * - ff_hot
+     - +0.11 mV
+     - +1.95 mV
+     - -0.57 mV
+   * - ss_hot
+     - +8.41 mV
+     - +2.72 mV
+     - +1.50 mV
+   * - ff_cold
+     - -1.81 mV
+     - -4.38 mV
+     - -4.39 mV
+   * - ff, 1.08 V, 85 C
+     - +1.04 mV
+     - +6.56 mV
+     - +0.12 mV
+
+The fast path holds the output CM for the first microseconds, and the
+integrating path sets where it ends, so the walk follows the difference of
+the two readings. The integrating pair's drains sit one VGS below vcas, and
+vcas was one VSG of the follower xvf above VCM. That VSG falls to 0.25 V at
+85 C on the fast process, which left the sensing device on the high output
+47 mV of VDS at ff, 1.08 V, 85 C and 72 mV at ff_hot. The device entered
+triode and under-read that output. xvf was narrowed from 16u/1u to 2u/1u,
+which raises vcas by 40 mV to 65 mV over the corners and gives that device
+92 mV at ff, 1.08 V, 85 C. The cold readings come from the low output's
+side. They were left as they are, because both paths read nearly the same
+at ss_cold, and at ff_cold the stacks keep their headroom at 1.32 V.
+
+The one-device change kept the core's area at 19,883 um2. In scratch
+transients of the extracted core at ff, 1.08 V, 85 C the walk fell to about
+2 mV, the part left by the reset switches' charge, and the error 90 ns after
+the step from 0.12% to 0.05% of the step, with the loop released 10 ns or
+200 ns before the step.
+
 3. Register inside ngspice
 ==========================
 
@@ -705,7 +770,7 @@ runs a rising and a falling step, and reports the slower one. At ff_hot with
 the supply at 1.08 V it then read 197.7 ns for the rising step and 65.1 ns
 for the falling one, with 0.102% and 0.099% of the step left 90 ns after it
 (``signoff sim signoff/karto.toml settle --corner ff_hot --at vdd=1.08`` on
-the tree of this change over commit 8cce33e). The row settling_low_supply
+commit ce2afe1). The row settling_low_supply
 holds that crossing to the settling limit. The time step is now capped at
 0.5 ns instead of 0.1 ns, so that the longer records cost less than the old
 one. In scratch transients of the schematic core at tt (commit 8cce33e) the

@@ -570,3 +570,26 @@ the following table.
      - low
      - Committed before the runs that the documents name.
      - CI on a clean clone
+
+8. Findings from later runs
+===========================
+
+Faults that later runs found in the landed design are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At ff, 1.08 V, 85 C the step settled in 197.7 ns, because the high
+       output's integrating CMFB device entered triode and the output CM
+       walked 7 mV.
+     - high
+     - Follower xvf narrowed to 2u/1u, raising vcas.
+     - settling_low_supply row
