@@ -104,9 +104,9 @@ below.
    Open-loop gain and phase in the four modes at tt, extracted core
 
 A mode can be changed during operation. With the gain loop held in reset, the
-output common mode comes within 5 mV of its settled value in at most 1.80 us
-(whole bench, ss_cold, CI run of commit e75650d), and 2 us should be allowed
-before the output is used.
+output common mode settles more slowly than the differential loop after a
+mode change, and at tt, ss_cold, ff_hot and ff_cold it does not stay within
+5 mV of its settled value from 2 us after the change on.
 
 4. Electrical characteristics
 =============================
@@ -359,10 +359,13 @@ ff_cold  0.519      0.519      0.519
 The whole bench powers the chip up, runs each mode in the gain-of-2 loop,
 forces each unit on through the register and reads each voltage channel on
 ATEST. A mode counts when the closed-loop gain is within 3% of 2, the output
-common mode is within 10 mV of VCM and the output recovers within 2 us after
-the mode change. The bench holds code 8 at all corners. The main row asks
-for all four modes at each corner (main, and main_typical at tt). The figures
-are listed in the following table (extracted core, CI run of commit e75650d).
+common mode is within 10 mV of VCM, and the output common mode stays within
+5 mV of its level at the loop's release, 2.5 us after the mode change, from
+2 us on. The bench holds code 8 at all corners. With the code that the trim
+procedure chooses on ss (12), the CM error in mode 00 at ss_hot passes
+10 mV. The main row asks for all four modes at each corner (main, and
+main_typical at tt). The figures are listed in the following table
+(extracted core, CI run of commit e75650d).
 
 =======  ========  ================  =============  ==============
 Corner   Modes ok  Closed-loop gain  CM error (mV)  Recovery (us)
@@ -544,22 +547,23 @@ compensate it, because the trim sets the bias current and does not see the
 load.
 
 An estimate of GBW in mode 11 with a 0.9 pF and a 1.1 pF load is listed in
-the following table. It scales the extracted figures of section 4.2 by
-1.1 pF over the new total (1.0 pF or 1.2 pF) and was not simulated.
+the following table. It scales the extracted figures of section 4.2 (CI run
+of commit e75650d) by 1.1 pF over the new total (1.0 pF or 1.2 pF) and was
+not simulated.
 
 =======  ========================  ===================  ===================
 Corner   1.0 pF, extracted (MHz)   0.9 pF, estimate     1.1 pF, estimate
 =======  ========================  ===================  ===================
-tt       80.59                     88.65                73.87
-ss_cold  79.58                     87.53                72.94
-ff_hot   82.13                     90.34                75.28
-ss_hot   78.07                     85.88                71.56
-ff_cold  84.38                     92.81                77.34
+tt       74.74                     82.21                68.51
+ss_cold  74.09                     81.50                67.92
+ff_hot   75.82                     83.40                69.50
+ss_hot   72.62                     79.88                66.57
+ff_cold  78.41                     86.25                71.88
 =======  ========================  ===================  ===================
 
-By this estimate, GBW in mode 11 leaves the window of 72 MHz to 88 MHz with
-0.9 pF at tt, ff_hot and ff_cold, and with 1.1 pF at ss_hot. GBW in mode 00
-stays above its 17 MHz, at 18.6 MHz or more with 1.1 pF.
+By this estimate GBW in mode 11 stays within 72 MHz to 88 MHz with 0.9 pF and
+falls below 72 MHz with 1.1 pF at every corner. GBW in mode 00 stays above
+its 17 MHz, at 17.5 MHz or more with 1.1 pF.
 
 8. Trim procedure
 =================

@@ -593,3 +593,9 @@ following table.
      - high
      - Follower xvf narrowed to 2u/1u, raising vcas.
      - settling_low_supply row
+   * - L2
+     - The datasheet judged mode recovery against a still-moving level, and
+       its load table matched no present run.
+     - low
+     - Sections 3, 4.6 and 7 corrected, the table recomputed from section 4.2.
+     - whole bench recovery check; ac bench
