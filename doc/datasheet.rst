@@ -699,23 +699,26 @@ sample.
 The ac, settle and whole benches were run once at the crossings of process,
 supply, temperature and passives that the specification's ranges allow, with
 the trim chosen at 27 C and 1.2 V on each process (doc/crossings.rst, ``make
-crossings`` on commit 6515a16, extracted core). The figures are listed in the
+crossings`` on commit afe7214, extracted core). The figures are listed in the
 following table.
 
 ======================  ===========  =========  ========  =============  ===========  ========  ===========
 Crossing                GBW11 (MHz)  Gain (dB)  PM (deg)  Headroom (mV)  Settle (ns)  Modes ok  CM err (mV)
 ======================  ===========  =========  ========  =============  ===========  ========  ===========
-ff, 1.08 V, 85 C        73.52        51.99      74.7      -78.9          69.56        4         4.53
-ss, 1.08 V, -40 C, bcs  74.82        58.94      72.5      25.4           65.27        4         3.08
-ff, 1.32 V, 85 C, wcs   76.07        54.30      74.6      32.6           62.61        4         3.86
-sf, 1.20 V, 27 C        74.79        56.61      73.7      30.9           63.15        4         1.01
-fs, 1.20 V, 27 C        76.34        56.29      73.7      30.0           62.00        4         2.74
+ff, 1.08 V, 85 C        73.56        51.99      74.7      -72.8          71.12        4         1.72
+ss, 1.08 V, -40 C, bcs  74.84        58.94      72.5      25.4           67.66        4         3.11
+ff, 1.32 V, 85 C, wcs   76.11        54.30      74.6      36.5           61.70        4         2.29
+sf, 1.20 V, 27 C        74.83        56.61      73.7      30.9           64.09        4         1.06
+fs, 1.20 V, 27 C        76.37        56.29      73.7      30.0           63.08        4         2.73
 ======================  ===========  =========  ========  =============  ===========  ========  ===========
 
-Every crossing passes the whole bench in all four modes. At ff, 1.08 V and
-85 C the closed-loop gain reads 1.954 to 1.958, within the bench's 3%, and
-the DC gain 51.99 dB, 0.01 dB under the 52 dB design target. The stack
-headroom is negative there, as at ss_hot.
+Every crossing passes the whole bench in all four modes. The settling time is
+the slower of a rising and a falling step, read against the output's value
+6 us after the step. At ff, 1.08 V and 85 C the closed-loop gain reads 1.955
+to 1.959, within the whole bench's 3%, and the DC gain 51.99 dB, 0.01 dB
+under the 52 dB design target. The stack headroom is negative there, as at
+ss_hot. The same crossing with bcs passives is held to the settling limit by
+the settling_low_supply row (section 4.4).
 
 10. Layout
 ==========

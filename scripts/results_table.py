@@ -80,7 +80,12 @@ def table(run_name, values):
                 kept = found.get((record["row"], where))
                 if kept and abs(float(kept[0])) >= abs(float(record["value"])):
                     continue
-            found[(record["row"], where)] = (record["value"], record["netlist"])
+                found[(record["row"], where)] = (record["value"], record["netlist"], "")
+                continue
+
+            # a row run at other conditions names them after the corner
+            corner, _, condition = where.partition(" ")
+            found[(record["row"], corner)] = (record["value"], record["netlist"], condition)
 
     lines = [
         BEGIN,
@@ -96,7 +101,7 @@ def table(run_name, values):
         for corner in CORNERS:
             value = found.get((row["name"], corner))
             if value and value[0]:
-                cells.append(figure(value[0]))
+                cells.append(figure(value[0]) + (f" at {value[2]}" if value[2] else ""))
                 sources.add(value[1])
                 numbers.append(float(value[0]))
             elif corner not in named:

@@ -229,7 +229,7 @@ included. They are listed in the following table.
 | `make flow`      | runs the register through the kit's OpenROAD flow into build/flow and prints its slack and DRC figures (the flow bench of `make check` does the same) |
 | `make layout`    | draws the core into build/karto_core.gds (never committed) |
 | `make sweeps`    | ITEST and GBW in mode 11 over supply and temperature at tt, code held, into doc/sweeps.rst |
-| `make crossings` | ac, settle and whole at the crossings of the specification's ranges, into doc/crossings.rst |
+| `make crossings` | ac, settle and whole at the crossings of the specification's ranges, into doc/crossings.rst. The settle bench also runs at each crossing with the supply at 1.08 V, because signoff/karto.toml holds a row at that supply, and those runs are not recorded |
 | `make mismatch`  | 200 mismatch samples of offset and output CM, and GBW in mode 11 after trim on the first 50, at tt, into doc/mismatch.rst |
 | `make trim_sweep` | the model bench at the five corners, then the tester's trim procedure on each corner's model over rppd sheet resistance from 0.8 to 1.2 of typical, into doc/trim_sweep.rst |
 | `make plots`     | runs the ac, settle and trim_curve benches at tt on the extracted core, and the runs of `make trim_sweep`, and draws the datasheet plots and the drawn core into doc/plots (PLOTS="open_loop step_mode11" makes a subset). The tt benches took 11 min 50 s with JOBS=3 on 9de0105, and `make trim_sweep` about 5 min with JOBS=4 on ab06927 |
