@@ -771,11 +771,19 @@ the supply at 1.08 V it then read 197.7 ns for the rising step and 65.1 ns
 for the falling one, with 0.102% and 0.099% of the step left 90 ns after it
 (``signoff sim signoff/karto.toml settle --corner ff_hot --at vdd=1.08`` on
 commit ce2afe1). The row settling_low_supply
-holds that crossing to the settling limit. The time step is now capped at
-0.5 ns instead of 0.1 ns, so that the longer records cost less than the old
-one. In scratch transients of the schematic core at tt (commit 8cce33e) the
-settling time read 56.9 ns, 57.1 ns and 56.6 ns with caps of 0.1 ns, 0.5 ns
-and 2 ns.
+holds that crossing to the settling limit.
+
+The longer records cost time. With the time step capped at 0.5 ns instead
+of 0.1 ns, the CI run of commit 11a4ade took 37 min 15 s against 30
+minutes, because each settle bench took about 10 minutes and signoff
+started the run at 1.08 V last, after every other bench (spec check
+1,669 s). The cap is now 1 ns, and the row stands first among the
+project's rows. In scratch transients of the schematic core at tt (commit
+8cce33e) the settling time read 56.9 ns, 57.1 ns and 56.6 ns with caps of
+0.1 ns, 0.5 ns and 2 ns. The bench at ff_hot with the supply at 1.08 V read
+71.06 ns with the 0.5 ns cap (commit afe7214), and 70.89 ns and 70.24 ns
+with caps of 1 ns and 2 ns (commit 11a4ade with the cap changed), and took
+11.8, 5.9 and 4.0 minutes.
 
 6. Drawn core
 =============

@@ -15,10 +15,10 @@ STEPS     = {"pos": STEP, "neg": -STEP}
 
 # The output common mode keeps moving for microseconds after a differential
 # step, and at low supply the differential output follows it, so the final
-# value is read 6 us after the step. A 0.5 ns step limit reads the same
-# settling time as 0.1 ns to within 0.5 ns at a fifth of the run time.
+# value is read 6 us after the step. A 1 ns step limit reads the settling time
+# within 0.5 ns of a 0.1 ns limit in about a sixth of the run time.
 RECORD    = 6.0 * US
-MAX_STEP  = 0.5e-9
+MAX_STEP  = 1e-9
 
 
 def deck(where, code, step=STEP):
