@@ -777,8 +777,11 @@ The longer records cost time. With the time step capped at 0.5 ns instead
 of 0.1 ns, the CI run of commit 11a4ade took 37 min 15 s against 30
 minutes, because each settle bench took about 10 minutes and signoff
 started the run at 1.08 V last, after every other bench (spec check
-1,669 s). The cap is now 1 ns, and the row stands first among the
-project's rows. In scratch transients of the schematic core at tt (commit
+1,669 s). With the cap at 1 ns and the row first among the project's rows,
+the CI run of commit a551a1e took 30 min 31 s (spec check 1,190 s), and the
+run at 1.08 V still ended last. The bench now runs its two steps at once,
+one ngspice thread each, which takes it at ff_hot with 1.08 V from 5.9 to
+3.7 minutes with the same figures. In scratch transients of the schematic core at tt (commit
 8cce33e) the settling time read 56.9 ns, 57.1 ns and 56.6 ns with caps of
 0.1 ns, 0.5 ns and 2 ns. The bench at ff_hot with the supply at 1.08 V read
 71.06 ns with the 0.5 ns cap (commit afe7214), and 70.89 ns and 70.24 ns

@@ -2,6 +2,8 @@
 # settle.py    Settling of the capacitive gain-of-2 loop in mode 11
 # ------------------------------------------------------------------------------
 
+from concurrent.futures import ThreadPoolExecutor
+
 from karto import bench, measure, spice
 
 US = 1e-6
@@ -57,18 +59,24 @@ def figures(records):
     return found
 
 
+def step_run(where, code, name):
+    """One step's run in its own folder, and its time and differential output."""
+    folder = where["dir"] / f"settle_{name}"
+    spice.run(deck(where, code, STEPS[name]), folder, "settle")
+    time, waves = spice.read_wrdata(folder / "settle.txt", ["out", "in"])
+    return time, waves["out"]
+
+
 def main():
     from karto import trim
     where = bench.corner()
     code, _ = trim.run(where)
     print(f"trim_code = {code}")
 
-    records = {}
-    for name, step in STEPS.items():
-        folder = where["dir"] / f"settle_{name}"
-        spice.run(deck(where, code, step), folder, "settle")
-        time, waves = spice.read_wrdata(folder / "settle.txt", ["out", "in"])
-        records[name] = (time, waves["out"])
+    # the two steps are independent runs, one ngspice thread each
+    with ThreadPoolExecutor(max_workers=len(STEPS)) as pool:
+        runs = {name: pool.submit(step_run, where, code, name) for name in STEPS}
+        records = {name: run.result() for name, run in runs.items()}
     for name, value in figures(records).items():
         print(f"{name} = {value:.6g}")
     return 0
