@@ -142,8 +142,7 @@ Column      Netlist                      Command                                
 ==========  ===========================  ==========================================================  =======
 Schematic   core, bias and mux           ``signoff sim signoff/karto.toml ac supply --corner         04361e0
             as schematics                tt,ss_cold,ff_hot,ss_hot,ff_cold --schematic -j 3 --out
-                                         /tmp/runs/sheet/schematic``, and the same for settle
-                                         with ``--out /tmp/runs/sheet/schematic_settle``
+                                         /tmp/runs/sheet/schematic``
 Extracted   core extracted from the      ``signoff run signoff/karto.toml`` in CI                    e75650d
             drawn layout by Magic,
             bias and mux as schematics
@@ -152,14 +151,16 @@ Model       Verilog-A model, parameters  the model bench (``signoff sim signoff/
             the schematic bias
 ==========  ===========================  ==========================================================  =======
 
-The schematic runs cover the ac, supply
-and settle benches. The whole, loops, swing and offset benches were run on
-the extracted core only, and the start-up bench simulates the bias alone,
-which is not drawn. The model
-column holds the Verilog-A model in the ac bench's open-loop testbench, with
-the parameters that the model bench took at the same corner (section 4.8).
-The model has no figure for settling, headroom or the whole circuit. The
-specification's rows are judged on the extracted column.
+The schematic runs cover the ac and supply benches. The whole, loops, swing,
+offset and settle benches were run on the extracted core only, and the
+start-up bench simulates the bias alone, which is not drawn. Sections 4.4 and
+9.2 come from later runs, which they name, on the present circuits. Between
+those runs and the ones above, the circuits differ only in the CMFB's
+cascode-level follower (design notes, section 2.13). The model column holds
+the Verilog-A model in the ac bench's open-loop testbench, with the parameters
+that the model bench took at the same corner (section 4.8). The model has no
+figure for settling, headroom or the whole circuit. The specification's rows
+are judged on the extracted column.
 
 4.2 Bandwidth
 -------------

@@ -185,7 +185,7 @@ and at the five corners for the trim sweep), and each names its run in a footer.
 | Plot                  | Bench      | Contents |
 |-----------------------|------------|----------|
 | open_loop.png         | ac         | open-loop differential gain and phase in the four modes |
-| step_mode11.png       | settle     | differential output of the gain-of-2 loop for a 0.2 V input step in mode 11 |
+| step_mode11.png       | settle     | differential output of the gain-of-2 loop for a rising 0.2 V input step in mode 11 |
 | trim_code.png         | trim_curve | ITEST in the tester's trim run and GBW in mode 11 at each trim code, with the chosen code and the trim target |
 | trim_sweep.png        | model      | code chosen by the trim procedure on the model of each corner, and GBW in mode 11 with it, against the rppd sheet resistance (the run of `make trim_sweep`) |
 | karto_core_layout.png |            | the drawn core, from KLayout |
