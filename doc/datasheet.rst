@@ -304,22 +304,27 @@ ff_cold  23.9            23.9
 
 In a capacitive gain-of-2 loop (0.4 pF input, 0.2 pF feedback, reset before
 the step) a 0.2 V input step must settle to 0.1% within 90 ns in mode 11
-(settling). The settling times are listed in the following table (settle
-bench).
+(settling). The bench runs a rising and a falling step, each after its own
+power-up, and reads the settling time against the output's value 6 us after
+the step, when the output common mode has stopped moving. The settling times
+are listed in the following table (settle bench, extracted core, CI run of
+commit b9e3558). The last row is the ff_hot corner with its supply at 1.08 V,
+which the settling_low_supply row holds to the same limit.
 
-=======  ==============  ==============
-Corner   Schematic (ns)  Extracted (ns)
-=======  ==============  ==============
-tt       57.2            63.3
-ss_cold  56.3            61.6
-ff_hot   58.4            64.3
-ss_hot   65.3            69.8
-ff_cold  54.7            62.5
-=======  ==============  ==============
+===============  ===========  ============
+Corner           Rising (ns)  Falling (ns)
+===============  ===========  ============
+tt               64.3         60.8
+ss_cold          62.9         59.3
+ff_hot           63.1         62.7
+ss_hot           72.9         73.8
+ff_cold          63.2         56.7
+ff_hot, 1.08 V   69.9         70.9
+===============  ===========  ============
 
 .. figure:: plots/step_mode11.png
 
-   Gain-of-2 step in mode 11 at tt, extracted core
+   Rising gain-of-2 step in mode 11 at tt, extracted core
 
 4.5 Supply
 ----------

@@ -463,7 +463,17 @@ The one-device change kept the core's area at 19,883 um2. In scratch
 transients of the extracted core at ff, 1.08 V, 85 C the walk fell to about
 2 mV, the part left by the reset switches' charge, and the error 90 ns after
 the step from 0.12% to 0.05% of the step, with the loop released 10 ns or
-200 ns before the step.
+200 ns before the step. The settle bench at ff_hot with the supply at
+1.08 V read 70.1 ns rising and 71.1 ns falling, with 0.025% of the step left
+90 ns after it (commit afe7214), and the CI run of commit b9e3558 read
+69.9 ns and 70.9 ns there and 73.8 ns at worst over the five corners.
+
+xvf now has two fingers instead of four, so the extracted core holds two
+devices fewer, and the fixed-seed mismatch draws land on other devices than
+before, so the samples are a different set. The offset row's 100 samples read a sigma of 2.27 mV and an
+output CM at most 3.81 mV from VCM, against 2.62 mV and 3.14 mV before (CI
+runs of b9e3558 and 664251b). The 200-sample record of ``make mismatch`` was
+not run again.
 
 3. Register inside ngspice
 ==========================

@@ -149,34 +149,35 @@ parameters that its bench takes at the same corner, against the extracted
 core. A blank cell is a corner that the row does not name.
 
 <!-- results: begin -->
-Written by scripts/results_table.py from the CI run (.ci/run, signoff run signoff/karto.toml) of commit 664251b on 2026-12-25, extracted core with schematic bias and mux; edit the script, not this table.
+Written by scripts/results_table.py from the CI run (.ci/run, signoff run signoff/karto.toml) of commit b9e3558 on 2026-12-25, extracted core with schematic bias and mux; edit the script, not this table.
 
 | Row | Figure | Limit | Unit | tt | ss_cold | ff_hot | ss_hot | ff_cold | From | Status |
 |-----|--------|-------|------|----|----|----|----|----|------|--------|
-| gbw_mode00 | ac.gbw00_mhz | ≥ 17 | MHz | 19.52 | 19.37 | 19.78 | 19.06 | 20.45 | extracted core | met |
-| gbw_mode11 | ac.gbw11_mhz | ≥ 72, ≤ 88 | MHz | 74.74 | 74.09 | 75.82 | 72.62 | 78.41 | extracted core | met |
-| gbw_ratio | ac.gbw_ratio | ≥ 3.6 (stretch) |  | 3.83 | 3.825 | 3.833 | 3.809 | 3.834 | extracted core | met |
+| gbw_mode00 | ac.gbw00_mhz | ≥ 17 | MHz | 19.52 | 19.37 | 19.79 | 19.07 | 20.46 | extracted core | met |
+| gbw_mode11 | ac.gbw11_mhz | ≥ 72, ≤ 88 | MHz | 74.77 | 74.11 | 75.87 | 72.66 | 78.44 | extracted core | met |
+| gbw_ratio | ac.gbw_ratio | ≥ 3.6 (stretch) |  | 3.83 | 3.825 | 3.833 | 3.81 | 3.834 | extracted core | met |
 | dc_gain | ac.gain_min_db | ≥ 50 | dB | 56.49 | 58.96 | 54.35 | 52.73 | 60.21 | extracted core | met |
-| dc_gain_spread | ac.gain_spread_db | ≤ 3 | dB | 0.05708 | 0.003113 | 0.8384 | 0.1535 | 0.01959 | extracted core | met |
-| phase_margin | ac.pm_min_deg | ≥ 60 | deg | 73.78 | 72.46 | 74.62 | 74.69 | 72.47 | extracted core | met |
-| phase_margin_cm | ac.pm_cm_min_deg | ≥ 60 | deg | 74.92 | 76.54 | 71.7 | 76.13 | 72.89 | extracted core | met |
-| settling | settle.settle_ns | ≤ 90 | ns | 63.3 | 61.56 | 64.29 | 69.77 | 62.55 | extracted core | met |
+| dc_gain_spread | ac.gain_spread_db | ≤ 3 | dB | 0.05707 | 0.00311 | 0.8384 | 0.1533 | 0.01958 | extracted core | met |
+| phase_margin | ac.pm_min_deg | ≥ 60 | deg | 73.78 | 72.46 | 74.62 | 74.68 | 72.47 | extracted core | met |
+| phase_margin_cm | ac.pm_cm_min_deg | ≥ 60 | deg | 74.97 | 76.71 | 71.61 | 76.35 | 72.92 | extracted core | met |
+| settling | settle.settle_ns | ≤ 90 | ns | 64.26 | 62.93 | 63.11 | 73.81 | 63.25 | extracted core | met |
 | power_mode11 | supply.p11_mw | ≤ 0.8 | mW | 0.3523 |  |  |  |  | extracted core | met |
-| current_ratio | supply.i00_ratio | ≤ 0.55 |  | 0.5115 | 0.5067 | 0.5135 | 0.5072 | 0.5185 | extracted core | met |
-| offset | offset.vos_mv | ≤ 3 | mV | 2.619 |  |  |  |  | extracted core | met |
+| current_ratio | supply.i00_ratio | ≤ 0.55 |  | 0.5114 | 0.5066 | 0.5134 | 0.5072 | 0.5185 | extracted core | met |
+| offset | offset.vos_mv | ≤ 3 | mV | 2.268 |  |  |  |  | extracted core | met |
 | swing | swing.gain_drop_db | ≤ 3 (stretch) | dB |  | 1.515 |  |  |  | extracted core | met |
 | main_typical | whole.modes_ok | ≥ 4 |  | 4 |  |  |  |  | extracted core | met |
 | main | whole.modes_ok | ≥ 4 |  | 4 | 4 | 4 | 4 | 4 | extracted core | met |
 | startup | startup.t_start_us | ≤ 20 | us | 0.2214 | 0.3254 | 0.2039 | 0.157 | 0.2341 | schematic | met |
-| model_gbw | model.gbw_err_pct | ≤ 10 | % | 0.5067 | 0.5091 | 0.4941 | 0.9142 | 0.4896 | model against extracted core | met |
+| model_gbw | model.gbw_err_pct | ≤ 10 | % | 0.5006 | 0.5049 | 0.4878 | 0.9024 | 0.5032 | model against extracted core | met |
 | logic_bench | logic.failures | ≤ 0 |  | 0 |  |  |  |  | RTL in Icarus | met |
 | logic_reset | logic.x_outputs | ≤ 0 |  | 0 |  |  |  |  | RTL in Icarus | met |
 | flow_setup | flow.setup_slack_ns | ≥ 0 | ns | 9.972 |  |  |  |  | routed register | met |
 | flow_hold | flow.hold_slack_ns | ≥ 0 | ns | 0.1236 |  |  |  |  | routed register | met |
 | flow_drc | flow.drc_errors | ≤ 0 |  | 0 |  |  |  |  | routed register | met |
-| phase_margin_sinkref | loops.pm_min_deg | ≥ 60 | deg | 69.25 | 70.94 | 67.77 | 69.76 | 67.8 | extracted core | met |
-| swing_corners | swing.gain_drop_db | ≤ 3 | dB | 1.879 | 1.515 | 2.702 | 18.38 | 0.8406 | extracted core | missed |
-| cm_error_mismatch | offset.cm_err_mv | ≥ -10, ≤ 10 | mV | -3.138 |  |  |  |  | extracted core | met |
+| settling_low_supply | settle.settle_ns | ≤ 90 | ns |  |  | 70.89 at vdd=1.08 |  |  | extracted core | met |
+| phase_margin_sinkref | loops.pm_min_deg | ≥ 60 | deg | 69.25 | 70.94 | 67.77 | 69.75 | 67.8 | extracted core | met |
+| swing_corners | swing.gain_drop_db | ≤ 3 | dB | 1.875 | 1.515 | 2.542 | 18.2 | 0.8405 | extracted core | missed |
+| cm_error_mismatch | offset.cm_err_mv | ≥ -10, ≤ 10 | mV | 3.81 |  |  |  |  | extracted core | met |
 <!-- results: end -->
 
 The plots in doc/plots are drawn by `make plots` from runs of its own (at tt,
@@ -210,16 +211,16 @@ image that d_cosim loads, so the deck benches that the sign-off tool runs
 command benches, and with them `make`, reach the image through a lowercase
 link where the path has capitals.
 
-The last CI run, on a clean clone of commit 664251b beside the project with
+The last CI run, on a clean clone of commit b9e3558 beside the project with
 an empty HOME and CI=true, ended in SIGNOFF PASS for the core's configuration
 and SIGNOFF OPEN for signoff/karto.toml, whose one failing row (swing_corners
-at ss_hot) stands in signoff/pending. It took 31 min 58 s on an 8-core
-machine, over the 30 minutes allowed. The run before it, of commit 50f30c3,
-took 24 min 34 s with the same figures to the last digit of values.csv. The
-second run spent about 30% more CPU time in every step (spec 1,333 s against
-1,001 s, faults 500 s against 418 s, the clean-clone `make` 403 s against
-283 s) for the same simulations, and its cause was not found. The commits
-after 664251b change only the documents.
+at ss_hot) stands in signoff/pending. It took 31 min 4 s on an 8-core
+machine, over the 30 minutes aimed at (spec 1,238 s, faults 529 s, the
+clean-clone `make` 585 s beside them). The bench runs of the spec step add up
+to 9,208 s, so with eight cores the step cannot end much before 1,150 s. The
+run of commit a551a1e, whose benches differ only in running the two settle
+steps one after the other, took 30 min 31 s with 8,142 s of bench runs. The
+commits after b9e3558 change only the documents.
 
 Longer runs are make targets whose results are recorded in doc/, misses
 included. They are listed in the following table.
