@@ -448,32 +448,32 @@ operating points, schematic core, trim code of each process, commit 8cce33e).
      - +0.12 mV
 
 The fast path holds the output CM for the first microseconds, and the
-integrating path sets where it ends, so the walk follows the difference of
-the two readings. The integrating pair's drains sit one VGS below vcas, and
-vcas was one VSG of the follower xvf above VCM. That VSG falls to 0.25 V at
-85 C on the fast process, which left the sensing device on the high output
-47 mV of VDS at ff, 1.08 V, 85 C and 72 mV at ff_hot. The device entered
-triode and under-read that output. xvf was narrowed from 16u/1u to 2u/1u,
-which raises vcas by 40 mV to 65 mV over the corners and gives that device
-92 mV at ff, 1.08 V, 85 C. The cold readings come from the low output's
-side. They were left as they are, because both paths read nearly the same
-at ss_cold, and at ff_cold the stacks keep their headroom at 1.32 V.
+integrating path sets where it ends, so the walk follows the difference of the
+two readings. The integrating pair's drains sit one VGS below vcas, and vcas
+was one VSG of the follower xvf above VCM. That VSG falls to 0.25 V at 85 C on
+the fast process, which left the sensing device on the high output 47 mV of
+VDS at ff, 1.08 V, 85 C and 72 mV at ff_hot. The device entered triode and
+under-read that output. xvf was narrowed from 16u/1u to 2u/1u, which raises
+vcas by 38 mV to 70 mV over the corners and gives that device 92 mV at ff,
+1.08 V, 85 C. The cold readings come from the low output's side. They were
+left as they are, because both paths read nearly the same at ss_cold, and at
+ff_cold the stacks keep their headroom at 1.32 V.
 
 The one-device change kept the core's area at 19,883 um2. In scratch
-transients of the extracted core at ff, 1.08 V, 85 C the walk fell to about
-2 mV, the part left by the reset switches' charge, and the error 90 ns after
-the step from 0.12% to 0.05% of the step, with the loop released 10 ns or
-200 ns before the step. The settle bench at ff_hot with the supply at
-1.08 V read 70.1 ns rising and 71.1 ns falling, with 0.025% of the step left
-90 ns after it (commit afe7214), and the CI run of commit b9e3558 read
-69.9 ns and 70.9 ns there and 73.8 ns at worst over the five corners.
+transients of the extracted core at ff, 1.08 V, 85 C the walk fell to about 2
+mV, the part left by the reset switches' charge, and the error 90 ns after the
+step from 0.12% to 0.05% of the step, with the loop released 10 ns or 200 ns
+before the step. The settle bench at ff_hot with the supply at 1.08 V read
+70.1 ns rising and 71.1 ns falling, with 0.025% of the step left 90 ns after
+it (commit afe7214), and the CI run of commit b9e3558 read 69.9 ns and 70.9 ns
+there and 73.8 ns at worst over the five corners.
 
 xvf now has two fingers instead of four, so the extracted core holds two
 devices fewer, and the fixed-seed mismatch draws land on other devices than
-before, so the samples are a different set. The offset row's 100 samples read a sigma of 2.27 mV and an
-output CM at most 3.81 mV from VCM, against 2.62 mV and 3.14 mV before (CI
-runs of b9e3558 and 664251b). The 200-sample record of ``make mismatch`` was
-not run again.
+before, so the samples are a different set. The offset row's 100 samples read
+a sigma of 2.27 mV and an output CM at most 3.81 mV from VCM, against 2.62 mV
+and 3.14 mV before (CI runs of b9e3558 and 664251b). The 200-sample record of
+``make mismatch`` was not run again.
 
 3. Register inside ngspice
 ==========================
@@ -770,33 +770,31 @@ sign-off tool and still need a lowercase project path.
 5.9 Settle bench read its final value too early
 -----------------------------------------------
 
-The settle bench took its final value at the end of a record that stopped
-1 us after the step, and asked only that the last 10% of the record move by
-less than a quarter of the band. At ff, 1.08 V, 85 C the differential output
-was still about 0.3 mV from its settled value at 1 us, but it moved by only
-about 0.025 mV in that window, so the crossing read 69.56 ns (``make
-crossings`` on commit 6515a16). The bench now records 6 us after the step,
-runs a rising and a falling step, and reports the slower one. At ff_hot with
-the supply at 1.08 V it then read 197.7 ns for the rising step and 65.1 ns
-for the falling one, with 0.102% and 0.099% of the step left 90 ns after it
-(``signoff sim signoff/karto.toml settle --corner ff_hot --at vdd=1.08`` on
-commit ce2afe1). The row settling_low_supply
-holds that crossing to the settling limit.
+The settle bench took its final value at the end of a record that stopped 1 us
+after the step, and asked only that the last 10% of the record move by less
+than a quarter of the band. At ff, 1.08 V, 85 C the differential output was
+still about 0.3 mV from its settled value at 1 us, but it moved by only about
+0.025 mV in that window, so the crossing read 69.56 ns (``make crossings`` on
+commit 6515a16). The bench now records 6 us after the step, runs a rising and
+a falling step, and reports the slower one. At ff_hot with the supply at 1.08
+V it then read 197.7 ns for the rising step and 65.1 ns for the falling one,
+with 0.102% and 0.099% of the step left 90 ns after it (``signoff sim
+signoff/karto.toml settle --corner ff_hot --at vdd=1.08`` on commit ce2afe1).
+The row settling_low_supply holds that crossing to the settling limit.
 
-The longer records cost time. With the time step capped at 0.5 ns instead
-of 0.1 ns, the CI run of commit 11a4ade took 37 min 15 s against 30
-minutes, because each settle bench took about 10 minutes and signoff
-started the run at 1.08 V last, after every other bench (spec check
-1,669 s). With the cap at 1 ns and the row first among the project's rows,
-the CI run of commit a551a1e took 30 min 31 s (spec check 1,190 s), and the
-run at 1.08 V still ended last. The bench now runs its two steps at once,
-one ngspice thread each, which takes it at ff_hot with 1.08 V from 5.9 to
-3.7 minutes with the same figures. In scratch transients of the schematic core at tt (commit
-8cce33e) the settling time read 56.9 ns, 57.1 ns and 56.6 ns with caps of
-0.1 ns, 0.5 ns and 2 ns. The bench at ff_hot with the supply at 1.08 V read
-71.06 ns with the 0.5 ns cap (commit afe7214), and 70.89 ns and 70.24 ns
-with caps of 1 ns and 2 ns (commit 11a4ade with the cap changed), and took
-11.8, 5.9 and 4.0 minutes.
+The longer records cost time. With the time step capped at 0.5 ns instead of
+0.1 ns, the CI run of commit 11a4ade took 37 min 15 s against 30 minutes,
+because each settle bench took about 10 minutes and signoff started the run at
+1.08 V last, after every other bench (spec check 1,669 s). With the cap at 1
+ns and the row first among the project's rows, the CI run of commit a551a1e
+took 30 min 31 s (spec check 1,190 s), and the run at 1.08 V still ended last.
+The bench now runs its two steps at once, one ngspice thread each, which takes
+it at ff_hot with 1.08 V from 5.9 to 3.7 minutes with the same figures. In
+scratch transients of the schematic core at tt (commit 8cce33e) the settling
+time read 56.9 ns, 57.1 ns and 56.6 ns with caps of 0.1 ns, 0.5 ns and 2 ns.
+The bench at ff_hot with the supply at 1.08 V read 71.06 ns with the 0.5 ns
+cap (commit afe7214), and 70.89 ns and 70.24 ns with caps of 1 ns and 2 ns
+(commit 11a4ade with the cap changed), and took 11.8, 5.9 and 4.0 minutes.
 
 6. Drawn core
 =============
