@@ -256,9 +256,9 @@ def test_settle_takes_the_slower_sign(slow):
     records = {name: (slower if name == slow else fast) for name in settle.STEPS}
     found = settle.figures(records)
     assert found[f"settle_{slow}_ns"] == pytest.approx(12 * np.log(1000), rel=2e-2)
+    (other,) = set(settle.STEPS) - {slow}
     assert found["settle_ns"] == found[f"settle_{slow}_ns"]
-    assert found["settle_ns"] > max(value for name, value in found.items()
-                                    if name.startswith("settle_") and name not in ("settle_ns", f"settle_{slow}_ns"))
+    assert found["settle_ns"] > found[f"settle_{other}_ns"]
 
 
 def test_settle_reads_a_slow_tail_against_the_settled_value():
