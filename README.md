@@ -149,7 +149,7 @@ parameters that its bench takes at the same corner, against the extracted
 core. A blank cell is a corner that the row does not name.
 
 <!-- results: begin -->
-Written by scripts/results_table.py from the CI run (.ci/run, signoff run signoff/karto.toml) of commit b9e3558 on 2026-12-25, extracted core with schematic bias and mux; edit the script, not this table.
+Written by scripts/results_table.py from the CI run (.ci/run, signoff run signoff/karto.toml) of commit 94f9f44 on 2026-12-25, extracted core with schematic bias and mux; edit the script, not this table.
 
 | Row | Figure | Limit | Unit | tt | ss_cold | ff_hot | ss_hot | ff_cold | From | Status |
 |-----|--------|-------|------|----|----|----|----|----|------|--------|
@@ -211,16 +211,16 @@ image that d_cosim loads, so the deck benches that the sign-off tool runs
 command benches, and with them `make`, reach the image through a lowercase
 link where the path has capitals.
 
-The last CI run, on a clean clone of commit b9e3558 beside the project with
+The last CI run, on a clean clone of commit 94f9f44 beside the project with
 an empty HOME and CI=true, ended in SIGNOFF PASS for the core's configuration
 and SIGNOFF OPEN for signoff/karto.toml, whose one failing row (swing_corners
-at ss_hot) stands in signoff/pending. It took 31 min 4 s on an 8-core
-machine, over the 30 minutes aimed at (spec 1,238 s, faults 529 s, the
-clean-clone `make` 585 s beside them). The bench runs of the spec step add up
-to 9,208 s, so with eight cores the step cannot end much before 1,150 s. The
-run of commit a551a1e, whose benches differ only in running the two settle
-steps one after the other, took 30 min 31 s with 8,142 s of bench runs. The
-commits after b9e3558 change only the documents.
+at ss_hot) stands in signoff/pending. It took 27 min 14 s on an 8-core
+machine (spec 1,044 s with 7,795 s of bench runs, faults 515 s, the
+clean-clone `make` 457 s beside them). The run of commit b9e3558, with the
+same benches, circuits and figures, took 31 min 4 s (spec 1,238 s with
+9,208 s of bench runs), so the time of a run moves by about 15% on this
+machine for the same work. The commits after 94f9f44 change only the
+documents.
 
 Longer runs are make targets whose results are recorded in doc/, misses
 included. They are listed in the following table.
